@@ -1,0 +1,54 @@
+# Bulseg build: schematic netlists, bench stimuli, simulation and tests
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/bulseg.toml
+
+CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl sense_latch sl_driver \
+         write_driver wl_decoder timing_ctrl in_latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice
+
+.PHONY: all netlists stimuli sim test unit signoff clean
+
+all: netlists stimuli
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a bad schematic, so an empty or subcircuit-less netlist fails here
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+stimuli: $(STIMULI)
+
+build/stim/%.spice: tests/cases/%_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
+	@mkdir -p build/stim
+	tclsh bench/stim.tcl $< $@
+
+# the hazard bench holds word 15 alone, as its critical row
+build/stim/hazard.spice: tests/cases/hazard_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
+	@mkdir -p build/stim
+	tclsh bench/stim.tcl $< $@ xrow 15
+
+# Macro bench at typical
+sim: all
+	signoff sim $(CONFIG) macro --corner tt
+
+unit:
+	tclsh tests/all.tcl
+
+# every configuration in signoff/; exit 1 on FAIL and 2 on ERROR stops make
+signoff: all
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
+
+test: all
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

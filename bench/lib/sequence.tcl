@@ -1,0 +1,161 @@
+# Bench sequences: cycles of writes and searches on a 16x16 CAM, with their clock timing
+
+namespace eval sequence {
+    variable first_rise_ns 2.0
+    variable edge_ns 0.1
+    variable input_delay_ns 0.1
+}
+
+proc sequence::Hex {text line} {
+    if {![regexp {^[0-9A-Fa-f]{1,4}$} $text]} {
+        error "sequence: line $line: $text is not a 16-bit hex word"
+    }
+    return [expr {"0x$text" + 0}]
+}
+
+proc sequence::Word {text line} {
+    if {![regexp {^[0-9]{1,2}$} $text] || [scan $text %d] > 15} {
+        error "sequence: line $line: $text is not a word address"
+    }
+    return [scan $text %d]
+}
+
+# Parse a sequence file into a list of cycle dicts
+# (index, rise_ns, high_ns, period_ns, op, word, data, label)
+proc sequence::load {path} {
+    variable first_rise_ns
+    if {![file readable $path]} {
+        error "sequence: no sequence file $path"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+
+    set period {}
+    set high {}
+    set rise $first_rise_ns
+    set cycles {}
+    set preload {}
+    set number 0
+    foreach raw [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $raw {}]]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set label [lrange $fields 2 end]
+        switch -- [lindex $fields 0] {
+            period - high {
+                if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]
+                        || [lindex $fields 1] <= 0} {
+                    error "sequence: line $number: [lindex $fields 0] takes one time in ns"
+                }
+                set [lindex $fields 0] [lindex $fields 1]
+                continue
+            }
+            preload {
+                if {[llength $fields] != 3} {
+                    error "sequence: line $number: preload takes a word and a hex value"
+                }
+                dict set preload [Word [lindex $fields 1] $number] [Hex [lindex $fields 2] $number]
+                continue
+            }
+            write {
+                if {[llength $fields] < 3} {
+                    error "sequence: line $number: write takes a word and a hex value"
+                }
+                set word [Word [lindex $fields 1] $number]
+                set data [Hex [lindex $fields 2] $number]
+                set label [lrange $fields 3 end]
+            }
+            search {
+                if {[llength $fields] < 2} {
+                    error "sequence: line $number: search takes a hex key"
+                }
+                set word {}
+                set data [Hex [lindex $fields 1] $number]
+                set label [lrange $fields 2 end]
+            }
+            idle {
+                set word {}
+                set data {}
+                set label [lrange $fields 1 end]
+            }
+            default {
+                error "sequence: line $number: unknown operation [lindex $fields 0]"
+            }
+        }
+        if {$period eq "" || $high eq ""} {
+            error "sequence: line $number: period and high must come before the first cycle"
+        }
+        if {$high >= $period} {
+            error "sequence: line $number: high phase $high ns is not shorter than the period"
+        }
+        lappend cycles [dict create index [llength $cycles] rise_ns $rise high_ns $high \
+            period_ns $period op [lindex $fields 0] word $word data $data label [join $label] \
+            preload $preload]
+        set rise [expr {$rise + $period}]
+    }
+    if {[llength $cycles] == 0} {
+        error "sequence: $path holds no cycle"
+    }
+    return $cycles
+}
+
+# End of the run: one period after the last rising edge
+proc sequence::stop_ns {cycles} {
+    set last [lindex $cycles end]
+    return [expr {[dict get $last rise_ns] + [dict get $last period_ns]}]
+}
+
+# Initial word contents: a preloaded value, else the complement of the word's first
+# write, so that every written bit must flip against a held state
+proc sequence::initial {cycles} {
+    set contents [lrepeat 16 {}]
+    dict for {word value} [dict get [lindex $cycles end] preload] {
+        lset contents $word $value
+    }
+    foreach cycle $cycles {
+        if {[dict get $cycle op] eq "write"} {
+            set word [dict get $cycle word]
+            if {[lindex $contents $word] eq ""} {
+                lset contents $word [expr {~[dict get $cycle data] & 0xFFFF}]
+            }
+        }
+    }
+    set index 0
+    foreach value $contents {
+        if {$value eq ""} {
+            error "sequence: word $index is neither preloaded nor written"
+        }
+        incr index
+    }
+    return $contents
+}
+
+# Expected MATCH[15:0] after each cycle: a list, one entry a cycle, each entry 16 flags
+# or empty while no search has run yet
+proc sequence::expected {cycles} {
+    set contents [initial $cycles]
+    set flags {}
+    set result {}
+    foreach cycle $cycles {
+        switch -- [dict get $cycle op] {
+            write {
+                lset contents [dict get $cycle word] [dict get $cycle data]
+            }
+            search {
+                set key [dict get $cycle data]
+                set flags {}
+                foreach value $contents {
+                    lappend flags [expr {$value == $key}]
+                }
+            }
+        }
+        lappend result $flags
+    }
+    return $result
+}
+
+package provide sequence 1.0

@@ -1,0 +1,98 @@
+# Macro bench figures: flag check against the sequence, clock to flag, match delay
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib wave.tcl]
+source [file join $here lib sequence.tcl]
+
+namespace eval macro {}
+
+# Logic level of a node, or x between 20% and 80% of the supply
+proc macro::level {wave node t vdd} {
+    set v [wave::at $wave $node $t]
+    if {$v > 0.8 * $vdd} {
+        return 1
+    }
+    if {$v < 0.2 * $vdd} {
+        return 0
+    }
+    return x
+}
+
+# Figures from one run: every flag at the end of each cycle once a search has run,
+# clock (50%) to flag (50%) for every flag that must change, clock to a matching ML at 50%
+proc macro::measure {wave cycles} {
+    set vdd [wave::at $wave v(vdd) 0]
+    set half [expr {$vdd / 2}]
+    set expected [sequence::expected $cycles]
+
+    set checked 0
+    set correct 0
+    set clk_to_flag {}
+    set match_delay {}
+    set misses {}
+    set previous {}
+    foreach cycle $cycles flags $expected {
+        set rise [expr {[dict get $cycle rise_ns] * 1e-9}]
+        set stop [expr {$rise + [dict get $cycle period_ns] * 1e-9}]
+        set sample [expr {$stop - 50e-12}]
+        set clock [wave::cross $wave v(clk) $half rise [expr {$rise - 50e-12}] $stop]
+        if {$clock eq ""} {
+            error "macro: no clock edge in cycle [dict get $cycle index]"
+        }
+        if {$flags eq ""} {
+            continue
+        }
+        set search [expr {[dict get $cycle op] eq "search"}]
+        set word 0
+        foreach flag $flags {
+            set node v(match$word)
+            set seen [level $wave $node $sample $vdd]
+            incr checked
+            if {$seen eq $flag} {
+                incr correct
+            } else {
+                lappend misses "cycle [dict get $cycle index] word $word: $seen, not $flag"
+            }
+            if {$search && $previous ne "" && [lindex $previous $word] ne $flag} {
+                set edge [expr {$flag ? "rise" : "fall"}]
+                set time [wave::cross $wave $node $half $edge $clock $stop]
+                lappend clk_to_flag [expr {$time eq "" ? $stop - $clock : $time - $clock}]
+            }
+            if {$search && $flag} {
+                set time [wave::cross $wave v(xdut.ml$word) $half fall $clock $stop]
+                lappend match_delay [expr {$time eq "" ? $stop - $clock : $time - $clock}]
+            }
+            incr word
+        }
+        set previous $flags
+    }
+    if {$checked == 0 || [llength $clk_to_flag] == 0 || [llength $match_delay] == 0} {
+        error "macro: the sequence checks no flag, changes no flag or holds no match"
+    }
+    return [dict create flags_checked $checked \
+        flags_correct_pct [expr {100.0 * $correct / $checked}] \
+        clk_to_flag_ns [expr {[tcl::mathfunc::max {*}$clk_to_flag] * 1e9}] \
+        match_delay_ns [expr {[tcl::mathfunc::max {*}$match_delay] * 1e9}] \
+        misses $misses]
+}
+
+proc macro::main {directory sequence_file} {
+    set figures [measure [wave::load [file join $directory macro.dat]] [sequence::load $sequence_file]]
+    foreach miss [lrange [dict get $figures misses] 0 19] {
+        puts "miss: $miss"
+    }
+    foreach name {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns} {
+        puts [format "%s = %.4g" $name [dict get $figures $name]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "macro: SIGNOFF_DIR is not set"
+        exit 2
+    }
+    if {[catch {macro::main $env(SIGNOFF_DIR) [file join $here .. tests cases macro_sequence.txt]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,36 @@
+* Bulseg with its supplies and flag loads, shared by the macro and power benches
+
+.include ../netlist/cam_row.spice
+.include ../netlist/replica_row.spice
+.include ../netlist/cam_array.spice
+.include ../netlist/bulseg.spice
+
+vvdd vdd 0 {vdd}
+vvddml vddml 0 {vdd}
+
+xdut clk we waddr0 waddr1 waddr2 waddr3
++ wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
++ wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
++ se key0 key1 key2 key3 key4 key5 key6 key7
++ key8 key9 key10 key11 key12 key13 key14 key15
++ match0 match1 match2 match3 match4 match5 match6 match7
++ match8 match9 match10 match11 match12 match13 match14 match15
++ vdd vddml 0 bulseg
+
+* next-stage load on every flag
+cmatch0 match0 0 10f
+cmatch1 match1 0 10f
+cmatch2 match2 0 10f
+cmatch3 match3 0 10f
+cmatch4 match4 0 10f
+cmatch5 match5 0 10f
+cmatch6 match6 0 10f
+cmatch7 match7 0 10f
+cmatch8 match8 0 10f
+cmatch9 match9 0 10f
+cmatch10 match10 0 10f
+cmatch11 match11 0 10f
+cmatch12 match12 0 10f
+cmatch13 match13 0 10f
+cmatch14 match14 0 10f
+cmatch15 match15 0 10f

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, and
+again by a second reading of the plan and the specification. Each finding below
+gives the failing case, its severity, the fix now in the design and the run that
+covers it. Where the covering part is not built yet, the finding says so and its
+row stays in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Word 3 searched with bit 0 flipped, then with its own value: the row's
+       chain nodes stay charged while the replica's start empty, so the strobe
+       comes before row 3 has discharged.
+     - blocks function
+     - C1 to C3 precharge with M1 in every row and in the replica.
+     - macro bench, searches 6997 then 6996 on word 10; hazard bench, charge
+       sharing after a race and a race after charge sharing.
+   * - 2
+     - REF loaded by 16 latch inputs (about 110 fF) moves only 60 mV with a
+       row-sized pull-down.
+     - blocks hazard_margin
+     - REF has its own generator sized against its own load. It is now made by
+       charge sharing with a dummy capacitance (see below), which also sets its
+       level by a ratio.
+     - hazard bench, all 16 latches on REF; hazard_margin and
+       hazard_margin_mismatch.
+   * - 3
+     - A strobe timed from a full-strength match replica fires while a race
+       row's ML is still low.
+     - blocks function, hazard_margin
+     - The replica is a race replica with its farthest NOR bit always missing,
+       and SAE follows its M2.
+     - hazard bench, races on bits 15 and 4 of word 15; macro bench, the same
+       races on words 0 and 15; clk_to_flag.
+   * - 4
+     - Word 4 written with 5555 and word 5 with AAAA back to back: latches open
+       at the falling edge while WL[4] is still closing.
+     - risks function, bist_cosim
+     - WLEN is a self-timed pulse from the rising edge.
+     - macro bench, complementary neighbours written back to back with inputs
+       changed just after CLK falls.
+   * - 5
+     - After a NAND match, up to 12 inner nodes of matching NOR cells sit at 0 V
+       on VG and refill from ML in the next search.
+     - risks hazard_margin
+     - The fast pull-down has its own tail N5, and the storage device of each
+       compare pair sits at the compare node.
+     - hazard bench, search A5A7 right after A5A5.
+   * - 6
+     - The matchline energy misses the PREB drivers and the replica.
+     - verification gap
+     - The last PREB driver, the row controllers and the replica controller are
+       on VDDML.
+     - power bench, ml_energy from VDDML.
+   * - 7
+     - A one-word self-test with the checkerboard compares words that were
+       never written.
+     - blocks bist_cosim
+     - With fewer than 16 words, only those words are written and compared.
+     - not built yet (self-test logic and co-simulation are pending).
+   * - 8
+     - The self-test bench never sees a failing word.
+     - verification gap
+     - A flag injector of the bench's own flips one word's flag.
+     - not built yet (bist_bench is pending).
+   * - 9
+     - Flops launching on the rising edge race CLK into the input latches.
+     - risks bist_cosim
+     - CLK enters through one buffer; the self-test logic launches on the
+       falling edge; bridges take the logic's clock-to-output delay.
+     - partly built: one clock buffer in timing_ctrl. The self-test logic and
+       co-simulation are pending.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Repeated searches that miss the NAND segment and all 12 NOR bits charge
+       VG to about 1.1 V, and the race that follows recovers ML late, while the
+       replica starts every search with VG at 0 V. This held: the first hazard
+       run with such searches gave 95 mV of margin.
+     - blocks hazard_margin
+     - The replica's VG is precharged through an NMOS to VDD less a threshold,
+       so SAE waits for the slowest race, and N3 was widened to 2 um.
+     - hazard bench, two searches of 5A57 before each race and before a charge
+       sharing search, counted in both margin rows.
+   * - 11
+     - Rows that the specification binds on extracted layout are held on wire
+       estimates.
+     - verification gap
+     - Once cam_row and cam_array are drawn, the macro and hazard benches take
+       the extracted rows, replica and column.
+     - not built yet. clk_to_flag, hazard_margin_mismatch and the extracted
+       function run stay pending until they pass that way.
+   * - 12
+     - The pin table allowed any high phase from 2.25 ns and gave no minimum
+       low phase, and no bench ran the shortest phases.
+     - risks function
+     - The pin table now also requires a low phase of at least 2.25 ns, and SAE
+       no longer waits for the clock, so the latch keeps its full time.
+     - macro bench, the first 17 cycles at a 2.25 ns high phase and the rest at
+       a 2.25 ns low phase, at every corner.
+   * - 13
+     - Every write in the macro bench landed on the simulator's initial state,
+       so a cell that cannot flip a held bit would pass.
+     - risks function
+     - Every cell starts at the complement of the first word written to it, and
+       word 12 is overwritten with word 3's value.
+     - macro bench, 256 bits flipped against a held state at every corner.

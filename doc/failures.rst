@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and the fix now in the
+design. Figures are from schematic runs at tt unless a corner is named.
+
+Strobe too late for the clock's high phase
+------------------------------------------
+
+The first hazard run strobed 2.44 ns after CLK rose, after the shortest high phase
+had ended, and the first macro run had 18.6% of its flags right. Every stage of the
+search path was slow: the clock buffer's first inverter drove 13 um of gate, SLEN
+came through three minimum inverters (0.31 ns after PREB), the 8-high NAND chain of
+0.6 um compare devices took 0.64 ns, and the M2R detector was a weak inverter
+driving a NAND gate. We widened the compare devices to 1 um, tapered the clock,
+SLEN and SAE buffers, and strobed from M2R through two inverters alone. SAE now
+rises 1.8 ns after CLK at tt.
+
+REF frozen near the supply
+--------------------------
+
+REF's pull-down was a copy of a row's fast path, gated by M2R so that it would stop
+once the replica had raced. M2R sags early by sharing its charge with VG, so the
+pull-down was weak from the start and REF stood at 1.42 V at the strobe. REF is now
+made by charge sharing: at the replica's NAND match, REF meets a dummy capacitance
+that precharge emptied, and lands at a fixed fraction of the supply.
+
+Latch kickback pulled REF below the input threshold
+---------------------------------------------------
+
+With the dummy sized for half the supply, REF stood at 0.79 V before the strobe and
+the tails of 16 sense latches pulled it to 0.55 V. The REF input device was then
+below its threshold, so full matches read 0. The dummy is now sized for about
+0.6 VDD (1.1 V at tt). The kickback itself (about 0.2 V on REF and on a held ML)
+is still there and is the largest term in the hazard margin.
+
+Race after misses that charged VG
+---------------------------------
+
+Two searches that miss the NAND segment and all 12 NOR bits leave VG near 1.1 V.
+The race that follows recovered ML only to 0.84 V by the strobe (95 mV of margin),
+because N3 had to empty VG before M2 could fall, while the replica, whose NAND
+segment always matches, started every search with VG at 0 V. The replica's VG is
+now precharged through an NMOS to VDD less a threshold, as repeated misses leave a
+row's VG, so SAE waits for the slowest race. N3 went from 1.2 to 2 um in every row
+and in the replica. The same race now keeps 373 mV.
+
+Sense-latch hysteresis
+----------------------
+
+The first StrongARM showed about 10 mV of hysteresis at tt because the SR latch's
+input capacitance depended on its state. The NAND devices gated by DP and DN now
+sit at the rail. Removing the reset devices on the input pair's drains saved SAE
+load but left 3 to 4 mV of hysteresis, so they stay.
+
+Offset read on an unresolved latch
+----------------------------------
+
+At ss_cold the offset bench first read Q while the SR latch was still resolving a
+near-zero input, and the post-processor stopped on an undecided level. Q is now
+read just before the next strobe, since the SR latch keeps resolving while the
+StrongARM resets.

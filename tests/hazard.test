@@ -1,0 +1,202 @@
+# Hazard bench margins on synthetic matchline and latch traces
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench hazard.tcl]
+
+set cases [file join $root build tests hazard]
+file mkdir $cases
+
+proc write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+proc write_wave {path wave} {
+    set names [dict keys $wave]
+    set columns [lmap name $names {dict get $wave $name}]
+    set text "[join $names " "]\n"
+    for {set row 0} {$row < [llength [lindex $columns 0]]} {incr row} {
+        append text "[join [lmap column $columns {lindex $column $row}] " "]\n"
+    }
+    return [write_text $path $text]
+}
+
+# Piecewise-linear signals on one time grid
+proc value_at {points t} {
+    lassign [lindex $points 0] t0 v0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$t <= $t1} {
+            return [expr {$t <= $t0 ? $v0 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        lassign $point t0 v0
+    }
+    return $v0
+}
+
+proc build {signals stop} {
+    set times [list 0.0 $stop]
+    foreach points [dict values $signals] {
+        foreach point $points {
+            lappend times [lindex $point 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set wave [dict create time $times]
+    dict for {name points} $signals {
+        dict set wave $name [lmap t $times {value_at $points $t}]
+    }
+    return $wave
+}
+
+# One search cycle: SAE at 50% 1 ns after the clock, the latch split through
+# VDD/2 300 ps later (up on a miss, down on a match), SAE low at 2 ns, when
+# the latch reset kicks the split past the other threshold. The
+# margin holds its baseline with one excursion inside the window and larger
+# ones before and after it, so a wrong window gives a wrong answer.
+proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8}} {
+    set sae [list {0.0 0.0}]
+    set split [list {0.0 0.0}]
+    set margin [list {0.0 0.0}]
+    foreach cycle $cycles flags [sequence::expected $cycles] {
+        if {[dict get $cycle op] ne "search"} {
+            continue
+        }
+        set index [dict get $cycle index]
+        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
+        set open [expr {$start + 1e-9}]
+        set close [expr {$open + 0.3e-9}]
+        set low [expr {$start + 2e-9}]
+        if {[lindex $flags 15]} {
+            lassign [list -0.6 -0.05 [expr {-$vdd}]] base outside swing
+        } else {
+            lassign [list 0.5 0.05 $vdd] base outside swing
+        }
+        set peak [dict get $peaks $index]
+        lappend margin [list [expr {$start + 0.2e-9}] $base] \
+            [list [expr {$open - 0.5e-9}] $base] [list [expr {$open - 0.4e-9}] $outside] \
+            [list [expr {$open - 0.3e-9}] $base] [list [expr {$open + 0.05e-9}] $base] \
+            [list [expr {$open + 0.15e-9}] $peak] [list [expr {$open + 0.25e-9}] $base] \
+            [list [expr {$close + 0.1e-9}] $base] [list [expr {$close + 0.2e-9}] [expr {$outside * 0.5}]] \
+            [list [expr {$close + 0.3e-9}] $base]
+        if {$index in $strobes} {
+            continue
+        }
+        lappend sae [list [expr {$open - 50e-12}] 0.0] [list [expr {$open + 50e-12}] $vdd] \
+            [list [expr {$low - 50e-12}] $vdd] [list [expr {$low + 50e-12}] 0.0]
+        lappend split [list $open 0.0] [list [expr {$open + 0.6e-9}] $swing] \
+            [list [expr {$low - 50e-12}] $swing] [list [expr {$low + 0.1e-9}] [expr {-0.6 * $swing}]] \
+            [list [expr {$low + 0.3e-9}] 0.0]
+    }
+    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(sae) $sae split $split margin $margin]
+    return [build $signals [expr {[sequence::stop_ns $cycles] * 1e-9}]]
+}
+
+proc preload {word15} {
+    set text "period 5.0\nhigh 2.25\n"
+    for {set word 0} {$word < 15} {incr word} {
+        append text "preload $word 0000\n"
+    }
+    return "${text}preload 15 $word15\n"
+}
+
+set sequence_file [write_text [file join $cases sequence.txt] [string cat [preload A5A5] \
+    "idle settle\nsearch A5A5 full match\nsearch 25A5 race far\n" \
+    "search A5A4 charge sharing\nsearch A5A5 full match again\n"]]
+set cycles [sequence::load $sequence_file]
+
+proc margins {wave} {
+    set figures [hazard::measure $wave $::cycles]
+    list [format %.4g [dict get $figures margin_mv]] [format %.4g [dict get $figures match_margin_mv]]
+}
+
+# Sense window
+test hazard-1.1 {window from SAE to the split} -body {
+    set wave [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}]
+    lmap time [hazard::window $wave 0.9 12e-9 17e-9] {format %.4g $time}
+} -result {1.3e-08 1.33e-08}
+
+test hazard-1.2 {window on a match closes on the falling split} -body {
+    set wave [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}]
+    lmap time [hazard::window $wave 0.9 7e-9 12e-9] {format %.4g $time}
+} -result {8e-09 8.3e-09}
+
+test hazard-1.3 {no strobe} -body {
+    hazard::window [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {2}] 0.9 12e-9 17e-9
+} -result {}
+
+# Known answers
+test hazard-2.1 {least miss margin last} -body {
+    margins [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}]
+} -result {280 350}
+
+test hazard-2.2 {least miss margin first} -body {
+    margins [hazard_wave $cycles {1 -0.33 2 0.26 3 0.31 4 -0.45}]
+} -result {260 330}
+
+test hazard-2.3 {lower supply} -body {
+    margins [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {} 1.62]
+} -result {280 350}
+
+test hazard-2.4 {matchline on the wrong side of REF} -body {
+    margins [hazard_wave $cycles {1 0.12 2 -0.07 3 0.28 4 -0.35}]
+} -result {-70 -120}
+
+test hazard-2.5 {worst search} -body {
+    set figures [hazard::measure [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}] $cycles]
+    lassign [dict get $figures worst] margin index label
+    list [format %.4g $margin] $index $label [dict get $figures notes]
+} -result {0.28 3 {charge sharing} {}}
+
+# Missing strobes and bad input
+test hazard-3.1 {miss without a strobe} -body {
+    set wave [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {3}]
+    set figures [hazard::measure $wave $cycles]
+    list [format %.4g [dict get $figures margin_mv]] [dict get $figures notes]
+} -result {-1800 {{cycle 3: no strobe}}}
+
+test hazard-3.2 {match without a strobe} -body {
+    margins [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {1} 1.62]
+} -result {280 -1620}
+
+test hazard-3.3 {sequence without a match} -body {
+    set misses [sequence::load [write_text [file join $cases misses.txt] \
+        "[preload A5A5]search 25A5\nsearch A5A4\n"]]
+    hazard::measure [hazard_wave $misses {0 0.3 1 0.3}] $misses
+} -returnCodes error -match glob -result {*searches that miss and searches that match*}
+
+test hazard-3.4 {sequence without a miss} -body {
+    set matches [sequence::load [write_text [file join $cases matches.txt] \
+        "[preload A5A5]search A5A5\nsearch A5A5\n"]]
+    hazard::measure [hazard_wave $matches {0 -0.3 1 -0.3}] $matches
+} -returnCodes error -match glob -result {*searches that miss and searches that match*}
+
+test hazard-3.5 {wave without the split} -body {
+    hazard::measure [dict remove [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}] split] $cycles
+} -returnCodes error -match glob -result {*no signal split*}
+
+test hazard-3.6 {wave without the margin} -body {
+    hazard::measure [dict remove [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}] margin] $cycles
+} -returnCodes error -match glob -result {*no signal margin*}
+
+# Files and the script
+test hazard-4.1 {figures from a run folder} -body {
+    set folder [file join $cases run]
+    file mkdir $folder
+    write_wave [file join $folder hazard.dat] [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {4}]
+    hazard::main $folder $sequence_file
+} -output "note: cycle 4: no strobe\nleast margin in cycle 3 (charge sharing)\nmargin_mv = 280\nmatch_margin_mv = -1800\n"
+
+test hazard-4.2 {script with an empty run folder} -body {
+    set folder [file join $cases empty_run]
+    file mkdir $folder
+    catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root bench hazard.tcl]} message options
+    list [lindex [dict get $options -errorcode] 2] [string match "*no waveform file*hazard.dat" $message]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,252 @@
+# Macro bench figures on synthetic flags and matchlines
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench macro.tcl]
+
+set cases [file join $root build tests macro]
+file mkdir $cases
+
+proc write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+proc write_wave {path wave} {
+    set names [dict keys $wave]
+    set columns [lmap name $names {dict get $wave $name}]
+    set text "[join $names " "]\n"
+    for {set row 0} {$row < [llength [lindex $columns 0]]} {incr row} {
+        append text "[join [lmap column $columns {lindex $column $row}] " "]\n"
+    }
+    return [write_text $path $text]
+}
+
+# Piecewise-linear signals on one time grid
+proc value_at {points t} {
+    lassign [lindex $points 0] t0 v0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$t <= $t1} {
+            return [expr {$t <= $t0 ? $v0 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        lassign $point t0 v0
+    }
+    return $v0
+}
+
+proc build {signals stop} {
+    set times [list 0.0 $stop]
+    foreach points [dict values $signals] {
+        foreach point $points {
+            lappend times [lindex $point 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set wave [dict create time $times]
+    dict for {name points} $signals {
+        dict set wave $name [lmap t $times {value_at $points $t}]
+    }
+    return $wave
+}
+
+# 100 ps edges centred on each change time
+proc edges {start changes} {
+    set points [list [list 0.0 $start]]
+    set level $start
+    foreach change $changes {
+        lassign $change time next
+        lappend points [list [expr {$time - 50e-12}] $level] [list [expr {$time + 50e-12}] $next]
+        set level $next
+    }
+    return $points
+}
+
+# Flags and matchlines that follow the expected flags. A delay is given per
+# {cycle word}, counted from the clock at 50%; "never" leaves the node where it is.
+proc macro_wave {cycles {flag_delays {}} {ml_delays {}} {vdd 1.8}} {
+    set clock {}
+    foreach cycle $cycles {
+        set rise [expr {[dict get $cycle rise_ns] * 1e-9 + 50e-12}]
+        lappend clock [list $rise $vdd] [list [expr {$rise + [dict get $cycle high_ns] * 1e-9}] 0]
+    }
+    set level [lrepeat 16 0]
+    for {set word 0} {$word < 16} {incr word} {
+        set flag_changes($word) {}
+        set ml_changes($word) {}
+    }
+    foreach cycle $cycles flags [sequence::expected $cycles] {
+        if {[dict get $cycle op] ne "search"} {
+            continue
+        }
+        set index [dict get $cycle index]
+        set clock50 [expr {[dict get $cycle rise_ns] * 1e-9 + 50e-12}]
+        set precharge [expr {$clock50 + [dict get $cycle high_ns] * 1e-9 + 0.5e-9}]
+        for {set word 0} {$word < 16} {incr word} {
+            set flag [lindex $flags $word]
+            set delay 0.5e-9
+            if {[dict exists $flag_delays "$index $word"]} {
+                set delay [dict get $flag_delays "$index $word"]
+            }
+            if {$flag != [lindex $level $word] && $delay ne "never"} {
+                lappend flag_changes($word) [list [expr {$clock50 + $delay}] [expr {$flag * $vdd}]]
+                lset level $word $flag
+            }
+            set delay 0.3e-9
+            if {[dict exists $ml_delays "$index $word"]} {
+                set delay [dict get $ml_delays "$index $word"]
+            }
+            if {$flag && $delay ne "never"} {
+                lappend ml_changes($word) [list [expr {$clock50 + $delay}] 0] [list $precharge $vdd]
+            }
+        }
+    }
+    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(clk) [edges 0 $clock]]
+    for {set word 0} {$word < 16} {incr word} {
+        dict set signals v(match$word) [edges 0 $flag_changes($word)]
+        dict set signals v(xdut.ml$word) [edges $vdd $ml_changes($word)]
+    }
+    return [build $signals [expr {[sequence::stop_ns $cycles] * 1e-9}]]
+}
+
+proc preload_all {} {
+    set text ""
+    for {set word 0} {$word < 16} {incr word} {
+        append text [format "preload %d %04X\n" $word [expr {$word * 0x1111}]]
+    }
+    return $text
+}
+
+# Word 1 matches, then words 1 and 2 swap, then word 3 joins word 2
+set sequence_file [write_text [file join $cases sequence.txt] [string cat \
+    "period 5.0\nhigh 2.5\n" [preload_all] \
+    "idle settle\nsearch 1111\nsearch 2222\nwrite 3 2222\nsearch 2222\n"]]
+set cycles [sequence::load $sequence_file]
+
+proc figures {wave} {
+    set figures [macro::measure $wave $::cycles]
+    list [dict get $figures flags_checked] [format %.4g [dict get $figures flags_correct_pct]] \
+        [format %.4g [dict get $figures clk_to_flag_ns]] [format %.4g [dict get $figures match_delay_ns]]
+}
+
+# Logic levels
+test macro-1.1 {levels around 20% and 80%} -body {
+    set wave [dict create time {0 1e-9} v(a) {0.35 1.45}]
+    list [macro::level $wave v(a) 0 1.8] [macro::level $wave v(a) 1e-9 1.8] \
+        [macro::level $wave v(a) 0.5e-9 1.8] [macro::level $wave v(a) 0 1.62]
+} -result {0 1 x x}
+
+# Known answers
+test macro-2.1 {slowest flag is a falling one} -body {
+    figures [macro_wave $cycles {{2 1} 1.2e-9 {2 2} 0.7e-9 {4 3} 0.9e-9}]
+} -result {64 100 1.2 0.3}
+
+test macro-2.2 {slowest flag is the last rising one} -body {
+    figures [macro_wave $cycles {{2 1} 0.7e-9 {2 2} 0.9e-9 {4 3} 1.4e-9}]
+} -result {64 100 1.4 0.3}
+
+test macro-2.3 {slowest matchline last} -body {
+    figures [macro_wave $cycles {} {{1 1} 0.31e-9 {2 2} 0.45e-9 {4 2} 0.38e-9 {4 3} 0.52e-9}]
+} -result {64 100 0.5 0.52}
+
+test macro-2.4 {slowest matchline first} -body {
+    figures [macro_wave $cycles {} {{1 1} 0.6e-9 {2 2} 0.45e-9 {4 2} 0.38e-9 {4 3} 0.52e-9}]
+} -result {64 100 0.5 0.6}
+
+test macro-2.5 {lower supply} -body {
+    figures [macro_wave $cycles {{2 2} 0.8e-9} {{4 3} 0.4e-9} 1.62]
+} -result {64 100 0.8 0.4}
+
+# Failures in the wave
+test macro-3.1 {flag that never falls} -body {
+    set figures [macro::measure [macro_wave $cycles {{2 1} never}] $cycles]
+    list [format %.4g [dict get $figures flags_correct_pct]] \
+        [format %.4g [dict get $figures clk_to_flag_ns]] [dict get $figures misses]
+} -result {96.88 4.95 {{cycle 2 word 1: 1, not 0} {cycle 3 word 1: 1, not 0}}}
+
+test macro-3.2 {matchline that never falls} -body {
+    figures [macro_wave $cycles {} {{4 2} never}]
+} -result {64 100 0.5 4.95}
+
+test macro-3.3 {flag left between the rails} -body {
+    set wave [macro_wave $cycles]
+    dict set wave v(match7) [lmap value [dict get $wave v(match7)] {expr {0.9}}]
+    set figures [macro::measure $wave $cycles]
+    list [format %.4g [dict get $figures flags_correct_pct]] [lindex [dict get $figures misses] 0]
+} -result {93.75 {cycle 1 word 7: x, not 0}}
+
+test macro-3.4 {flag on the wrong word} -body {
+    set wave [macro_wave $cycles]
+    set swap [dict get $wave v(match2)]
+    dict set wave v(match2) [dict get $wave v(match5)]
+    dict set wave v(match5) $swap
+    dict get [macro::measure $wave $cycles] misses
+} -result {{cycle 2 word 2: 0, not 1} {cycle 2 word 5: 1, not 0} {cycle 3 word 2: 0, not 1} {cycle 3 word 5: 1, not 0} {cycle 4 word 2: 0, not 1} {cycle 4 word 5: 1, not 0}}
+
+test macro-3.5 {no clock} -body {
+    set wave [macro_wave $cycles]
+    dict set wave v(clk) [lrepeat [llength [dict get $wave time]] 0.0]
+    macro::measure $wave $cycles
+} -returnCodes error -match glob -result {*no clock edge in cycle 0*}
+
+test macro-3.6 {missing matchline} -body {
+    macro::measure [dict remove [macro_wave $cycles] v(xdut.ml2)] $cycles
+} -returnCodes error -match glob -result {*no signal v(xdut.ml2)*}
+
+test macro-3.7 {missing flag} -body {
+    macro::measure [dict remove [macro_wave $cycles] v(match15)] $cycles
+} -returnCodes error -match glob -result {*no signal v(match15)*}
+
+test macro-3.8 {run shorter than the sequence} -body {
+    set wave [macro_wave $cycles]
+    set keep [expr {[llength [dict get $wave time]] / 2}]
+    dict for {name values} $wave {
+        dict set wave $name [lrange $values 0 $keep]
+    }
+    macro::measure $wave $cycles
+} -returnCodes error -match glob -result {*outside the run*}
+
+test macro-3.9 {sequence without a search} -body {
+    set quiet [sequence::load [write_text [file join $cases no_search.txt] \
+        "period 5.0\nhigh 2.5\n[preload_all]idle\nwrite 1 0000\n"]]
+    macro::measure [macro_wave $quiet] $quiet
+} -returnCodes error -match glob -result {*checks no flag*}
+
+test macro-3.10 {searches that never change a flag} -body {
+    set same [sequence::load [write_text [file join $cases same_key.txt] \
+        "period 5.0\nhigh 2.5\n[preload_all]search 1111\nsearch 1111\n"]]
+    macro::measure [macro_wave $same] $same
+} -returnCodes error -match glob -result {*changes no flag*}
+
+# Files and the script
+test macro-4.1 {figures from a run folder} -body {
+    set folder [file join $cases run]
+    file mkdir $folder
+    write_wave [file join $folder macro.dat] [macro_wave $cycles {{2 1} 1.2e-9} {{2 2} 0.45e-9}]
+    macro::main $folder $sequence_file
+} -output "flags_checked = 64\nflags_correct_pct = 100\nclk_to_flag_ns = 1.2\nmatch_delay_ns = 0.45\n"
+
+test macro-4.2 {misses are printed} -body {
+    set folder [file join $cases run_miss]
+    file mkdir $folder
+    write_wave [file join $folder macro.dat] [macro_wave $cycles {{4 3} never}]
+    macro::main $folder $sequence_file
+} -match glob -output "miss: cycle 4 word 3: 0, not 1\n*flags_correct_pct = 98.44\n*"
+
+test macro-4.3 {script without a run folder} -body {
+    catch {exec env -u SIGNOFF_DIR tclsh [file join $root bench macro.tcl]} message options
+    list [lindex [dict get $options -errorcode] 2] $message
+} -result {2 {macro: SIGNOFF_DIR is not set}}
+
+test macro-4.4 {script with an empty run folder} -body {
+    set folder [file join $cases empty_run]
+    file mkdir $folder
+    catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root bench macro.tcl]} message options
+    list [lindex [dict get $options -errorcode] 2] [string match "*no waveform file*macro.dat" $message]
+} -result {1 1}
+
+cleanupTests

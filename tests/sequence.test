@@ -1,0 +1,217 @@
+# Bench sequence files, initial contents and expected flags
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench lib sequence.tcl]
+
+set cases [file join $root build tests sequence]
+file mkdir $cases
+
+proc write_case {name text} {
+    set path [file join $::cases $name]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+proc preload_all {value {except {}}} {
+    set text ""
+    for {set word 0} {$word < 16} {incr word} {
+        if {$word ne $except} {
+            append text "preload $word $value\n"
+        }
+    }
+    return $text
+}
+
+# Flags as a 16-bit value, word 0 in bit 0
+proc flag_bits {flags} {
+    set value 0
+    set word 0
+    foreach flag $flags {
+        set value [expr {$value | ($flag << $word)}]
+        incr word
+    }
+    return [format %04X $value]
+}
+
+proc show {expected} {
+    lmap flags $expected {
+        if {$flags eq ""} {
+            string cat -
+        } else {
+            flag_bits $flags
+        }
+    }
+}
+
+proc cycle_field {cycles field} {
+    lmap cycle $cycles {dict get $cycle $field}
+}
+
+set short [write_case short.txt [string cat \
+    "# two clock rates\n" \
+    "period 5.0\n" \
+    "high 2.25   # shortest high phase\n" \
+    "\n" \
+    [preload_all 0000] \
+    "idle settle\n" \
+    "write 3 00ff first write\n" \
+    "search 00FF word 3\n" \
+    "period 4\n" \
+    "high 1.5\n" \
+    "write 3 1234\n" \
+    "search 0\n"]]
+
+# Parsing
+test sequence-1.1 {operations, words, data and labels} -body {
+    set cycles [sequence::load $short]
+    list [cycle_field $cycles op] [cycle_field $cycles word] [cycle_field $cycles data] \
+        [cycle_field $cycles label]
+} -result {{idle write search write search} {{} 3 {} 3 {}} {{} 255 255 4660 0} {settle {first write} {word 3} {} {}}}
+
+test sequence-1.2 {rising edges follow each period} -body {
+    set cycles [sequence::load $short]
+    list [cycle_field $cycles rise_ns] [cycle_field $cycles period_ns] [cycle_field $cycles high_ns]
+} -result {{2.0 7.0 12.0 17.0 21.0} {5.0 5.0 5.0 4 4} {2.25 2.25 2.25 1.5 1.5}}
+
+test sequence-1.3 {cycle index} -body {
+    cycle_field [sequence::load $short] index
+} -result {0 1 2 3 4}
+
+test sequence-1.4 {run ends a period after the last edge} -body {
+    sequence::stop_ns [sequence::load $short]
+} -result 25.0
+
+test sequence-1.5 {missing file} -body {
+    sequence::load [file join $cases no_such.txt]
+} -returnCodes error -match glob -result {*no sequence file*}
+
+test sequence-1.6 {only comments} -body {
+    sequence::load [write_case empty.txt "# nothing\nperiod 5\nhigh 2\n"]
+} -returnCodes error -match glob -result {*holds no cycle*}
+
+test sequence-1.7 {cycle before the period} -body {
+    sequence::load [write_case no_period.txt "high 2\nidle\nperiod 5\n"]
+} -returnCodes error -match glob -result {*line 2: period and high must come before*}
+
+test sequence-1.8 {high phase as long as the period} -body {
+    sequence::load [write_case long_high.txt "period 5\nhigh 5\nidle\n"]
+} -returnCodes error -match glob -result {*line 3: high phase 5 ns*}
+
+test sequence-1.9 {period that is not a time} -body {
+    sequence::load [write_case bad_period.txt "period 5ns\nhigh 2\nidle\n"]
+} -returnCodes error -match glob -result {*line 1: period takes one time*}
+
+test sequence-1.10 {negative high phase} -body {
+    sequence::load [write_case negative_high.txt "period 5\nhigh -2\nidle\n"]
+} -returnCodes error -match glob -result {*line 2: high takes one time*}
+
+test sequence-1.11 {unknown operation} -body {
+    sequence::load [write_case unknown.txt "period 5\nhigh 2\nread 3\n"]
+} -returnCodes error -match glob -result {*line 3: unknown operation read*}
+
+test sequence-1.12 {word 16} -body {
+    sequence::load [write_case word16.txt "period 5\nhigh 2\nwrite 16 0000\n"]
+} -returnCodes error -match glob -result {*line 3: 16 is not a word address*}
+
+test sequence-1.13 {five hex digits} -body {
+    sequence::load [write_case wide.txt "period 5\nhigh 2\nsearch 12345\n"]
+} -returnCodes error -match glob -result {*line 3: 12345 is not a 16-bit hex word*}
+
+test sequence-1.14 {hex word with a bad digit} -body {
+    sequence::load [write_case bad_digit.txt "period 5\nhigh 2\nwrite 1 12G4\n"]
+} -returnCodes error -match glob -result {*12G4 is not a 16-bit hex word*}
+
+test sequence-1.15 {write without data} -body {
+    sequence::load [write_case short_write.txt "period 5\nhigh 2\nwrite 1\n"]
+} -returnCodes error -match glob -result {*write takes a word and a hex value*}
+
+test sequence-1.16 {search without key} -body {
+    sequence::load [write_case short_search.txt "period 5\nhigh 2\nsearch # key left out\n"]
+} -returnCodes error -match glob -result {*search takes a hex key*}
+
+test sequence-1.17 {preload with a label} -body {
+    sequence::load [write_case long_preload.txt "period 5\nhigh 2\npreload 1 0000 extra\nidle\n"]
+} -returnCodes error -match glob -result {*preload takes a word and a hex value*}
+
+# Initial contents
+test sequence-2.1 {complement of the first write only} -body {
+    set cycles [sequence::load [write_case first_write.txt [string cat \
+        "period 5\nhigh 2\n" [preload_all 8000 3] \
+        "write 3 1234\nwrite 3 FFFF\nsearch 0\n"]]]
+    lmap value [sequence::initial $cycles] {format %04X $value}
+} -result {8000 8000 8000 EDCB 8000 8000 8000 8000 8000 8000 8000 8000 8000 8000 8000 8000}
+
+test sequence-2.2 {preload wins over a write} -body {
+    set text "period 5\nhigh 2\n"
+    for {set word 0} {$word < 16} {incr word} {
+        append text "write $word [format %04X [expr {$word * 0x1111}]]\n"
+    }
+    append text "preload 5 0F0F\nsearch 0\n"
+    set cycles [sequence::load [write_case preload_wins.txt $text]]
+    lmap value [lrange [sequence::initial $cycles] 4 6] {format %04X $value}
+} -result {BBBB 0F0F 9999}
+
+test sequence-2.3 {word neither preloaded nor written} -body {
+    set text "period 5\nhigh 2\n[preload_all 0000 9]search 0\n"
+    sequence::initial [sequence::load [write_case unwritten.txt $text]]
+} -returnCodes error -match glob -result {*word 9 is neither preloaded nor written*}
+
+# Expected flags
+test sequence-3.1 {empty before the first search, then held} -body {
+    set cycles [sequence::load $short]
+    show [sequence::expected $cycles]
+} -result {- - 0008 0008 FFF7}
+
+test sequence-3.2 {sixteen flags a cycle} -body {
+    llength [lindex [sequence::expected [sequence::load $short]] end]
+} -result 16
+
+test sequence-3.3 {duplicate words both match} -body {
+    set cycles [sequence::load [write_case duplicate.txt [string cat \
+        "period 5\nhigh 2\n" [preload_all 0000] \
+        "write 2 BEEF\nwrite 14 BEEF\nsearch BEEF\nidle\nidle\nsearch BEEE\n"]]]
+    show [sequence::expected $cycles]
+} -result {- - 4004 4004 4004 0000}
+
+# Real bench sequences
+test sequence-4.1 {macro sequence} -body {
+    set cycles [sequence::load [file join $root tests cases macro_sequence.txt]]
+    set expected [sequence::expected $cycles]
+    set found {}
+    foreach cycle $cycles flags $expected {
+        if {[dict get $cycle label] in {{duplicate in words 3 and 12} {misses every word}
+                {word 15 after its races}}} {
+            lappend found [flag_bits $flags]
+        }
+    }
+    list [llength $cycles] [sequence::stop_ns $cycles] $found
+} -result {43 217.0 {1008 0000 8000}}
+
+test sequence-4.2 {hazard sequence} -body {
+    set cycles [sequence::load [file join $root tests cases hazard_sequence.txt]]
+    set matches {}
+    foreach cycle $cycles flags [sequence::expected $cycles] {
+        if {[dict get $cycle op] eq "search" && [lindex $flags 15]} {
+            lappend matches [dict get $cycle index]
+        }
+    }
+    list [llength $cycles] [format %04X [lindex [sequence::initial $cycles] 15]] $matches
+} -result {21 A5A5 {1 5 8 10}}
+
+test sequence-4.3 {power sequence} -body {
+    set cycles [sequence::load [file join $root tests cases power_sequence.txt]]
+    set measured 0
+    foreach cycle $cycles {
+        if {[dict get $cycle label] eq "measured"} {
+            incr measured
+        }
+    }
+    list [llength $cycles] $measured [format %04X [lindex [sequence::initial $cycles] 15]]
+} -result {37 32 453A}
+
+cleanupTests

@@ -1,0 +1,77 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ml_ctrl: row precharge, NAND-gated NOR tail, fast pull-down and level restore} -400 -520 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -440 0 0 {name=p1 lab=PREB}
+C {iopin.sym} -400 -410 0 0 {name=p2 lab=M1}
+C {iopin.sym} -400 -380 0 0 {name=p3 lab=C1}
+C {iopin.sym} -400 -350 0 0 {name=p4 lab=C2}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=C3}
+C {iopin.sym} -400 -290 0 0 {name=p6 lab=M2}
+C {iopin.sym} -400 -260 0 0 {name=p7 lab=VG}
+C {opin.sym} -400 -230 0 0 {name=p8 lab=ML}
+C {iopin.sym} -400 -200 0 0 {name=p9 lab=VDDML}
+C {iopin.sym} -400 -170 0 0 {name=p10 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -400 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDML}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=PREB}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=M1}
+T {0.42/0.15 M1 precharge} 45 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 -400 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -430 0 1 {name=l4 lab=VDDML}
+C {lab_pin.sym} 300 -400 0 0 {name=l5 lab=PREB}
+C {lab_pin.sym} 340 -370 0 1 {name=l6 lab=C1}
+T {0.42/0.15 chain node precharge} 365 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 -400 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -430 0 1 {name=l7 lab=VDDML}
+C {lab_pin.sym} 620 -400 0 0 {name=l8 lab=PREB}
+C {lab_pin.sym} 660 -370 0 1 {name=l9 lab=C2}
+T {0.42/0.15 chain node precharge} 685 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -400 0 0 {name=MP4 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -430 0 1 {name=l10 lab=VDDML}
+C {lab_pin.sym} 940 -400 0 0 {name=l11 lab=PREB}
+C {lab_pin.sym} 980 -370 0 1 {name=l12 lab=C3}
+T {0.42/0.15 chain node precharge} 1005 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 -400 0 0 {name=MP5 W=0.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -430 0 1 {name=l13 lab=VDDML}
+C {lab_pin.sym} 1260 -400 0 0 {name=l14 lab=PREB}
+C {lab_pin.sym} 1300 -370 0 1 {name=l15 lab=M2}
+T {0.6/0.15 M2 carries 12 cells and 48 um} 1325 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 -400 0 0 {name=MP6 W=0.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 1 {name=l16 lab=VDDML}
+C {lab_pin.sym} 1580 -400 0 0 {name=l17 lab=PREB}
+C {lab_pin.sym} 1620 -370 0 1 {name=l18 lab=ML}
+T {0.6/0.15 ML precharge} 1645 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -160 0 0 {name=MPI W=1.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -190 0 1 {name=l19 lab=VDDML}
+C {lab_pin.sym} -20 -160 0 0 {name=l20 lab=M1}
+C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=M1B}
+T {1.0/0.15 trip near 1 V, above the charge-sharing droop} 45 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l22 lab=M1B}
+C {lab_pin.sym} -20 0 0 0 {name=l23 lab=M1}
+C {lab_pin.sym} 20 30 0 1 {name=l24 lab=VSS}
+T {0.42/0.15 holds M1B low while M1 is high} 45 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 0 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l25 lab=VG}
+C {lab_pin.sym} 300 0 0 0 {name=l26 lab=M1B}
+C {lab_pin.sym} 340 30 0 1 {name=l27 lab=VSS}
+T {2/0.15 empties a charged VG early in M2's fall} 365 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 -160 0 0 {name=MN4 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -190 0 1 {name=l28 lab=ML}
+C {lab_pin.sym} 620 -160 0 0 {name=l29 lab=M2}
+C {lab_pin.sym} 660 -130 0 1 {name=l30 lab=X}
+T {0.8/0.15 fast pull-down, off once M2 falls} 685 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 0 0 0 {name=MN5 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -30 0 1 {name=l31 lab=X}
+C {lab_pin.sym} 620 0 0 0 {name=l32 lab=M1B}
+C {lab_pin.sym} 660 30 0 1 {name=l33 lab=VSS}
+T {0.8/0.15 own tail, VG never reaches ML} 685 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -160 0 0 {name=MPR W=0.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -190 0 1 {name=l34 lab=VDDML}
+C {lab_pin.sym} 940 -160 0 0 {name=l35 lab=M2}
+C {lab_pin.sym} 980 -130 0 1 {name=l36 lab=ML}
+T {0.6/0.15 level restore after a race} 1005 -165 0 0 0.2 0.2 {}

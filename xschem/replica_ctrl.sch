@@ -1,0 +1,92 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {replica_ctrl: race-replica precharge and REF generator for all 16 sense latches} -400 -520 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -440 0 0 {name=p1 lab=PREB}
+C {iopin.sym} -400 -410 0 0 {name=p2 lab=M1}
+C {iopin.sym} -400 -380 0 0 {name=p3 lab=C1}
+C {iopin.sym} -400 -350 0 0 {name=p4 lab=C2}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=C3}
+C {iopin.sym} -400 -290 0 0 {name=p6 lab=M2R}
+C {iopin.sym} -400 -260 0 0 {name=p7 lab=VG}
+C {opin.sym} -400 -230 0 0 {name=p8 lab=REF}
+C {iopin.sym} -400 -200 0 0 {name=p9 lab=VDDML}
+C {iopin.sym} -400 -170 0 0 {name=p10 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -400 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDML}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=PREB}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=M1}
+T {0.42/0.15 as ml_ctrl} 45 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 -400 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -430 0 1 {name=l4 lab=VDDML}
+C {lab_pin.sym} 300 -400 0 0 {name=l5 lab=PREB}
+C {lab_pin.sym} 340 -370 0 1 {name=l6 lab=C1}
+T {0.42/0.15 as ml_ctrl} 365 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 -400 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -430 0 1 {name=l7 lab=VDDML}
+C {lab_pin.sym} 620 -400 0 0 {name=l8 lab=PREB}
+C {lab_pin.sym} 660 -370 0 1 {name=l9 lab=C2}
+T {0.42/0.15 as ml_ctrl} 685 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -400 0 0 {name=MP4 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -430 0 1 {name=l10 lab=VDDML}
+C {lab_pin.sym} 940 -400 0 0 {name=l11 lab=PREB}
+C {lab_pin.sym} 980 -370 0 1 {name=l12 lab=C3}
+T {0.42/0.15 as ml_ctrl} 1005 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 -400 0 0 {name=MP5 W=0.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -430 0 1 {name=l13 lab=VDDML}
+C {lab_pin.sym} 1260 -400 0 0 {name=l14 lab=PREB}
+C {lab_pin.sym} 1300 -370 0 1 {name=l15 lab=M2R}
+T {0.6/0.15 as ml_ctrl} 1325 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1600 -400 0 0 {name=MP6 W=2.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 1 {name=l16 lab=VDDML}
+C {lab_pin.sym} 1580 -400 0 0 {name=l17 lab=PREB}
+C {lab_pin.sym} 1620 -370 0 1 {name=l18 lab=REF}
+T {2.0/0.15 REF carries 16 latch inputs} 1645 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -160 0 0 {name=MPI W=1.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -190 0 1 {name=l19 lab=VDDML}
+C {lab_pin.sym} -20 -160 0 0 {name=l20 lab=M1}
+C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=M1B}
+T {1.0/0.15 as ml_ctrl} 45 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l22 lab=M1B}
+C {lab_pin.sym} -20 0 0 0 {name=l23 lab=M1}
+C {lab_pin.sym} 20 30 0 1 {name=l24 lab=VSS}
+T {0.42/0.15 as ml_ctrl} 45 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 0 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l25 lab=VG}
+C {lab_pin.sym} 300 0 0 0 {name=l26 lab=M1B}
+C {lab_pin.sym} 340 30 0 1 {name=l27 lab=VSS}
+T {2/0.15 as ml_ctrl} 365 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 -160 0 0 {name=MNVG W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -190 0 1 {name=l28 lab=VDDML}
+C {lab_pin.sym} 300 -160 0 0 {name=l29 lab=PRE}
+C {lab_pin.sym} 340 -130 0 1 {name=l30 lab=VG}
+T {0.42/0.15 charges VG to VDD less a threshold, as repeated misses leave a row's VG, so SAE waits for the slowest race} 365 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 -160 0 0 {name=MPP W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -190 0 1 {name=l31 lab=VDDML}
+C {lab_pin.sym} 620 -160 0 0 {name=l32 lab=PREB}
+C {lab_pin.sym} 660 -130 0 1 {name=l33 lab=PRE}
+T {0.42/0.15 PREB inverse for the dummy reset} 685 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 0 0 0 {name=MNP W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -30 0 1 {name=l34 lab=PRE}
+C {lab_pin.sym} 620 0 0 0 {name=l35 lab=PREB}
+C {lab_pin.sym} 660 30 0 1 {name=l36 lab=VSS}
+T {0.42/0.15 PREB inverse} 685 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 0 0 0 {name=MNRD W=0.84 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l37 lab=RD}
+C {lab_pin.sym} 940 0 0 0 {name=l38 lab=PRE}
+C {lab_pin.sym} 980 30 0 1 {name=l39 lab=VSS}
+T {0.84/0.15 empties the dummy during precharge} 1005 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 -160 0 0 {name=MNSH W=4 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -190 0 1 {name=l40 lab=REF}
+C {lab_pin.sym} 940 -160 0 0 {name=l41 lab=M1B}
+C {lab_pin.sym} 980 -130 0 1 {name=l42 lab=RD}
+T {4/0.15 joins REF and the dummy in 0.1 ns} 1005 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 -160 0 0 {name=MCD W=5 L=2 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -190 0 1 {name=l43 lab=VDDML}
+C {lab_pin.sym} 1260 -160 0 0 {name=l44 lab=RD}
+C {lab_pin.sym} 1300 -130 0 1 {name=l45 lab=VDDML}
+T {5/2 dummy, sets REF near 0.6 VDD, inverted over its range} 1325 -165 0 0 0.2 0.2 {}
