@@ -9,15 +9,23 @@ CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl sense_latch sl_driver \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice
 
-.PHONY: all netlists stimuli sim test unit signoff clean
+.PHONY: all setup netlists stimuli sim test unit signoff clean
 
-all: netlists stimuli
+all: setup netlists stimuli
+
+# Debian packages the flow needs beyond the kit's tools; xschem wants $(HOME)/.xschem
+setup:
+	@for tool in ngspice xschem signoff; do \
+	    command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
+	done
+	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl; }
+	@mkdir -p "$(HOME)/.xschem"
 
 netlists: $(NETLISTS)
 
 # xschem exits 0 on a bad schematic, so an empty or subcircuit-less netlist fails here
 build/xschem/%.spice: xschem/%.sch
-	@mkdir -p build/xschem "$(HOME)/.xschem"
+	@mkdir -p build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
@@ -37,7 +45,7 @@ build/stim/hazard.spice: tests/cases/hazard_sequence.txt bench/stim.tcl bench/li
 sim: all
 	signoff sim $(CONFIG) macro --corner tt
 
-unit:
+unit: setup
 	tclsh tests/all.tcl
 
 # every configuration in signoff/; exit 1 on FAIL and 2 on ERROR stops make

@@ -30,9 +30,36 @@ Latch kickback pulled REF below the input threshold
 
 With the dummy sized for half the supply, REF stood at 0.79 V before the strobe and
 the tails of 16 sense latches pulled it to 0.55 V. The REF input device was then
-below its threshold, so full matches read 0. The dummy is now sized for about
-0.6 VDD (1.1 V at tt). The kickback itself (about 0.2 V on REF and on a held ML)
-is still there and is the largest term in the hazard margin.
+below its threshold, so full matches read 0. Raising REF to 1.2 V kept the flags
+right at tt, but the kick still took REF to 0.6 V and a full match needed 0.7 ns to
+resolve, which put clock to flag at 2.67 ns.
+
+The kick is the channel charge that each input device gives up as the tail falls,
+about Cox W L (V_in - Vt). Each input now also gates a copy of its input device
+whose source and drain are SAE. As SAE rises, the copy's channel forms while SAE is
+below V_in - Vt and takes the same charge from the input, so the two cancel at any
+input level and corner. REF now stays within 20 mV of its level before the strobe,
+a full match resolves in 0.15 ns at tt, and a held ML no longer drops by 0.3 V.
+The copies double the SAE load, so the SAE buffer gained a stage (44/22 um at the
+end).
+
+REF ratio moved with the corner
+-------------------------------
+
+The first dummy was a MOS capacitor. Its capacitance depends on how far it is
+inverted, so the REF fraction rose from 0.69 VDD at tt to about 0.85 VDD at
+ss_cold, where every race then read as a match (hazard margin -42 mV). The dummy is
+now a 12 x 12 um MIM capacitor. REF sits at 0.70 VDD at tt and 0.75 VDD at ss_cold,
+and the hazard margin holds at every corner.
+
+Array cells without a supply
+----------------------------
+
+In the macro every cell sat with both storage nodes near 0 V and no write took. The
+cells' VDD had become a floating node named ``{vdd}``: ngspice reads a subcircuit
+port near the 100th place as a parameter when its name is also a parameter's, and
+signoff defines ``vdd``. cam_array had 102 ports with VDD as the 100th. Its supplies
+now lead the port list. The hazard bench, which has no cam_array, never showed it.
 
 Race after misses that charged VG
 ---------------------------------

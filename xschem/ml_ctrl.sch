@@ -70,8 +70,8 @@ C {lab_pin.sym} 660 -30 0 1 {name=l31 lab=X}
 C {lab_pin.sym} 620 0 0 0 {name=l32 lab=M1B}
 C {lab_pin.sym} 660 30 0 1 {name=l33 lab=VSS}
 T {0.8/0.15 own tail, VG never reaches ML} 685 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -160 0 0 {name=MPR W=0.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -160 0 0 {name=MPR W=1.2 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -190 0 1 {name=l34 lab=VDDML}
 C {lab_pin.sym} 940 -160 0 0 {name=l35 lab=M2}
 C {lab_pin.sym} 980 -130 0 1 {name=l36 lab=ML}
-T {0.6/0.15 level restore after a race} 1005 -165 0 0 0.2 0.2 {}
+T {1.2/0.15 level restore, lifts a raced ML before the strobe} 1005 -165 0 0 0.2 0.2 {}

@@ -85,8 +85,7 @@ C {lab_pin.sym} 980 -190 0 1 {name=l40 lab=REF}
 C {lab_pin.sym} 940 -160 0 0 {name=l41 lab=M1B}
 C {lab_pin.sym} 980 -130 0 1 {name=l42 lab=RD}
 T {4/0.15 joins REF and the dummy in 0.1 ns} 1005 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1280 -160 0 0 {name=MCD W=5 L=2 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -190 0 1 {name=l43 lab=VDDML}
-C {lab_pin.sym} 1260 -160 0 0 {name=l44 lab=RD}
-C {lab_pin.sym} 1300 -130 0 1 {name=l45 lab=VDDML}
-T {5/2 dummy, sets REF near 0.6 VDD, inverted over its range} 1325 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -160 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1280 -190 0 1 {name=l43 lab=RD}
+C {lab_pin.sym} 1280 -130 0 1 {name=l44 lab=VSS}
+T {12 x 12 MIM, dummy, linear so the REF ratio holds at every corner} 1325 -165 0 0 0.2 0.2 {}

@@ -136,3 +136,16 @@ C {lab_pin.sym} 2020 70 0 1 {name=l81 lab=Q}
 C {lab_pin.sym} 1980 100 0 0 {name=l82 lab=QB}
 C {lab_pin.sym} 2020 130 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 2020 100 0 1 {name=l84 lab=VSS}
+T {Kickback cancel: each input also gates a copy of its input device whose channel is SAE, so the channel charge SAE gives the input as it rises matches what the falling tail takes away.} -300 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 550 0 0 {name=MKP L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8/0.15, copy of MINP, kickback cancel} -260 585 0 0 0.15 0.15 {}
+C {lab_pin.sym} -280 520 0 1 {name=l85 lab=SAE}
+C {lab_pin.sym} -320 550 0 0 {name=l86 lab=INP}
+C {lab_pin.sym} -280 580 0 1 {name=l87 lab=SAE}
+C {lab_pin.sym} -280 550 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=MKN L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8/0.15, copy of MINN, kickback cancel} 340 585 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 520 0 1 {name=l89 lab=SAE}
+C {lab_pin.sym} 280 550 0 0 {name=l90 lab=INN}
+C {lab_pin.sym} 320 580 0 1 {name=l91 lab=SAE}
+C {lab_pin.sym} 320 550 0 1 {name=l92 lab=VSS}

@@ -228,23 +228,43 @@ C {lab_pin.sym} 20 810 0 1 {name=l124 lab=DET}
 C {lab_pin.sym} -20 840 0 0 {name=l125 lab=M2R}
 C {lab_pin.sym} 20 870 0 1 {name=l126 lab=VSS}
 T {4/0.15 trip near 0.45 V} 45 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 700 0 0 {name=MPS5 W=3 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 700 0 0 {name=MPS2 W=2 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 670 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 300 700 0 0 {name=l128 lab=DET}
-C {lab_pin.sym} 340 730 0 1 {name=l129 lab=SA2}
-T {3/0.15 taper} 365 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 840 0 0 {name=MNS5 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 810 0 1 {name=l130 lab=SA2}
+C {lab_pin.sym} 340 730 0 1 {name=l129 lab=SA1}
+T {2/0.15 taper, fan-out 3} 365 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 840 0 0 {name=MNS2 W=1 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 810 0 1 {name=l130 lab=SA1}
 C {lab_pin.sym} 300 840 0 0 {name=l131 lab=DET}
 C {lab_pin.sym} 340 870 0 1 {name=l132 lab=VSS}
-T {1.5/0.15 taper} 365 835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 640 700 0 0 {name=MPS6 W=12 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+T {1/0.15 taper} 365 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 700 0 0 {name=MPS3 W=6 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 670 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 620 700 0 0 {name=l134 lab=SA2}
-C {lab_pin.sym} 660 730 0 1 {name=l135 lab=SAE}
-T {12/0.15 16 sense latches, 125 fF} 685 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 640 840 0 0 {name=MNS6 W=6 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 810 0 1 {name=l136 lab=SAE}
-C {lab_pin.sym} 620 840 0 0 {name=l137 lab=SA2}
+C {lab_pin.sym} 620 700 0 0 {name=l134 lab=SA1}
+C {lab_pin.sym} 660 730 0 1 {name=l135 lab=SA2}
+T {6/0.15 taper} 685 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 840 0 0 {name=MNS3 W=3 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 810 0 1 {name=l136 lab=SA2}
+C {lab_pin.sym} 620 840 0 0 {name=l137 lab=SA1}
 C {lab_pin.sym} 660 870 0 1 {name=l138 lab=VSS}
-T {6/0.15 16 sense latches} 685 835 0 0 0.2 0.2 {}
+T {3/0.15 taper} 685 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 700 0 0 {name=MPS4 W=16 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 670 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} 940 700 0 0 {name=l140 lab=SA2}
+C {lab_pin.sym} 980 730 0 1 {name=l141 lab=SA3}
+T {16/0.15 taper} 1005 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 840 0 0 {name=MNS4 W=8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 810 0 1 {name=l142 lab=SA3}
+C {lab_pin.sym} 940 840 0 0 {name=l143 lab=SA2}
+C {lab_pin.sym} 980 870 0 1 {name=l144 lab=VSS}
+T {8/0.15 taper} 1005 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 700 0 0 {name=MPS5 W=44 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 670 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 1260 700 0 0 {name=l146 lab=SA3}
+C {lab_pin.sym} 1300 730 0 1 {name=l147 lab=SAE}
+T {44/0.15 16 sense latches with their kickback copies, about 0.6 pF} 1325 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 840 0 0 {name=MNS5 W=22 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 810 0 1 {name=l148 lab=SAE}
+C {lab_pin.sym} 1260 840 0 0 {name=l149 lab=SA3}
+C {lab_pin.sym} 1300 870 0 1 {name=l150 lab=VSS}
+T {22/0.15 16 sense latches} 1325 835 0 0 0.2 0.2 {}
