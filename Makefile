@@ -9,7 +9,7 @@ CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl sense_latch sl_driver \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice
 
-.PHONY: all setup netlists stimuli sim test unit signoff clean
+.PHONY: all setup netlists stimuli sim test unit signoff plots clean
 
 all: setup netlists stimuli
 
@@ -44,6 +44,11 @@ build/stim/hazard.spice: tests/cases/hazard_sequence.txt bench/stim.tcl bench/li
 # Macro bench at typical
 sim: all
 	signoff sim $(CONFIG) macro --corner tt
+
+# datasheet plot from the hazard bench at typical (needs Debian's gnuplot-nox)
+plots: all
+	signoff sim $(CONFIG) hazard --corner tt --samples 0
+	gnuplot -c doc/plots/race.gp build/signoff/bulseg.sim.hazard/spec/hazard/tt/hazard.dat doc/plots/race_tt.png
 
 unit: setup
 	tclsh tests/all.tcl
