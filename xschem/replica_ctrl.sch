@@ -46,10 +46,10 @@ C {lab_pin.sym} 1580 -400 0 0 {name=l17 lab=PREB}
 C {lab_pin.sym} 1620 -370 0 1 {name=l18 lab=REF}
 T {2.0/0.15 REF carries 16 latch inputs} 1645 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -160 0 0 {name=MPI W=1.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l19 lab=VDDML}
+C {lab_pin.sym} 20 -190 0 1 {name=l19 lab=M1BP}
 C {lab_pin.sym} -20 -160 0 0 {name=l20 lab=M1}
 C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=M1B}
-T {1.0/0.15 as ml_ctrl} 45 -165 0 0 0.2 0.2 {}
+T {1.0/0.15 as ml_ctrl, M1B is NOR2(M1, PRE)} 45 -165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l22 lab=M1B}
 C {lab_pin.sym} -20 0 0 0 {name=l23 lab=M1}
@@ -89,3 +89,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -160 0 0 {name=CD model=cap_mim_m3_1 W=12
 C {lab_pin.sym} 1280 -190 0 1 {name=l43 lab=RD}
 C {lab_pin.sym} 1280 -130 0 1 {name=l44 lab=VSS}
 T {12 x 12 MIM, dummy, linear so the REF ratio holds at every corner} 1325 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 160 0 0 {name=MPIP W=4 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l45 lab=VDDML}
+C {lab_pin.sym} -20 160 0 0 {name=l46 lab=PRE}
+C {lab_pin.sym} 20 190 0 1 {name=l47 lab=M1BP}
+T {4/0.15 in series with MPI, wide so the replica M1B still rises as a row's} 45 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 160 0 0 {name=MNIP W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 130 0 1 {name=l48 lab=M1B}
+C {lab_pin.sym} 300 160 0 0 {name=l49 lab=PRE}
+C {lab_pin.sym} 340 190 0 1 {name=l50 lab=VSS}
+T {0.42/0.15 drops M1B as precharge starts, so MNSH and N3 are off while REF, VG and RD are reset} 365 155 0 0 0.2 0.2 {}

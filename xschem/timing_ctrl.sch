@@ -58,16 +58,16 @@ C {lab_pin.sym} 980 -490 0 1 {name=l22 lab=BLPREB}
 C {lab_pin.sym} 940 -460 0 0 {name=l23 lab=CLKB}
 C {lab_pin.sym} 980 -430 0 1 {name=l24 lab=VSS}
 T {1.5/0.15 32 bitline precharge gates} 1005 -465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1280 -600 0 0 {name=MP4 W=3 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 -600 0 0 {name=MP4 W=6 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -630 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1260 -600 0 0 {name=l26 lab=CLKI}
-C {lab_pin.sym} 1300 -570 0 1 {name=l27 lab=PB1}
-T {3/0.15 predriver} 1325 -605 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 -570 0 1 {name=l27 lab=PB1A}
+T {6/0.15 predriver NOR2, in series with MP13} 1325 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1280 -460 0 0 {name=MN4 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -490 0 1 {name=l28 lab=PB1}
 C {lab_pin.sym} 1260 -460 0 0 {name=l29 lab=CLKI}
 C {lab_pin.sym} 1300 -430 0 1 {name=l30 lab=VSS}
-T {1.5/0.15 predriver} 1325 -465 0 0 0.2 0.2 {}
+T {1.5/0.15 predriver NOR2} 1325 -465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1600 -600 0 0 {name=MP5 W=6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -630 0 1 {name=l31 lab=VDDML}
 C {lab_pin.sym} 1580 -600 0 0 {name=l32 lab=PB1}
@@ -82,22 +82,22 @@ C {sky130_fd_pr/pfet3_01v8.sym} 0 -250 0 0 {name=MP7 W=1 L=0.15 nf=1 mult=1 body
 C {lab_pin.sym} 20 -280 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -20 -250 0 0 {name=l38 lab=PREB}
 C {lab_pin.sym} 20 -220 0 1 {name=l39 lab=SN}
-T {1/0.15 NAND2} 45 -255 0 0 0.2 0.2 {}
+T {1/0.15 NAND3} 45 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -110 0 0 {name=MP8 W=1 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -140 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} -20 -110 0 0 {name=l41 lab=SE}
 C {lab_pin.sym} 20 -80 0 1 {name=l42 lab=SN}
-T {1/0.15 NAND2} 45 -115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 -250 0 0 {name=MN7 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {1/0.15 NAND3} 45 -115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 -250 0 0 {name=MN7 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -280 0 1 {name=l43 lab=SN}
 C {lab_pin.sym} 300 -250 0 0 {name=l44 lab=PREB}
 C {lab_pin.sym} 340 -220 0 1 {name=l45 lab=SN1}
-T {1.5/0.15 NAND2} 365 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 -110 0 0 {name=MN8 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -140 0 1 {name=l46 lab=SN1}
+T {2/0.15 NAND3, three in series} 365 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 -110 0 0 {name=MN8 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -140 0 1 {name=l46 lab=SN2}
 C {lab_pin.sym} 300 -110 0 0 {name=l47 lab=SE}
 C {lab_pin.sym} 340 -80 0 1 {name=l48 lab=VSS}
-T {1.5/0.15 NAND2} 365 -115 0 0 0.2 0.2 {}
+T {2/0.15 NAND3, three in series} 365 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 640 -250 0 0 {name=MP9 W=2 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -280 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 620 -250 0 0 {name=l50 lab=SN}
@@ -268,3 +268,24 @@ C {lab_pin.sym} 1300 810 0 1 {name=l148 lab=SAE}
 C {lab_pin.sym} 1260 840 0 0 {name=l149 lab=SA3}
 C {lab_pin.sym} 1300 870 0 1 {name=l150 lab=VSS}
 T {22/0.15 16 sense latches} 1325 835 0 0 0.2 0.2 {}
+T {Precharge waits for the searchlines. CLKI ends SLEN at the falling edge, and PREB falls only once SLEN has, so no compare path still conducts when the precharge devices turn on.} 0 940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 1040 0 0 {name=MP14 W=1 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l151 lab=VDD}
+C {lab_pin.sym} -20 1040 0 0 {name=l152 lab=CLKI}
+C {lab_pin.sym} 20 1070 0 1 {name=l153 lab=SN}
+T {1/0.15 NAND3} 45 1035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 1040 0 0 {name=MN14 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1010 0 1 {name=l154 lab=SN1}
+C {lab_pin.sym} 300 1040 0 0 {name=l155 lab=CLKI}
+C {lab_pin.sym} 340 1070 0 1 {name=l156 lab=SN2}
+T {2/0.15 NAND3, three in series} 365 1035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 1040 0 0 {name=MP13 W=6 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 1 {name=l157 lab=PB1A}
+C {lab_pin.sym} 1260 1040 0 0 {name=l158 lab=SLEN}
+C {lab_pin.sym} 1300 1070 0 1 {name=l159 lab=PB1}
+T {6/0.15 predriver NOR2, last input next to PB1} 1325 1035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 1040 0 0 {name=MN13 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 1 {name=l160 lab=PB1}
+C {lab_pin.sym} 1580 1040 0 0 {name=l161 lab=SLEN}
+C {lab_pin.sym} 1620 1070 0 1 {name=l162 lab=VSS}
+T {0.42/0.15 holds PB1 low until SLEN falls} 1645 1035 0 0 0.2 0.2 {}
