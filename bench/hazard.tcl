@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
 source [file join $here lib sequence.tcl]
+source [file join $here lib post.tcl]
 
 namespace eval hazard {
     variable word 15
@@ -80,18 +81,9 @@ proc hazard::main {directory sequence_file} {
     }
     lassign [dict get $figures worst] margin index label
     puts "least margin in cycle $index ($label)"
-    foreach name {margin_mv match_margin_mv} {
-        puts [format "%s = %.4g" $name [dict get $figures $name]]
-    }
+    post::print $figures {margin_mv match_margin_mv}
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "hazard: SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {hazard::main $env(SIGNOFF_DIR) [file join $here .. tests cases hazard_sequence.txt]} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[post::invoked [info script]]} {
+    post::run hazard hazard::main [file join $here .. tests cases hazard_sequence.txt]
 }

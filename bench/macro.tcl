@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
 source [file join $here lib sequence.tcl]
+source [file join $here lib post.tcl]
 
 namespace eval macro {}
 
@@ -81,18 +82,9 @@ proc macro::main {directory sequence_file} {
     foreach miss [lrange [dict get $figures misses] 0 19] {
         puts "miss: $miss"
     }
-    foreach name {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns} {
-        puts [format "%s = %.4g" $name [dict get $figures $name]]
-    }
+    post::print $figures {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns}
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "macro: SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {macro::main $env(SIGNOFF_DIR) [file join $here .. tests cases macro_sequence.txt]} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[post::invoked [info script]]} {
+    post::run macro macro::main [file join $here .. tests cases macro_sequence.txt]
 }

@@ -1,6 +1,7 @@
 # Offset of the sense latch from the ramp in offset.spice
 
 source [file join [file dirname [file normalize [info script]]] lib wave.tcl]
+source [file join [file dirname [file normalize [info script]]] lib post.tcl]
 
 namespace eval offset {}
 
@@ -80,14 +81,10 @@ proc offset::measure_file {path} {
     return [measure [wave::load $path]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "offset: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {offset::measure_file [file join $env(SIGNOFF_DIR) offset.txt]} value]} {
-        puts stderr $value
-        exit 1
-    }
-    puts [format "offset_mv = %.3f" $value]
+proc offset::main {directory} {
+    puts [format "offset_mv = %.3f" [measure_file [file join $directory offset.txt]]]
+}
+
+if {[post::invoked [info script]]} {
+    post::run offset offset::main
 }

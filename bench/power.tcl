@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
 source [file join $here lib sequence.tcl]
+source [file join $here lib post.tcl]
 source [file join $here macro.tcl]
 
 namespace eval power {}
@@ -62,18 +63,9 @@ proc power::measure {wave cycles} {
 
 proc power::main {directory sequence_file} {
     set figures [measure [wave::load [file join $directory power.dat]] [sequence::load $sequence_file]]
-    foreach name {searches flags_correct_pct ml_energy_fj power_mw} {
-        puts [format "%s = %.4g" $name [dict get $figures $name]]
-    }
+    post::print $figures {searches flags_correct_pct ml_energy_fj power_mw}
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "power: SIGNOFF_DIR is not set"
-        exit 2
-    }
-    if {[catch {power::main $env(SIGNOFF_DIR) [file join $here .. tests cases power_sequence.txt]} message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[post::invoked [info script]]} {
+    post::run power power::main [file join $here .. tests cases power_sequence.txt]
 }

@@ -70,7 +70,7 @@ because N3 had to empty VG before M2 could fall, while the replica, whose NAND
 segment always matches, started every search with VG at 0 V. The replica's VG is
 now precharged through an NMOS to VDD less a threshold, as repeated misses leave a
 row's VG, so SAE waits for the slowest race. N3 went from 1.2 to 2 um in every row
-and in the replica. The same race now keeps 373 mV.
+and in the replica.
 
 Sense-latch hysteresis
 ----------------------
@@ -87,3 +87,14 @@ At ss_cold the offset bench first read Q while the SR latch was still resolving 
 near-zero input, and the post-processor stopped on an undecided level. Q is now
 read just before the next strobe, since the SR latch keeps resolving while the
 StrongARM resets.
+
+Precharge fought the compare paths
+----------------------------------
+
+The first power run drew 158.5 fJ a word from VDDML, and 144 fJ of it came after CLK
+fell. PREB fell before SLEN and the searchlines, so for a few hundred picoseconds
+the precharge devices fed rows whose chains and NOR cells still conducted, and in
+the replica, whose chain conducts in every search, REF's precharge device fed the
+dummy's reset device through the share switch. SLEN now falls with CLK and PREB is
+CLK or SLEN, so precharge starts only once SLEN is low, and the replica's M1B is held
+low while PRE is high. That removed about 38 fJ a word.

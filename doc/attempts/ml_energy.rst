@@ -18,3 +18,72 @@ from 0.7 VDD, near 30 fJ a word), the replica's nodes and every row's partly
 discharged chain nodes, and the current stays near 0.6 mA for 0.5 ns after its
 peak. PREB falls before SLEN and the searchlines, so precharge devices fight
 compare paths that still conduct at the start of the low phase.
+
+Attempt 2: precharge only after the searchlines fall
+----------------------------------------------------
+
+SLEN now falls with CLK, and PREB is CLK or SLEN, so PREB falls only once SLEN has,
+and no compare path still conducts when the precharge devices turn on. The replica's
+M1B is forced low while PRE is high, so MNSH and N3 turn off at the start of
+precharge and REF's precharge device no longer feeds the dummy's reset device.
+Result on the power bench at tt: 120 fJ (macro power 2.125 mW).
+
+A hand deck with four rows, the replica, timing_ctrl, the 16 sense latches and the
+key latches, with one VDDML source for each block, reproduces the power bench within
+1.5 fJ and splits the 120 fJ a word as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Attempt 1 (fJ)
+     - Attempt 2 (fJ)
+   * - PREB driver, 102 precharge gates
+     - 15.3
+     - 14.3
+   * - row chain nodes M1 and C1 to C3, partial matches and crowbar
+     - about 55
+     - 30.4
+   * - row M2 and the rest of the row
+     - about 23
+     - about 23
+   * - REF recharge, about 0.33 pF from 0.95 V
+     - 30.7
+     - 29.1
+   * - replica M2R
+     - 11.4
+     - 9.8
+   * - replica chain
+     - 12.5
+     - 8.0
+   * - replica VG
+     - 8.7
+     - 3.9
+   * - replica M1B and PRE inverters
+     - about 2
+     - 3.2
+
+The 38 fJ saved was crowbar. There is no DC path on VDDML: the 20 to 50 uA floor is
+REF and M2R still recharging at the end of the cycle.
+
+Attempt 3: REF precharged to VDD less a threshold
+-------------------------------------------------
+
+REF was precharged through an NMOS gated by PRE, with the dummy cut to 6 x 6 um so
+that the shared level stayed near the old one. On the hand deck above this saved
+about 21 fJ (about 100 fJ a word), but the hazard bench at ss_cold gave a match
+margin of -10 to -100 mV: REF sat at 0.96 V, a full match resolved in about 0.35 ns,
+and at ss_cold the strobe fires about 0.5 ns after CLK falls, so ML had started to
+precharge inside the sense window. The change was not kept.
+
+Where this leaves the row
+-------------------------
+
+With the crowbar gone, what remains is switching that the architecture needs: REF's
+recharge (29 fJ), the replica, which moves every search (22 fJ), the PREB gate load
+(14 fJ), the chain nodes, precharged every cycle (30 fJ), and the rest of the rows
+(23 fJ), about 118 fJ in all. The plan's 64 fJ budget counted 20 fJ for the whole
+replica share. Reaching 75 fJ needs another way of making REF (a smaller REF load
+than 16 latch inputs with their kickback copies, or a REF that is not recharged from
+the rail every search) or a chain whose nodes are not all precharged every cycle, and
+both reopen rows that are met now.

@@ -66,7 +66,8 @@ set up before CLK rises and held for the clock buffer's delay after it.
 
 While CLK is low every row precharges M1, the chain nodes C1 to C3, M2 and ML, both
 lines of each searchline pair are low and the bitlines are precharged. At the rising
-edge PREB goes high and SLEN follows, and the searchline drivers put the key out
+edge PREB goes high and SLEN follows; at the falling edge SLEN drops first and PREB
+follows, so precharge never fights a compare path. The searchline drivers put the key out
 (swapped in the NAND columns, so a NAND cell conducts on a match). A row whose NAND
 segment matches pulls M1 low, which turns on the NOR tail N3 and the fast pull-down
 N4/N5 of ML. If the NOR segment matches too, ML falls; if a NOR bit misses, M2 falls
