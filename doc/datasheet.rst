@@ -50,7 +50,8 @@ undefined until the first search.
 Characteristics
 ---------------
 
-From ``signoff run signoff/bulseg.toml`` at commit 8b5f9fb, schematic.
+From ``signoff run signoff/bulseg.toml`` at commit e2040fe, schematic with wire
+estimates.
 
 .. list-table::
    :header-rows: 1
@@ -63,47 +64,68 @@ From ``signoff run signoff/bulseg.toml`` at commit 8b5f9fb, schematic.
      - fs_hot
      - Limit
    * - Clock to flag (ns)
-     - 2.22
-     - 3.18
-     - 1.80
-     - 2.65
-     - 2.94
+     - 2.31
+     - 3.29
+     - 1.86
+     - 2.75
+     - 3.01
      - 2.5
    * - Clock to matching ML at 50% (ns)
-     - 1.29
-     - 1.82
-     - 1.05
-     - 1.51
-     - 1.77
+     - 1.36
+     - 1.89
+     - 1.10
+     - 1.59
+     - 1.84
      - 1.2 at tt (stretch)
    * - Hazard margin, nominal (mV)
-     - 479
-     - 310
-     - 550
-     - 401
-     - 290
+     - 494
+     - 360
+     - 551
+     - 379
+     - 324
      - 250
+   * - Hazard margin, least of 30 mismatch samples (mV)
+     - 459
+     - 331
+     - 511
+     - 353
+     - 295
+     - 250
+   * - Sense-latch offset sigma, 30 samples (mV)
+     - 9.1
+     - 8.2
+     - 10.1
+     - 8.5
+     - 9.0
+     - 12
+   * - REF just before the strobe (fraction of VDD)
+     - 0.55
+     - 0.54
+     - 0.56
+     - 0.54
+     - 0.58
+     -
    * - Matchline energy per word per search (fJ)
-     - 158.5
+     - 120
      -
      -
      -
      -
      - 75 at tt
    * - Macro power at 200 MHz, random keys (mW)
-     - 2.23
+     - 2.13
      -
      -
      -
      -
      - 3 at tt
 
-The mismatch margin over 30 samples was at least 262 mV (fs_hot), and the sense-latch
-offset sigma over 30 samples at most 10.1 mV (ff_hot). Area is not reported until
-the array is drawn.
+Energy and power are simulated at tt only. Area is not reported until the array is
+drawn.
 
 .. image:: plots/race_tt.png
 
-The plot shows word 15 in the hazard bench at tt: a search that misses the NAND
-segment and all 12 NOR bits leaves VG near 1.1 V, and the race on bit 15 that follows
-dips ML, which the restore device lifts before SAE, so MATCH15 stays low.
+The plot (``make plots``, hazard bench at tt on the schematic, same design) shows
+word 15. A search that misses the NAND segment and all 12 NOR bits leaves VG near
+1.1 V, and the race on bit 15 that follows dips ML, which the restore device lifts
+before SAE, so MATCH15 stays low.

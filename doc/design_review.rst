@@ -31,9 +31,10 @@ First review
      - REF loaded by 16 latch inputs (about 110 fF) moves only 60 mV with a
        row-sized pull-down.
      - blocks hazard_margin
-     - REF has its own generator sized against its own load. It is now made by
-       charge sharing with a dummy capacitance (see below), which also sets its
-       level by a ratio.
+     - REF has its own generator sized against its own load. It is made by
+       charge sharing with a MIM dummy, which sets its level by a ratio of
+       capacitances (Design failures, REF ratio moved with the corner), and each
+       latch input carries a kickback-cancel copy.
      - hazard bench, all 16 latches on REF; hazard_margin and
        hazard_margin_mismatch.
    * - 3

@@ -47,10 +47,10 @@ REF ratio moved with the corner
 -------------------------------
 
 The first dummy was a MOS capacitor. Its capacitance depends on how far it is
-inverted, so the REF fraction rose from 0.69 VDD at tt to about 0.85 VDD at
-ss_cold, where every race then read as a match (hazard margin -42 mV). The dummy is
-now a 12 x 12 um MIM capacitor. REF sits at 0.70 VDD at tt and 0.75 VDD at ss_cold,
-and the hazard margin holds at every corner.
+inverted, so the REF fraction, 0.69 VDD at tt, rose at ss_cold, where every race
+then read as a match (hazard margin -42 mV). The dummy is now a 12 x 12 um MIM
+capacitor. Just before the strobe REF sits at 0.54 to 0.58 VDD over the five
+corners, and the hazard margin holds at every corner.
 
 Array cells without a supply
 ----------------------------

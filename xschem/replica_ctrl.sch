@@ -99,3 +99,5 @@ C {lab_pin.sym} 340 130 0 1 {name=l48 lab=M1B}
 C {lab_pin.sym} 300 160 0 0 {name=l49 lab=PRE}
 C {lab_pin.sym} 340 190 0 1 {name=l50 lab=VSS}
 T {0.42/0.15 drops M1B as precharge starts, so MNSH and N3 are off while REF, VG and RD are reset} 365 155 0 0 0.2 0.2 {}
+T {REF by charge sharing: at the replica's NAND match REF meets the dummy CD, which precharge emptied, so REF lands near 0.55 VDD at every corner.
+VG is precharged to VDD less a threshold, as repeated misses leave a row's VG, so the strobe waits for the slowest race.} -400 -620 0 0 0.25 0.25 {}

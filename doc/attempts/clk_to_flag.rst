@@ -23,3 +23,8 @@ at tt, 1.80 ns at ff_hot, 2.65 ns at sf_cold, 2.94 ns at fs_hot and 3.18 ns at
 ss_cold. At ss_cold SAE rises 2.7 ns after CLK: the searchline enable, the 8-high
 NAND chain of the replica and its M2 discharge all slow by about 1.5x against tt, so
 the strobe path itself, not the latch, is now the limit.
+
+After the precharge change of the matchline energy attempts (attempt 2 there), the
+same run at commit e2040fe gives 2.31 ns at tt, 1.86 ns at ff_hot, 2.75 ns at
+sf_cold, 3.01 ns at fs_hot and 3.29 ns at ss_cold. The three-input SLEN gate and the
+series PMOS of the PREB predriver probably account for the 90 ps lost at tt.

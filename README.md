@@ -25,27 +25,28 @@ the reference generator uses one of the kit's MIM capacitors.
 
 ## Results
 
-Figures from `signoff run signoff/bulseg.toml` at commit 8b5f9fb, every one on the
-schematic with wire estimates at 0.2 fF/um. Nothing is extracted yet and the model is
-not built yet. The verdict of that run was SIGNOFF FAIL only because five met rows were
-still on the pending list; the unmet rows are in `signoff/pending`.
+Figures from `signoff run signoff/bulseg.toml` at commit e2040fe (verdict SIGNOFF
+OPEN), every one on the schematic with wire estimates at 0.2 fF/um. Nothing is
+extracted yet and the model is not built yet. The unmet rows are in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | every flag correct at 200 MHz, typical | 100% | 100% (656 flags) | tt | schematic | met |
 | every flag correct at 200 MHz | 100% | 100% (656 flags) | all five corners | schematic | met |
-| search clock to latched flag | at most 2.5 ns | 3.18 ns | ss_cold (2.22 ns at tt) | schematic | missed |
-| hazard margin, race and charge sharing | at least 250 mV | 289.5 mV | fs_hot | schematic | met |
-| hazard margin, 30 mismatch samples | at least 250 mV | 262.1 mV | fs_hot, sample 23 | schematic | met |
-| sense-latch offset sigma | at most 12 mV | 10.1 mV | ff_hot | schematic | met |
-| matchline energy per word per search | at most 75 fJ | 158.5 fJ | tt | schematic | missed |
-| macro power at 200 MHz | at most 3 mW | 2.23 mW | tt | schematic | met |
+| search clock to latched flag | at most 2.5 ns | 3.29 ns | ss_cold (2.31 ns at tt) | schematic | missed |
+| hazard margin, race and charge sharing | at least 250 mV | 324 mV | fs_hot | schematic | met |
+| hazard margin, 30 mismatch samples | at least 250 mV | 295 mV | fs_hot, sample 17 | schematic | met |
+| sense-latch offset sigma, 30 samples | at most 12 mV | 10.1 mV | ff_hot | schematic | met |
+| matchline energy per word per search | at most 75 fJ | 120 fJ | tt | schematic | missed |
+| macro power at 200 MHz | at most 3 mW | 2.13 mW | tt | schematic | met |
 | model against transistors, match delay | at most 15% | | | model | not built |
-| match delay (stretch) | at most 1.2 ns | 1.29 ns | tt | schematic | missed, gates nothing |
+| match delay (stretch) | at most 1.2 ns | 1.36 ns | tt | schematic | missed, gates nothing |
 | self-test rows (bench, reset, slack, route, co-simulation) | | | | | not built |
 
 The specification binds clock to flag, the mismatch margin and the typical function
 row on the extracted array, so these stay open until cam_row and cam_array are drawn.
+The Bulseg datasheet in doc/ gives the figures at each corner.
 
 ## Pins
 
@@ -77,7 +78,7 @@ The replica row always matches its NAND segment and always misses its farthest N
 bit, with its VG precharged as repeated misses leave a real row's VG, so its M2
 (M2R) falls no sooner than the slowest race. timing_ctrl raises SAE once M2R is near
 ground. At the replica's NAND match, REF meets an emptied MIM capacitor and settles
-near 0.7 VDD, and the 16 StrongARM latches compare each ML with REF. Each latch input
+near 0.55 VDD at every corner, and the 16 StrongARM latches compare each ML with REF. Each latch input
 also drives a copy of its input device whose channel is SAE, which cancels the
 kickback of the latch tail on ML and REF.
 
@@ -107,7 +108,7 @@ One run of each bench at tt takes this much CPU time on this machine:
 | hazard | one row, the replica, 16 latches, timing, 21 cycles | 0.5 min |
 | offset | one sense latch, 161 strobes | 5 s |
 
-A whole `signoff run` took 22 minutes on 8 cores (120 CPU minutes).
+A whole `signoff run` took 19 minutes on 8 cores (113 CPU minutes).
 
 Most of the macro and power time is ngspice expanding the kit's transistor
 subcircuits (each carries its own binned models), not the transient itself.
