@@ -38,8 +38,9 @@ The kick is the channel charge that each input device gives up as the tail falls
 about Cox W L (V_in - Vt). Each input now also gates a copy of its input device
 whose source and drain are SAE. As SAE rises, the copy's channel forms while SAE is
 below V_in - Vt and takes the same charge from the input, so the two cancel at any
-input level and corner. REF now stays within 20 mV of its level before the strobe,
-a full match resolves in 0.15 ns at tt, and a held ML no longer drops by 0.3 V.
+input level and corner. In the hazard bench at tt, REF now comes back to within a
+few tens of millivolts of its level before the strobe once SAE is high, a full match
+resolves in about 0.1 ns, and a held ML no longer drops by 0.3 V.
 The copies double the SAE load, so the SAE buffer gained a stage (44/22 um at the
 end).
 
