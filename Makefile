@@ -4,14 +4,15 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/bulseg.toml
 
+# leaf schematics; cam10t, the tie cells and the row controllers reach signoff through the drawn rows
 CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl sense_latch sl_driver \
          write_driver wl_decoder timing_ctrl in_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice
+STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/compare.spice
 
 .PHONY: all setup netlists stimuli sim test unit signoff plots clean
 
-all: setup netlists stimuli
+all: setup netlists stimuli layout
 
 # Debian packages the flow needs beyond the kit's tools; xschem wants $(HOME)/.xschem
 setup:
@@ -41,6 +42,11 @@ build/stim/hazard.spice: tests/cases/hazard_sequence.txt bench/stim.tcl bench/li
 	@mkdir -p build/stim
 	tclsh bench/stim.tcl $< $@ xrow 15
 
+# the hazard bench's stand-in rows follow the cell's compare width
+build/stim/compare.spice: build/xschem/cam10t.spice bench/compare.tcl
+	@mkdir -p build/stim
+	tclsh bench/compare.tcl $< $@
+
 # Macro bench at typical
 sim: all
 	signoff sim $(CONFIG) macro --corner tt
@@ -65,3 +71,6 @@ test: all
 
 clean:
 	rm -rf build
+
+# layout of the drawn core
+-include layout/layout.mk

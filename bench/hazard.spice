@@ -3,11 +3,17 @@ Bulseg hazard bench: critical row, race replica and 16 sense latches on REF
 .include ../netlist/cam_row.spice
 .include ../netlist/replica_row.spice
 .include ../build/stim/hazard.spice
+.include ../build/stim/compare.spice
 
 vvdd vdd 0 {vdd}
 vvddml vddml 0 {vdd}
 
-xtiming clk se we m2r preb slen wlen blpreb sae gn vdd vddml 0 timing_ctrl
+xtiming clk se we m2r dsl preb slen wlen blpreb sae gn vdd vddml 0 timing_ctrl
+
+* dummy searchline as in the macro
+xdsl vdd slen dsl dslx vdd 0 sl_driver
+xdsl_load 0 dsl 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={17*compare_w} nf=1 ad={0.29*17*compare_w} as={0.29*17*compare_w} pd={2*(17*compare_w+0.29)} ps={2*(17*compare_w+0.29)}
+cw_dsl dsl 0 10f
 
 * searchline drivers, NAND columns swapped as in the macro
 xsl0 key0 slen slb0 sl0 vdd 0 sl_driver
@@ -67,69 +73,69 @@ cmatch14 match14 0 10f
 cmatch15 match15 0 10f
 
 * the other 15 rows: one compare gate each on every searchline, 0.6 fF of wire each
-xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl0 sl0 0 9f
-xload_slb0 0 slb0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb0 0 slb0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb0 slb0 0 9f
-xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl1 0 sl1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl1 sl1 0 9f
-xload_slb1 0 slb1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb1 0 slb1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb1 slb1 0 9f
-xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl2 0 sl2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl2 sl2 0 9f
-xload_slb2 0 slb2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb2 0 slb2 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb2 slb2 0 9f
-xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl3 0 sl3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl3 sl3 0 9f
-xload_slb3 0 slb3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb3 0 slb3 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb3 slb3 0 9f
-xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl4 0 sl4 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl4 sl4 0 9f
-xload_slb4 0 slb4 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb4 0 slb4 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb4 slb4 0 9f
-xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl5 0 sl5 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl5 sl5 0 9f
-xload_slb5 0 slb5 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb5 0 slb5 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb5 slb5 0 9f
-xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl6 0 sl6 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl6 sl6 0 9f
-xload_slb6 0 slb6 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb6 0 slb6 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb6 slb6 0 9f
-xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl7 0 sl7 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl7 sl7 0 9f
-xload_slb7 0 slb7 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb7 0 slb7 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb7 slb7 0 9f
-xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl8 0 sl8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl8 sl8 0 9f
-xload_slb8 0 slb8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb8 0 slb8 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb8 slb8 0 9f
-xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl9 0 sl9 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl9 sl9 0 9f
-xload_slb9 0 slb9 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb9 0 slb9 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb9 slb9 0 9f
-xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl10 0 sl10 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl10 sl10 0 9f
-xload_slb10 0 slb10 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb10 0 slb10 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb10 slb10 0 9f
-xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl11 0 sl11 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl11 sl11 0 9f
-xload_slb11 0 slb11 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb11 0 slb11 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb11 slb11 0 9f
-xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl12 0 sl12 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl12 sl12 0 9f
-xload_slb12 0 slb12 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb12 0 slb12 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb12 slb12 0 9f
-xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl13 0 sl13 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl13 sl13 0 9f
-xload_slb13 0 slb13 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb13 0 slb13 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb13 slb13 0 9f
-xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl14 0 sl14 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl14 sl14 0 9f
-xload_slb14 0 slb14 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb14 0 slb14 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb14 slb14 0 9f
-xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_sl15 0 sl15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_sl15 sl15 0 9f
-xload_slb15 0 slb15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xload_slb15 0 slb15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}
 cw_slb15 slb15 0 9f
 
 * the other 15 controllers on PREB: four 0.42 and two 0.6 um gates each
@@ -149,8 +155,10 @@ cw_gn gn 0 16f
 cw_blpreb blpreb 0 16f
 cw_wlen wlen 0 16f
 
+* the rows are extracted flat, so the replica controller's M1B is xctrl_m1b
 .option klu
 .save v(clk) v(sae) v(ml) v(ref) v(match15) v(xsa15.dp) v(xsa15.dn) v(vdd) v(xrow.m2) v(xrow.vg) v(m2r)
++ v(xsa0.dp) v(xsa0.dn) v(preb) v(slen) v(sl15) v(slb15) v(xreplica.m1) v(xreplica.xctrl_m1b) v(xtiming.det)
 
 .control
 set wr_singlescale
@@ -158,6 +166,9 @@ set wr_vecnames
 run
 let margin = v(ml) - v(ref)
 let split = v(xsa15.dp) - v(xsa15.dn)
+let split0 = v(xsa0.dp) - v(xsa0.dn)
+let sline = v(sl15) + v(slb15)
 wrdata hazard.dat v(clk) v(sae) margin split v(match15) v(vdd) v(ml) v(ref) v(xrow.m2) v(xrow.vg) v(m2r)
++ split0 v(preb) v(slen) sline v(xreplica.m1) v(xreplica.xctrl_m1b) v(xtiming.det)
 .endc
 .end

@@ -7,6 +7,17 @@ source [file join $here lib post.tcl]
 
 namespace eval hazard {
     variable word 15
+
+    # strobe path: name, trace, edge
+    variable stages {
+        slen_ns v(slen) rise
+        searchline_ns sline rise
+        replica_m1_ns v(xreplica.m1) fall
+        replica_m1b_ns v(xreplica.xctrl_m1b) rise
+        m2r_ns v(m2r) fall
+        detector_ns v(xtiming.det) rise
+        sae_ns v(sae) rise
+    }
 }
 
 # Sense window of one search: SAE at 50% until the latch's internal outputs are
@@ -74,14 +85,99 @@ proc hazard::measure {wave cycles} {
         worst $worst notes $notes]
 }
 
+# Time from the latches' decision to PREB at 50% on its way down, least over the
+# searches. A latch has decided once its outputs are half the supply apart, and
+# the slower of the two latches on the trace counts.
+proc hazard::sense_lead {wave cycles} {
+    set vdd [wave::at $wave v(vdd) 0]
+    set half [expr {$vdd / 2}]
+    set least {}
+    foreach cycle $cycles {
+        if {[dict get $cycle op] ne "search"} {
+            continue
+        }
+        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
+        set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
+        set open [wave::cross $wave v(sae) $half rise $start $stop]
+        if {$open eq ""} {
+            error "hazard: cycle [dict get $cycle index] has no strobe"
+        }
+        set decided {}
+        foreach trace {split split0} {
+            set ends {}
+            foreach direction {rise fall} level [list $half [expr {-$half}]] {
+                set time [wave::cross $wave $trace $level $direction $open $stop]
+                if {$time ne ""} {
+                    lappend ends $time
+                }
+            }
+            if {[llength $ends] == 0} {
+                error "hazard: cycle [dict get $cycle index]: latch $trace never decides"
+            }
+            lappend decided [tcl::mathfunc::min {*}$ends]
+        }
+        set precharge [wave::cross $wave v(preb) $half fall $open $stop]
+        if {$precharge eq ""} {
+            error "hazard: cycle [dict get $cycle index]: PREB never falls"
+        }
+        set lead [expr {$precharge - [tcl::mathfunc::max {*}$decided]}]
+        if {$least eq "" || $lead < $least} {
+            set least $lead
+        }
+    }
+    if {$least eq ""} {
+        error "hazard: the sequence has no search"
+    }
+    return [expr {$least * 1e9}]
+}
+
+# Latest time after CLK of each stage of the strobe path over the searches, all
+# at 50% of the supply
+proc hazard::stages {wave cycles} {
+    variable stages
+    set vdd [wave::at $wave v(vdd) 0]
+    set half [expr {$vdd / 2}]
+    set latest [dict create]
+    foreach cycle $cycles {
+        if {[dict get $cycle op] ne "search"} {
+            continue
+        }
+        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
+        set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
+        set clock [wave::cross $wave v(clk) $half rise $start $stop]
+        if {$clock eq ""} {
+            error "hazard: cycle [dict get $cycle index] has no clock edge"
+        }
+        foreach {name signal direction} $stages {
+            set time [wave::cross $wave $signal $half $direction $clock $stop]
+            if {$time eq ""} {
+                error "hazard: cycle [dict get $cycle index]: $signal never crosses"
+            }
+            set delay [expr {($time - $clock) * 1e9}]
+            if {![dict exists $latest $name] || $delay > [dict get $latest $name]} {
+                dict set latest $name $delay
+            }
+        }
+    }
+    if {[dict size $latest] == 0} {
+        error "hazard: the sequence has no search"
+    }
+    return $latest
+}
+
 proc hazard::main {directory sequence_file} {
-    set figures [measure [wave::load [file join $directory hazard.dat]] [sequence::load $sequence_file]]
+    set wave [wave::load [file join $directory hazard.dat]]
+    set cycles [sequence::load $sequence_file]
+    set figures [measure $wave $cycles]
     foreach note [dict get $figures notes] {
         puts "note: $note"
     }
     lassign [dict get $figures worst] margin index label
     puts "least margin in cycle $index ($label)"
-    post::print $figures {margin_mv match_margin_mv}
+    dict set figures sense_lead_ns [sense_lead $wave $cycles]
+    set stage_times [stages $wave $cycles]
+    set figures [dict merge $figures $stage_times]
+    post::print $figures [list margin_mv match_margin_mv sense_lead_ns {*}[dict keys $stage_times]]
 }
 
 if {[post::invoked [info script]]} {

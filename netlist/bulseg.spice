@@ -45,7 +45,14 @@ xld13 WDATA13 GN WD13 VDD VSS in_latch
 xld14 WDATA14 GN WD14 VDD VSS in_latch
 xld15 WDATA15 GN WD15 VDD VSS in_latch
 
-xtiming CLK SEL WEL M2R PREB SLEN WLEN BLPREB SAE GN VDD VDDML VSS timing_ctrl
+xtiming CLK SEL WEL M2R DSL PREB SLEN WLEN BLPREB SAE GN VDD VDDML VSS timing_ctrl
+
+* dummy searchline: a driver that follows SLEN into one column's load, so that
+* precharge starts only once the real searchlines are off
+xdsl VDD SLEN DSL DSLX VDD VSS sl_driver
+* 17 compare gates of 1.5 um
+xdsl_load VSS DSL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=25.5 nf=1 ad=7.4 as=7.4 pd=51.6 ps=51.6
+cw_dsl DSL VSS 10f
 
 * searchline drivers; the NAND columns take the pair swapped, so a match conducts there
 xsl0 K0 SLEN SLB0 SL0 VDD VSS sl_driver

@@ -24,80 +24,4 @@ xb14 BL14 BLB14 WL SL14 SLB14 M2 VG VDD VSS cam10t
 xb15 BL15 BLB15 WL SL15 SLB15 M2 VG VDD VSS cam10t
 
 xctrl PREB M1 C1 C2 C3 M2 VG ML VDDML VSS ml_ctrl
-
-* wire estimates at 0.2 fF/um, cells 4 um wide and 3 um tall, controller at the NAND end
-cw_m1 M1 VSS 3.2f
-cw_c1 C1 VSS 1.6f
-cw_c2 C2 VSS 2.4f
-cw_c3 C3 VSS 3.2f
-cw_m2 M2 VSS 12.8f
-cw_vg VG VSS 12.8f
-cw_ml ML VSS 2f
-cw_wl WL VSS 14f
-
-* column wires, 3 um a row
-cw_sl0 SL0 VSS 0.6f
-cw_slb0 SLB0 VSS 0.6f
-cw_sl1 SL1 VSS 0.6f
-cw_slb1 SLB1 VSS 0.6f
-cw_sl2 SL2 VSS 0.6f
-cw_slb2 SLB2 VSS 0.6f
-cw_sl3 SL3 VSS 0.6f
-cw_slb3 SLB3 VSS 0.6f
-cw_sl4 SL4 VSS 0.6f
-cw_slb4 SLB4 VSS 0.6f
-cw_sl5 SL5 VSS 0.6f
-cw_slb5 SLB5 VSS 0.6f
-cw_sl6 SL6 VSS 0.6f
-cw_slb6 SLB6 VSS 0.6f
-cw_sl7 SL7 VSS 0.6f
-cw_slb7 SLB7 VSS 0.6f
-cw_sl8 SL8 VSS 0.6f
-cw_slb8 SLB8 VSS 0.6f
-cw_sl9 SL9 VSS 0.6f
-cw_slb9 SLB9 VSS 0.6f
-cw_sl10 SL10 VSS 0.6f
-cw_slb10 SLB10 VSS 0.6f
-cw_sl11 SL11 VSS 0.6f
-cw_slb11 SLB11 VSS 0.6f
-cw_sl12 SL12 VSS 0.6f
-cw_slb12 SLB12 VSS 0.6f
-cw_sl13 SL13 VSS 0.6f
-cw_slb13 SLB13 VSS 0.6f
-cw_sl14 SL14 VSS 0.6f
-cw_slb14 SLB14 VSS 0.6f
-cw_sl15 SL15 VSS 0.6f
-cw_slb15 SLB15 VSS 0.6f
-cw_bl0 BL0 VSS 0.6f
-cw_blb0 BLB0 VSS 0.6f
-cw_bl1 BL1 VSS 0.6f
-cw_blb1 BLB1 VSS 0.6f
-cw_bl2 BL2 VSS 0.6f
-cw_blb2 BLB2 VSS 0.6f
-cw_bl3 BL3 VSS 0.6f
-cw_blb3 BLB3 VSS 0.6f
-cw_bl4 BL4 VSS 0.6f
-cw_blb4 BLB4 VSS 0.6f
-cw_bl5 BL5 VSS 0.6f
-cw_blb5 BLB5 VSS 0.6f
-cw_bl6 BL6 VSS 0.6f
-cw_blb6 BLB6 VSS 0.6f
-cw_bl7 BL7 VSS 0.6f
-cw_blb7 BLB7 VSS 0.6f
-cw_bl8 BL8 VSS 0.6f
-cw_blb8 BLB8 VSS 0.6f
-cw_bl9 BL9 VSS 0.6f
-cw_blb9 BLB9 VSS 0.6f
-cw_bl10 BL10 VSS 0.6f
-cw_blb10 BLB10 VSS 0.6f
-cw_bl11 BL11 VSS 0.6f
-cw_blb11 BLB11 VSS 0.6f
-cw_bl12 BL12 VSS 0.6f
-cw_blb12 BLB12 VSS 0.6f
-cw_bl13 BL13 VSS 0.6f
-cw_blb13 BLB13 VSS 0.6f
-cw_bl14 BL14 VSS 0.6f
-cw_blb14 BLB14 VSS 0.6f
-cw_bl15 BL15 VSS 0.6f
-cw_blb15 BLB15 VSS 0.6f
 .ends cam_row

@@ -24,45 +24,4 @@ xb14 SL14 SLB14 M2R VG VDD VSS cam_tie0
 xb15 SL15 SLB15 M2R VG VDD VSS cam_tie1
 
 xctrl PREB M1 C1 C2 C3 M2R VG REF VDDML VSS replica_ctrl
-
-* wire estimates, as cam_row
-cw_m1 M1 VSS 3.2f
-cw_c1 C1 VSS 1.6f
-cw_c2 C2 VSS 2.4f
-cw_c3 C3 VSS 3.2f
-cw_m2 M2R VSS 12.8f
-cw_vg VG VSS 12.8f
-
-cw_sl0 SL0 VSS 0.6f
-cw_slb0 SLB0 VSS 0.6f
-cw_sl1 SL1 VSS 0.6f
-cw_slb1 SLB1 VSS 0.6f
-cw_sl2 SL2 VSS 0.6f
-cw_slb2 SLB2 VSS 0.6f
-cw_sl3 SL3 VSS 0.6f
-cw_slb3 SLB3 VSS 0.6f
-cw_sl4 SL4 VSS 0.6f
-cw_slb4 SLB4 VSS 0.6f
-cw_sl5 SL5 VSS 0.6f
-cw_slb5 SLB5 VSS 0.6f
-cw_sl6 SL6 VSS 0.6f
-cw_slb6 SLB6 VSS 0.6f
-cw_sl7 SL7 VSS 0.6f
-cw_slb7 SLB7 VSS 0.6f
-cw_sl8 SL8 VSS 0.6f
-cw_slb8 SLB8 VSS 0.6f
-cw_sl9 SL9 VSS 0.6f
-cw_slb9 SLB9 VSS 0.6f
-cw_sl10 SL10 VSS 0.6f
-cw_slb10 SLB10 VSS 0.6f
-cw_sl11 SL11 VSS 0.6f
-cw_slb11 SLB11 VSS 0.6f
-cw_sl12 SL12 VSS 0.6f
-cw_slb12 SLB12 VSS 0.6f
-cw_sl13 SL13 VSS 0.6f
-cw_slb13 SLB13 VSS 0.6f
-cw_sl14 SL14 VSS 0.6f
-cw_slb14 SLB14 VSS 0.6f
-cw_sl15 SL15 VSS 0.6f
-cw_slb15 SLB15 VSS 0.6f
 .ends replica_row

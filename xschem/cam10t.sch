@@ -44,23 +44,23 @@ C {lab_pin.sym} 660 -290 0 1 {name=l16 lab=BLB}
 C {lab_pin.sym} 620 -260 0 0 {name=l17 lab=WL}
 C {lab_pin.sym} 660 -230 0 1 {name=l18 lab=DB}
 T {0.42/0.15 access, 2x the pull-up at sf} 685 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MT1 W=1.0 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MT1 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=T}
 C {lab_pin.sym} -20 0 0 0 {name=l20 lab=DB}
 C {lab_pin.sym} 20 30 0 1 {name=l21 lab=N1}
-T {1.0/0.15 storage side at T} 45 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 140 0 0 {name=MB1 W=1.0 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {1.5/0.15 storage side at T} 45 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 140 0 0 {name=MB1 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l22 lab=N1}
 C {lab_pin.sym} -20 140 0 0 {name=l23 lab=SL}
 C {lab_pin.sym} 20 170 0 1 {name=l24 lab=B}
-T {1.0/0.15 search side at B, sets chain and race speed} 45 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 0 0 0 {name=MT2 W=1.0 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {1.5/0.15 search side at B, sets chain and race speed} 45 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 0 0 0 {name=MT2 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l25 lab=T}
 C {lab_pin.sym} 300 0 0 0 {name=l26 lab=D}
 C {lab_pin.sym} 340 30 0 1 {name=l27 lab=N2}
-T {1.0/0.15 storage side at T} 365 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 140 0 0 {name=MB2 W=1.0 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {1.5/0.15 storage side at T} 365 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 140 0 0 {name=MB2 W=1.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 110 0 1 {name=l28 lab=N2}
 C {lab_pin.sym} 300 140 0 0 {name=l29 lab=SLB}
 C {lab_pin.sym} 340 170 0 1 {name=l30 lab=B}
-T {1.0/0.15 search side at B} 365 135 0 0 0.2 0.2 {}
+T {1.5/0.15 search side at B} 365 135 0 0 0.2 0.2 {}

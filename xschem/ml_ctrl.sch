@@ -40,38 +40,38 @@ C {lab_pin.sym} 1300 -430 0 1 {name=l13 lab=VDDML}
 C {lab_pin.sym} 1260 -400 0 0 {name=l14 lab=PREB}
 C {lab_pin.sym} 1300 -370 0 1 {name=l15 lab=M2}
 T {0.6/0.15 M2 carries 12 cells and 48 um} 1325 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1600 -400 0 0 {name=MP6 W=0.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -430 0 1 {name=l16 lab=VDDML}
-C {lab_pin.sym} 1580 -400 0 0 {name=l17 lab=PREB}
-C {lab_pin.sym} 1620 -370 0 1 {name=l18 lab=ML}
-T {0.6/0.15 ML precharge} 1645 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -160 0 0 {name=MPI W=1.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l19 lab=VDDML}
-C {lab_pin.sym} -20 -160 0 0 {name=l20 lab=M1}
-C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=M1B}
-T {1.0/0.15 trip near 1 V, above the charge-sharing droop} 45 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l22 lab=M1B}
-C {lab_pin.sym} -20 0 0 0 {name=l23 lab=M1}
-C {lab_pin.sym} 20 30 0 1 {name=l24 lab=VSS}
-T {0.42/0.15 holds M1B low while M1 is high} 45 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 0 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l25 lab=VG}
-C {lab_pin.sym} 300 0 0 0 {name=l26 lab=M1B}
-C {lab_pin.sym} 340 30 0 1 {name=l27 lab=VSS}
-T {2/0.15 empties a charged VG early in M2's fall} 365 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 640 -160 0 0 {name=MN4 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -190 0 1 {name=l28 lab=ML}
-C {lab_pin.sym} 620 -160 0 0 {name=l29 lab=M2}
-C {lab_pin.sym} 660 -130 0 1 {name=l30 lab=X}
-T {0.8/0.15 fast pull-down, off once M2 falls} 685 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 640 0 0 0 {name=MN5 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l31 lab=X}
-C {lab_pin.sym} 620 0 0 0 {name=l32 lab=M1B}
-C {lab_pin.sym} 660 30 0 1 {name=l33 lab=VSS}
-T {0.8/0.15 own tail, VG never reaches ML} 685 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -160 0 0 {name=MPR W=1.2 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -190 0 1 {name=l34 lab=VDDML}
-C {lab_pin.sym} 940 -160 0 0 {name=l35 lab=M2}
-C {lab_pin.sym} 980 -130 0 1 {name=l36 lab=ML}
-T {1.2/0.15 level restore, lifts a raced ML before the strobe} 1005 -165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -240 0 0 {name=MP6 W=0.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 1 {name=l16 lab=VDDML}
+C {lab_pin.sym} -20 -240 0 0 {name=l17 lab=PREB}
+C {lab_pin.sym} 20 -210 0 1 {name=l18 lab=ML}
+T {0.6/0.15 ML precharge} 45 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 -240 0 0 {name=MPI W=1.5 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -270 0 1 {name=l19 lab=VDDML}
+C {lab_pin.sym} 300 -240 0 0 {name=l20 lab=M1}
+C {lab_pin.sym} 340 -210 0 1 {name=l21 lab=M1B}
+T {1.5/0.15 M1B rise, the replica copies it} 365 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 -240 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -270 0 1 {name=l22 lab=M1B}
+C {lab_pin.sym} 620 -240 0 0 {name=l23 lab=M1}
+C {lab_pin.sym} 660 -210 0 1 {name=l24 lab=VSS}
+T {0.42/0.15 holds M1B low while M1 is high} 685 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 -240 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -270 0 1 {name=l25 lab=VG}
+C {lab_pin.sym} 940 -240 0 0 {name=l26 lab=M1B}
+C {lab_pin.sym} 980 -210 0 1 {name=l27 lab=VSS}
+T {2/0.15 empties a charged VG early in M2's fall} 1005 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -240 0 0 {name=MN4 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -270 0 1 {name=l28 lab=ML}
+C {lab_pin.sym} 1260 -240 0 0 {name=l29 lab=M2}
+C {lab_pin.sym} 1300 -210 0 1 {name=l30 lab=X}
+T {0.8/0.15 fast pull-down, off once M2 falls} 1325 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 -80 0 0 {name=MN5 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l31 lab=X}
+C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=M1B}
+C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=VSS}
+T {0.8/0.15 own tail, VG never reaches ML} 45 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 -80 0 0 {name=MPR W=1.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -110 0 1 {name=l34 lab=VDDML}
+C {lab_pin.sym} 300 -80 0 0 {name=l35 lab=M2}
+C {lab_pin.sym} 340 -50 0 1 {name=l36 lab=ML}
+T {1.6/0.15 level restore, sized at fs_hot, the weakest PMOS, to lift a raced ML before the strobe} 365 -85 0 0 0.2 0.2 {}

@@ -40,64 +40,79 @@ C {lab_pin.sym} 1300 -430 0 1 {name=l13 lab=VDDML}
 C {lab_pin.sym} 1260 -400 0 0 {name=l14 lab=PREB}
 C {lab_pin.sym} 1300 -370 0 1 {name=l15 lab=M2R}
 T {0.6/0.15 as ml_ctrl} 1325 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1600 -400 0 0 {name=MP6 W=2.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -430 0 1 {name=l16 lab=VDDML}
-C {lab_pin.sym} 1580 -400 0 0 {name=l17 lab=PREB}
-C {lab_pin.sym} 1620 -370 0 1 {name=l18 lab=REF}
-T {2.0/0.15 REF carries 16 latch inputs} 1645 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -160 0 0 {name=MPI W=1.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l19 lab=M1BP}
-C {lab_pin.sym} -20 -160 0 0 {name=l20 lab=M1}
-C {lab_pin.sym} 20 -130 0 1 {name=l21 lab=M1B}
-T {1.0/0.15 as ml_ctrl, M1B is NOR2(M1, PRE)} 45 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l22 lab=M1B}
-C {lab_pin.sym} -20 0 0 0 {name=l23 lab=M1}
-C {lab_pin.sym} 20 30 0 1 {name=l24 lab=VSS}
-T {0.42/0.15 as ml_ctrl} 45 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 0 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l25 lab=VG}
-C {lab_pin.sym} 300 0 0 0 {name=l26 lab=M1B}
-C {lab_pin.sym} 340 30 0 1 {name=l27 lab=VSS}
-T {2/0.15 as ml_ctrl} 365 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 -160 0 0 {name=MNVG W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -190 0 1 {name=l28 lab=VDDML}
-C {lab_pin.sym} 300 -160 0 0 {name=l29 lab=PRE}
-C {lab_pin.sym} 340 -130 0 1 {name=l30 lab=VG}
-T {0.42/0.15 charges VG to VDD less a threshold, as repeated misses leave a row's VG, so SAE waits for the slowest race} 365 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 640 -160 0 0 {name=MPP W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -190 0 1 {name=l31 lab=VDDML}
-C {lab_pin.sym} 620 -160 0 0 {name=l32 lab=PREB}
-C {lab_pin.sym} 660 -130 0 1 {name=l33 lab=PRE}
-T {0.42/0.15 PREB inverse for the dummy reset} 685 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 640 0 0 0 {name=MNP W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l34 lab=PRE}
-C {lab_pin.sym} 620 0 0 0 {name=l35 lab=PREB}
-C {lab_pin.sym} 660 30 0 1 {name=l36 lab=VSS}
-T {0.42/0.15 PREB inverse} 685 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 0 0 0 {name=MNRD W=0.84 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l37 lab=RD}
-C {lab_pin.sym} 940 0 0 0 {name=l38 lab=PRE}
-C {lab_pin.sym} 980 30 0 1 {name=l39 lab=VSS}
-T {0.84/0.15 empties the dummy during precharge} 1005 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 -160 0 0 {name=MNSH W=4 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -190 0 1 {name=l40 lab=REF}
-C {lab_pin.sym} 940 -160 0 0 {name=l41 lab=M1B}
-C {lab_pin.sym} 980 -130 0 1 {name=l42 lab=RD}
-T {4/0.15 joins REF and the dummy in 0.1 ns} 1005 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -160 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1280 -190 0 1 {name=l43 lab=RD}
-C {lab_pin.sym} 1280 -130 0 1 {name=l44 lab=VSS}
-T {12 x 12 MIM, dummy, linear so the REF ratio holds at every corner} 1325 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 160 0 0 {name=MPIP W=4 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l45 lab=VDDML}
-C {lab_pin.sym} -20 160 0 0 {name=l46 lab=PRE}
-C {lab_pin.sym} 20 190 0 1 {name=l47 lab=M1BP}
-T {4/0.15 in series with MPI, wide so the replica M1B still rises as a row's} 45 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 160 0 0 {name=MNIP W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 130 0 1 {name=l48 lab=M1B}
-C {lab_pin.sym} 300 160 0 0 {name=l49 lab=PRE}
-C {lab_pin.sym} 340 190 0 1 {name=l50 lab=VSS}
-T {0.42/0.15 drops M1B as precharge starts, so MNSH and N3 are off while REF, VG and RD are reset} 365 155 0 0 0.2 0.2 {}
-T {REF by charge sharing: at the replica's NAND match REF meets the dummy CD, which precharge emptied, so REF lands near 0.55 VDD at every corner.
-VG is precharged to VDD less a threshold, as repeated misses leave a row's VG, so the strobe waits for the slowest race.} -400 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -240 0 0 {name=MPI W=1.5 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 1 {name=l16 lab=VDDML}
+C {lab_pin.sym} -20 -240 0 0 {name=l17 lab=M1}
+C {lab_pin.sym} 20 -210 0 1 {name=l18 lab=M1B}
+T {1.5/0.15 as ml_ctrl} 45 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 -240 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -270 0 1 {name=l19 lab=M1B}
+C {lab_pin.sym} 300 -240 0 0 {name=l20 lab=M1}
+C {lab_pin.sym} 340 -210 0 1 {name=l21 lab=VSS}
+T {0.42/0.15 as ml_ctrl} 365 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 -240 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -270 0 1 {name=l22 lab=VG}
+C {lab_pin.sym} 620 -240 0 0 {name=l23 lab=M1B}
+C {lab_pin.sym} 660 -210 0 1 {name=l24 lab=VSS}
+T {2/0.15 as ml_ctrl} 685 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 -240 0 0 {name=MN5 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -270 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 940 -240 0 0 {name=l26 lab=M1B}
+C {lab_pin.sym} 980 -210 0 1 {name=l27 lab=VSS}
+T {0.8/0.15 stands for the fast pull-down tail, so M1B carries a row's load} 1005 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -240 0 0 {name=MNVG W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -270 0 1 {name=l28 lab=VDDML}
+C {lab_pin.sym} 1260 -240 0 0 {name=l29 lab=PRE}
+C {lab_pin.sym} 1300 -210 0 1 {name=l30 lab=VG}
+T {0.42/0.15 charges VG to VDD less a threshold, as repeated misses leave a row's VG, so SAE waits for the slowest race} 1325 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -80 0 0 {name=MPP W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l31 lab=VDDML}
+C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=PREB}
+C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=PRE}
+T {0.42/0.15 PREB inverse} 45 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 -80 0 0 {name=MNP W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -110 0 1 {name=l34 lab=PRE}
+C {lab_pin.sym} 300 -80 0 0 {name=l35 lab=PREB}
+C {lab_pin.sym} 340 -50 0 1 {name=l36 lab=VSS}
+T {0.42/0.15 PREB inverse} 365 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 -80 0 0 {name=MPSH1 W=2 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -110 0 1 {name=l37 lab=VDDML}
+C {lab_pin.sym} 620 -80 0 0 {name=l38 lab=PRE}
+C {lab_pin.sym} 660 -50 0 1 {name=l39 lab=SHP}
+T {2/0.15 share enable NOR2(M1, PRE)} 685 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -80 0 0 {name=MPSH2 W=2 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -110 0 1 {name=l40 lab=SHP}
+C {lab_pin.sym} 940 -80 0 0 {name=l41 lab=M1}
+C {lab_pin.sym} 980 -50 0 1 {name=l42 lab=SH}
+T {2/0.15 share enable, M1 next to the output} 1005 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -80 0 0 {name=MNSH1 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -110 0 1 {name=l43 lab=SH}
+C {lab_pin.sym} 1260 -80 0 0 {name=l44 lab=M1}
+C {lab_pin.sym} 1300 -50 0 1 {name=l45 lab=VSS}
+T {0.42/0.15 share enable} 1325 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 80 0 0 {name=MNSH2 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 50 0 1 {name=l46 lab=SH}
+C {lab_pin.sym} -20 80 0 0 {name=l47 lab=PRE}
+C {lab_pin.sym} 20 110 0 1 {name=l48 lab=VSS}
+T {0.42/0.15 drops SH as precharge starts, so REF and the dummy reset apart} 45 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 80 0 0 {name=MP6 W=2.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 50 0 1 {name=l49 lab=VDDML}
+C {lab_pin.sym} 300 80 0 0 {name=l50 lab=PREB}
+C {lab_pin.sym} 340 110 0 1 {name=l51 lab=REF}
+T {2.0/0.15 REF carries 16 latch inputs} 365 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 80 0 0 {name=MNRD W=0.84 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 50 0 1 {name=l52 lab=RD}
+C {lab_pin.sym} 620 80 0 0 {name=l53 lab=PRE}
+C {lab_pin.sym} 660 110 0 1 {name=l54 lab=VSS}
+T {0.84/0.15 empties the dummy during precharge} 685 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 80 0 0 {name=MNSH W=4 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 50 0 1 {name=l55 lab=REF}
+C {lab_pin.sym} 940 80 0 0 {name=l56 lab=SH}
+C {lab_pin.sym} 980 110 0 1 {name=l57 lab=RD}
+T {4/0.15 joins REF and the dummy in 0.1 ns} 1005 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 80 0 0 {name=CD model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1280 50 0 1 {name=l58 lab=RD}
+C {lab_pin.sym} 1280 110 0 1 {name=l59 lab=VSS}
+T {11 x 11 MIM, dummy, linear so the REF ratio holds at every corner} 1325 75 0 0 0.2 0.2 {}
+T {REF by charge sharing: once the replica's NAND segment matches, SH joins REF to the dummy CD, which precharge emptied, so REF lands at a fixed fraction of VDD at every corner. M1B is a row's inverter with a row's load, and SH comes from a NOR of its own, so the replica's M1B is no faster than a row's.
+VG is precharged to VDD less a threshold, as repeated misses leave a row's VG, so the strobe waits for the slowest race.} -400 280 0 0 0.25 0.25 {}
