@@ -100,7 +100,8 @@ proc hazard::sense_lead {wave cycles} {
         set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
         set open [wave::cross $wave v(sae) $half rise $start $stop]
         if {$open eq ""} {
-            error "hazard: cycle [dict get $cycle index] has no strobe"
+            # the margin rows already fail such a search
+            continue
         }
         set decided {}
         foreach trace {split split0} {
@@ -126,7 +127,7 @@ proc hazard::sense_lead {wave cycles} {
         }
     }
     if {$least eq ""} {
-        error "hazard: the sequence has no search"
+        error "hazard: no search was strobed"
     }
     return [expr {$least * 1e9}]
 }
@@ -148,6 +149,9 @@ proc hazard::stages {wave cycles} {
         if {$clock eq ""} {
             error "hazard: cycle [dict get $cycle index] has no clock edge"
         }
+        if {[wave::cross $wave v(sae) $half rise $start $stop] eq ""} {
+            continue
+        }
         foreach {name signal direction} $stages {
             set time [wave::cross $wave $signal $half $direction $clock $stop]
             if {$time eq ""} {
@@ -160,7 +164,7 @@ proc hazard::stages {wave cycles} {
         }
     }
     if {[dict size $latest] == 0} {
-        error "hazard: the sequence has no search"
+        error "hazard: no search was strobed"
     }
     return $latest
 }

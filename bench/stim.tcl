@@ -97,7 +97,8 @@ foreach pin $pins {
     puts $fh [pwl $pin $level($pin)]
 }
 
-# Holding the low node of each cell lets the high one follow at any supply
+# Holding the low node of each cell lets the high one follow at any supply; the
+# rows are extracted flat, so a cell's storage node is xbN_d or xbN_db
 puts $fh ""
 puts $fh "* cell states"
 set word 0
@@ -107,7 +108,7 @@ foreach value [sequence::initial $cycles] {
         set bit 0
         foreach stored [bits $value 16] {
             set node [expr {$stored ? "db" : "d"}]
-            append line " v([format $row $word].xb$bit.$node)=0"
+            append line " v([format $row $word].xb${bit}_$node)=0"
             incr bit
         }
         puts $fh $line

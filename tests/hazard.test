@@ -59,17 +59,32 @@ proc build {signals stop} {
 # the latch reset kicks the split past the other threshold. The
 # margin holds its baseline with one excursion inside the window and larger
 # ones before and after it, so a wrong window gives a wrong answer.
-proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8}} {
+#
+# The strobe path crosses 50% at fixed times after the clock's 50% point (slen
+# 0.2 ns, sline 0.35, m1 0.55, m1b 0.65, m2r 0.75, det 0.85, sae 0.95), the other
+# latch decides 0.2 ns after SAE, the critical row's 0.3 ns after, and PREB
+# falls 0.3 ns after SAE does. late
+# gives, per cycle, extra time on M2R and everything after it; slow0 gives,
+# per cycle, extra time for the other latch's decision.
+proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8} {late {}} {slow0 {}}} {
     set sae [list {0.0 0.0}]
     set split [list {0.0 0.0}]
+    set split0 [list {0.0 0.0}]
     set margin [list {0.0 0.0}]
+    set clk [list {0.0 0.0}]
+    set preb [list {0.0 0.0}]
+    set path [dict create]
+    foreach name {slen sline m1 m1b m2r det} {
+        dict set path $name [list [list 0.0 [expr {$name in {m1 m2r} ? $vdd : 0.0}]]]
+    }
     foreach cycle $cycles flags [sequence::expected $cycles] {
         if {[dict get $cycle op] ne "search"} {
             continue
         }
         set index [dict get $cycle index]
         set start [expr {[dict get $cycle rise_ns] * 1e-9}]
-        set open [expr {$start + 1e-9}]
+        set extra [expr {[dict exists $late $index] ? [dict get $late $index] * 1e-9 : 0.0}]
+        set open [expr {$start + 1e-9 + $extra}]
         set close [expr {$open + 0.3e-9}]
         set low [expr {$start + 2e-9}]
         if {[lindex $flags 15]} {
@@ -84,16 +99,33 @@ proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8}} {
             [list [expr {$open + 0.15e-9}] $peak] [list [expr {$open + 0.25e-9}] $base] \
             [list [expr {$close + 0.1e-9}] $base] [list [expr {$close + 0.2e-9}] [expr {$outside * 0.5}]] \
             [list [expr {$close + 0.3e-9}] $base]
+        lappend clk [list $start 0.0] [list [expr {$start + 0.1e-9}] $vdd] \
+            [list [expr {$start + 2.25e-9}] $vdd] [list [expr {$start + 2.35e-9}] 0.0]
+        lappend preb [list [expr {$start + 0.1e-9}] 0.0] [list [expr {$start + 0.2e-9}] $vdd] \
+            [list [expr {$low + 0.25e-9}] $vdd] [list [expr {$low + 0.35e-9}] 0.0]
+        foreach {name at} {slen 0.2 sline 0.35 m1 0.55 m1b 0.65 m2r 0.75 det 0.85} {
+            set cross [expr {$start + 0.05e-9 + $at * 1e-9 + ($name in {m2r det} ? $extra : 0.0)}]
+            set from [expr {$name in {m1 m2r} ? $vdd : 0.0}]
+            dict lappend path $name [list [expr {$cross - 50e-12}] $from] \
+                [list [expr {$cross + 50e-12}] [expr {$vdd - $from}]] \
+                [list [expr {$low + 0.4e-9}] [expr {$vdd - $from}]] [list [expr {$low + 0.5e-9}] $from]
+        }
         if {$index in $strobes} {
             continue
         }
         lappend sae [list [expr {$open - 50e-12}] 0.0] [list [expr {$open + 50e-12}] $vdd] \
             [list [expr {$low - 50e-12}] $vdd] [list [expr {$low + 50e-12}] 0.0]
+        set decide0 [expr {$open + 0.2e-9 + ([dict exists $slow0 $index] ? [dict get $slow0 $index] * 1e-9 : 0.0)}]
+        lappend split0 [list [expr {$decide0 - 0.1e-9}] 0.0] [list [expr {$decide0 + 0.1e-9}] $vdd] \
+            [list [expr {$low - 50e-12}] $vdd] [list [expr {$low + 0.3e-9}] 0.0]
         lappend split [list $open 0.0] [list [expr {$open + 0.6e-9}] $swing] \
             [list [expr {$low - 50e-12}] $swing] [list [expr {$low + 0.1e-9}] [expr {-0.6 * $swing}]] \
             [list [expr {$low + 0.3e-9}] 0.0]
     }
-    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(sae) $sae split $split margin $margin]
+    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(sae) $sae split $split margin $margin \
+        split0 $split0 v(clk) $clk v(preb) $preb v(slen) [dict get $path slen] sline [dict get $path sline] \
+        v(xreplica.m1) [dict get $path m1] v(xreplica.xctrl_m1b) [dict get $path m1b] \
+        v(m2r) [dict get $path m2r] v(xtiming.det) [dict get $path det]]
     return [build $signals [expr {[sequence::stop_ns $cycles] * 1e-9}]]
 }
 
@@ -184,13 +216,62 @@ test hazard-3.6 {wave without the margin} -body {
     hazard::measure [dict remove [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}] margin] $cycles
 } -returnCodes error -match glob -result {*no signal margin*}
 
+# Latch decision to precharge
+proc lead {args} {
+    format %.4g [hazard::sense_lead [hazard_wave $::cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {*}$args] $::cycles]
+}
+
+test hazard-5.1 {decision to precharge, known answer} -body {
+    lead
+} -result 1
+
+test hazard-5.2 {the slower latch counts} -body {
+    lead {} 1.8 {} {2 0.3}
+} -result 0.8
+
+test hazard-5.3 {least over searches, late search first} -body {
+    list [lead {} 1.8 {} {1 0.25 3 0.1}] [lead {} 1.8 {} {1 0.1 3 0.25}]
+} -result {0.85 0.85}
+
+test hazard-5.4 {a search without a strobe is left to the margin rows} -body {
+    lead {3} 1.62
+} -result 1
+
+test hazard-5.5 {no strobe at all} -body {
+    lead {1 2 3 4}
+} -returnCodes error -match glob -result {*no search was strobed*}
+
+test hazard-5.6 {wave without PREB} -body {
+    hazard::sense_lead [dict remove [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}] v(preb)] $cycles
+} -returnCodes error -match glob -result {*no signal v(preb)*}
+
+# Strobe path stages
+proc stage_times {args} {
+    set stages [hazard::stages [hazard_wave $::cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {*}$args] $::cycles]
+    dict map {name value} $stages {format %.4g $value}
+}
+
+test hazard-6.1 {stages, known answer} -body {
+    stage_times
+} -result {slen_ns 0.2 searchline_ns 0.35 replica_m1_ns 0.55 replica_m1b_ns 0.65 m2r_ns 0.75 detector_ns 0.85 sae_ns 0.95}
+
+test hazard-6.2 {latest over searches, in either order} -body {
+    list [dict get [stage_times {} 1.8 {1 0.2 4 0.05}] sae_ns] [dict get [stage_times {} 1.8 {1 0.05 4 0.2}] m2r_ns]
+} -result {1.15 0.95}
+
+test hazard-6.3 {a path node that never moves} -body {
+    set wave [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}]
+    dict set wave v(m2r) [lmap value [dict get $wave v(m2r)] {expr {1.8}}]
+    hazard::stages $wave $cycles
+} -returnCodes error -match glob -result {*v(m2r) never crosses*}
+
 # Files and the script
 test hazard-4.1 {figures from a run folder} -body {
     set folder [file join $cases run]
     file mkdir $folder
     write_wave [file join $folder hazard.dat] [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {4}]
     hazard::main $folder $sequence_file
-} -output "note: cycle 4: no strobe\nleast margin in cycle 3 (charge sharing)\nmargin_mv = 280\nmatch_margin_mv = -1800\n"
+} -output "note: cycle 4: no strobe\nleast margin in cycle 3 (charge sharing)\nmargin_mv = 280\nmatch_margin_mv = -1800\nsense_lead_ns = 1\nslen_ns = 0.2\nsearchline_ns = 0.35\nreplica_m1_ns = 0.55\nreplica_m1b_ns = 0.65\nm2r_ns = 0.75\ndetector_ns = 0.85\nsae_ns = 0.95\n"
 
 test hazard-4.2 {script with an empty run folder} -body {
     set folder [file join $cases empty_run]

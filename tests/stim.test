@@ -43,7 +43,7 @@ proc ic_words {deck} {
     set words {}
     foreach {-> line} [regexp -all -line -inline {^\.ic (.*)$} $deck] {
         set value 0
-        foreach {-> bit node} [regexp -all -inline {\.xb(\d+)\.(db?)\)=0} $line] {
+        foreach {-> bit node} [regexp -all -inline {\.xb(\d+)_(db?)\)=0} $line] {
             if {$node eq "db"} {
                 set value [expr {$value | (1 << $bit)}]
             }
@@ -116,12 +116,12 @@ test stim-3.1 {complement of each first write, preloads as given} -body {
 
 test stim-3.2 {node names in the macro} -body {
     set deck [generate $sequence]
-    regexp -line {^\.ic v\(xdut\.xarray\.xw1\.xb0\.db\)=0 .* v\(xdut\.xarray\.xw1\.xb15\.d\)=0$} $deck
+    regexp -line {^\.ic v\(xdut\.xarray\.xw1\.xb0_db\)=0 .* v\(xdut\.xarray\.xw1\.xb15_d\)=0$} $deck
 } -result 1
 
 test stim-3.3 {one word only} -body {
     set deck [generate $sequence xrow 1]
-    list [ic_words $deck] [regexp -all {v\(xrow\.xb\d+\.db?\)=0} $deck] [string match *xdut* $deck]
+    list [ic_words $deck] [regexp -all {v\(xrow\.xb\d+_db?\)=0} $deck] [string match *xdut* $deck]
 } -result {7FFF 16 0}
 
 test stim-3.4 {hazard bench} -body {

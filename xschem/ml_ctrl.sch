@@ -60,18 +60,18 @@ C {lab_pin.sym} 980 -270 0 1 {name=l25 lab=VG}
 C {lab_pin.sym} 940 -240 0 0 {name=l26 lab=M1B}
 C {lab_pin.sym} 980 -210 0 1 {name=l27 lab=VSS}
 T {2/0.15 empties a charged VG early in M2's fall} 1005 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1280 -240 0 0 {name=MN4 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -240 0 0 {name=MN4 W=1.05 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -270 0 1 {name=l28 lab=ML}
 C {lab_pin.sym} 1260 -240 0 0 {name=l29 lab=M2}
 C {lab_pin.sym} 1300 -210 0 1 {name=l30 lab=X}
-T {0.8/0.15 fast pull-down, off once M2 falls} 1325 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 -80 0 0 {name=MN5 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {1.05/0.15 fast pull-down, off once M2 falls; a full match must reach ground before the strobe} 1325 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 -80 0 0 {name=MN5 W=1.05 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l31 lab=X}
 C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=M1B}
 C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=VSS}
-T {0.8/0.15 own tail, VG never reaches ML} 45 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 -80 0 0 {name=MPR W=1.6 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+T {1.05/0.15 own tail, VG never reaches ML} 45 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 -80 0 0 {name=MPR W=2.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -110 0 1 {name=l34 lab=VDDML}
 C {lab_pin.sym} 300 -80 0 0 {name=l35 lab=M2}
 C {lab_pin.sym} 340 -50 0 1 {name=l36 lab=ML}
-T {1.6/0.15 level restore, sized at fs_hot, the weakest PMOS, to lift a raced ML before the strobe} 365 -85 0 0 0.2 0.2 {}
+T {2.0/0.15 level restore, sized at fs_hot, the weakest PMOS, to lift a raced ML before the strobe} 365 -85 0 0 0.2 0.2 {}

@@ -55,11 +55,11 @@ C {lab_pin.sym} 660 -270 0 1 {name=l22 lab=VG}
 C {lab_pin.sym} 620 -240 0 0 {name=l23 lab=M1B}
 C {lab_pin.sym} 660 -210 0 1 {name=l24 lab=VSS}
 T {2/0.15 as ml_ctrl} 685 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 -240 0 0 {name=MN5 W=0.8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 -240 0 0 {name=MN5 W=1.05 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -270 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 940 -240 0 0 {name=l26 lab=M1B}
 C {lab_pin.sym} 980 -210 0 1 {name=l27 lab=VSS}
-T {0.8/0.15 stands for the fast pull-down tail, so M1B carries a row's load} 1005 -245 0 0 0.2 0.2 {}
+T {1.05/0.15 stands for the fast pull-down tail, so M1B carries a row's load} 1005 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1280 -240 0 0 {name=MNVG W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -270 0 1 {name=l28 lab=VDDML}
 C {lab_pin.sym} 1260 -240 0 0 {name=l29 lab=PRE}
@@ -110,9 +110,9 @@ C {lab_pin.sym} 980 50 0 1 {name=l55 lab=REF}
 C {lab_pin.sym} 940 80 0 0 {name=l56 lab=SH}
 C {lab_pin.sym} 980 110 0 1 {name=l57 lab=RD}
 T {4/0.15 joins REF and the dummy in 0.1 ns} 1005 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 80 0 0 {name=CD model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 80 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 50 0 1 {name=l58 lab=RD}
 C {lab_pin.sym} 1280 110 0 1 {name=l59 lab=VSS}
-T {11 x 11 MIM, dummy, linear so the REF ratio holds at every corner} 1325 75 0 0 0.2 0.2 {}
+T {12 x 12 MIM, dummy, linear so the REF ratio holds at every corner} 1325 75 0 0 0.2 0.2 {}
 T {REF by charge sharing: once the replica's NAND segment matches, SH joins REF to the dummy CD, which precharge emptied, so REF lands at a fixed fraction of VDD at every corner. M1B is a row's inverter with a row's load, and SH comes from a NOR of its own, so the replica's M1B is no faster than a row's.
 VG is precharged to VDD less a threshold, as repeated misses leave a row's VG, so the strobe waits for the slowest race.} -400 280 0 0 0.25 0.25 {}

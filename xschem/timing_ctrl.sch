@@ -219,36 +219,36 @@ C {lab_pin.sym} 1300 690 0 1 {name=l118 lab=DET}
 C {lab_pin.sym} 1260 720 0 0 {name=l119 lab=M2R}
 C {lab_pin.sym} 1300 750 0 1 {name=l120 lab=VSS}
 T {2.4/0.15 trip near 0.45 V} 1325 715 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 880 0 0 {name=MPS2 W=2 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 880 0 0 {name=MPS2 W=1.2 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} -20 880 0 0 {name=l122 lab=DET}
 C {lab_pin.sym} 20 910 0 1 {name=l123 lab=SA1}
-T {2/0.15 taper, fan-out 3} 45 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 880 0 0 {name=MNS2 W=1 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {1.2/0.15 taper, light on DET} 45 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 880 0 0 {name=MNS2 W=0.6 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 850 0 1 {name=l124 lab=SA1}
 C {lab_pin.sym} 300 880 0 0 {name=l125 lab=DET}
 C {lab_pin.sym} 340 910 0 1 {name=l126 lab=VSS}
-T {1/0.15 taper} 365 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 640 880 0 0 {name=MPS3 W=6 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+T {0.6/0.15 taper} 365 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 880 0 0 {name=MPS3 W=4 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 850 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} 620 880 0 0 {name=l128 lab=SA1}
 C {lab_pin.sym} 660 910 0 1 {name=l129 lab=SA2}
-T {6/0.15 taper} 685 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 880 0 0 {name=MNS3 W=3 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {4/0.15 taper} 685 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 880 0 0 {name=MNS3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 850 0 1 {name=l130 lab=SA2}
 C {lab_pin.sym} 940 880 0 0 {name=l131 lab=SA1}
 C {lab_pin.sym} 980 910 0 1 {name=l132 lab=VSS}
-T {3/0.15 taper} 1005 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1280 880 0 0 {name=MPS4 W=16 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+T {2/0.15 taper} 1005 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 880 0 0 {name=MPS4 W=13 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 850 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 1260 880 0 0 {name=l134 lab=SA2}
 C {lab_pin.sym} 1300 910 0 1 {name=l135 lab=SA3}
-T {16/0.15 taper} 1325 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 1040 0 0 {name=MNS4 W=8 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {13/0.15 taper} 1325 875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 1040 0 0 {name=MNS4 W=6.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l136 lab=SA3}
 C {lab_pin.sym} -20 1040 0 0 {name=l137 lab=SA2}
 C {lab_pin.sym} 20 1070 0 1 {name=l138 lab=VSS}
-T {8/0.15 taper} 45 1035 0 0 0.2 0.2 {}
+T {6.5/0.15 taper} 45 1035 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 320 1040 0 0 {name=MPS5 W=44 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 300 1040 0 0 {name=l140 lab=SA3}
