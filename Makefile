@@ -8,7 +8,8 @@ CONFIG := signoff/bulseg.toml
 CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl sense_latch sl_driver \
          write_driver wl_decoder timing_ctrl in_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/compare.spice
+STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/array.spice \
+           build/stim/compare.spice
 
 .PHONY: all setup netlists stimuli sim test unit signoff plots clean
 
@@ -40,7 +41,12 @@ build/stim/%.spice: tests/cases/%_sequence.txt bench/stim.tcl bench/lib/sequence
 # the hazard bench holds word 15 alone, as its critical row
 build/stim/hazard.spice: tests/cases/hazard_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
 	@mkdir -p build/stim
-	tclsh bench/stim.tcl $< $@ xrow 15
+	tclsh bench/stim.tcl $< $@ xrow. 15
+
+# the array bench names cells as the flat extraction of cam_array does
+build/stim/array.spice: tests/cases/array_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
+	@mkdir -p build/stim
+	tclsh bench/stim.tcl $< $@ xarray.xw%d_
 
 # the hazard bench's stand-in rows follow the cell's compare width
 build/stim/compare.spice: build/xschem/cam10t.spice bench/compare.tcl

@@ -1,6 +1,6 @@
 # Writes the PWL sources, initial cell states and run length of a bench from its
 # sequence file: tclsh bench/stim.tcl SEQUENCE OUTPUT ?ROW WORD?
-# ROW is the path of a word's cam_row with %d for the word (default the macro's);
+# ROW is the prefix of a word's cell nodes with %d for the word (default the macro's);
 # with WORD, only that word's cells are in the bench
 
 set here [file dirname [file normalize [info script]]]
@@ -45,7 +45,7 @@ if {$input eq "" || $output eq ""} {
     exit 2
 }
 if {$row eq ""} {
-    set row xdut.xarray.xw%d
+    set row xdut.xarray.xw%d.
 }
 set cycles [sequence::load $input]
 
@@ -108,7 +108,7 @@ foreach value [sequence::initial $cycles] {
         set bit 0
         foreach stored [bits $value 16] {
             set node [expr {$stored ? "db" : "d"}]
-            append line " v([format $row $word].xb${bit}_$node)=0"
+            append line " v([format $row $word]xb${bit}_$node)=0"
             incr bit
         }
         puts $fh $line

@@ -10,14 +10,14 @@ array set ml_ctrl_w {
     MNI 0.42 MN3 2.0 MN4 1.05 MN5 1.05
 }
 array set replica_ctrl_w {
-    MP1 0.42 MP2 0.42 MP3 0.42 MP4 0.42 MP5 0.6 MP6 2.0 MPP 0.42 MPI 1.5 MPSH1 2.0 MPSH2 2.0
+    MP1 0.42 MP2 0.42 MP3 0.42 MP4 0.42 MP5 0.6 MP6 4.0 MPP 0.42 MPI 1.5 MPSH1 2.0 MPSH2 2.0
     MNP 0.42 MNI 0.42 MN3 2.0 MN5 1.05 MNVG 0.42 MNSH1 0.42 MNSH2 0.42 MNRD 0.84 MNSH 4.0
 }
 set fet_l 0.15
 
 # dummy MIM, capm W by L um
-set mim_w 12
-set mim_l 12
+set mim_w 11.5
+set mim_l 11.5
 
 # terminals: gate, then the two diffusion nets
 array set ml_ctrl_net {

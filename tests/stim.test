@@ -120,12 +120,12 @@ test stim-3.2 {node names in the macro} -body {
 } -result 1
 
 test stim-3.3 {one word only} -body {
-    set deck [generate $sequence xrow 1]
+    set deck [generate $sequence xrow. 1]
     list [ic_words $deck] [regexp -all {v\(xrow\.xb\d+_db?\)=0} $deck] [string match *xdut* $deck]
 } -result {7FFF 16 0}
 
 test stim-3.4 {hazard bench} -body {
-    set deck [generate [file join $root tests cases hazard_sequence.txt] xrow 15]
+    set deck [generate [file join $root tests cases hazard_sequence.txt] xrow. 15]
     list [ic_words $deck] [regexp -all -line -inline {^\.tran .*$} $deck]
 } -result {A5A5 {{.tran 0.1n 107.000n}}}
 

@@ -95,11 +95,11 @@ C {lab_pin.sym} 20 50 0 1 {name=l46 lab=SH}
 C {lab_pin.sym} -20 80 0 0 {name=l47 lab=PRE}
 C {lab_pin.sym} 20 110 0 1 {name=l48 lab=VSS}
 T {0.42/0.15 drops SH as precharge starts, so REF and the dummy reset apart} 45 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 80 0 0 {name=MP6 W=2.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 80 0 0 {name=MP6 W=4 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 50 0 1 {name=l49 lab=VDDML}
 C {lab_pin.sym} 300 80 0 0 {name=l50 lab=PREB}
 C {lab_pin.sym} 340 110 0 1 {name=l51 lab=REF}
-T {2.0/0.15 REF carries 16 latch inputs} 365 75 0 0 0.2 0.2 {}
+T {4/0.15 REF and 16 latch inputs back to the rail within the shortest low phase at ss_cold} 365 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 640 80 0 0 {name=MNRD W=0.84 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 50 0 1 {name=l52 lab=RD}
 C {lab_pin.sym} 620 80 0 0 {name=l53 lab=PRE}
@@ -110,9 +110,9 @@ C {lab_pin.sym} 980 50 0 1 {name=l55 lab=REF}
 C {lab_pin.sym} 940 80 0 0 {name=l56 lab=SH}
 C {lab_pin.sym} 980 110 0 1 {name=l57 lab=RD}
 T {4/0.15 joins REF and the dummy in 0.1 ns} 1005 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 80 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 80 0 0 {name=CD model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 50 0 1 {name=l58 lab=RD}
 C {lab_pin.sym} 1280 110 0 1 {name=l59 lab=VSS}
-T {12 x 12 MIM, dummy, linear so the REF ratio holds at every corner} 1325 75 0 0 0.2 0.2 {}
+T {11.5 x 11.5 MIM, dummy, linear so the REF ratio holds at every corner} 1325 75 0 0 0.2 0.2 {}
 T {REF by charge sharing: once the replica's NAND segment matches, SH joins REF to the dummy CD, which precharge emptied, so REF lands at a fixed fraction of VDD at every corner. M1B is a row's inverter with a row's load, and SH comes from a NOR of its own, so the replica's M1B is no faster than a row's.
 VG is precharged to VDD less a threshold, as repeated misses leave a row's VG, so the strobe waits for the slowest race.} -400 280 0 0 0.25 0.25 {}
