@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/array.spice \
            build/stim/compare.spice
 
-.PHONY: all setup netlists stimuli sim test unit signoff plots clean
+.PHONY: all setup netlists stimuli sim test unit signoff plots crossings clean
 
 all: setup netlists stimuli layout
 
@@ -61,6 +61,21 @@ sim: all
 plots: all
 	signoff sim $(CONFIG) hazard --corner tt --samples 0
 	gnuplot -c doc/plots/race.gp build/signoff/bulseg.sim.hazard/spec/hazard/tt/hazard.dat doc/plots/race_tt.png
+
+# hazard, offset and macro benches once at each crossing of crossings/bulseg.toml, outside
+# CI; at most four macro runs at once, since each holds about 4 GB
+CROSSINGS := x_ss_cold_rclow x_ff_hot_lowv x_ff_cold_highv x_ss_hot_highv x_sf_hot_highv \
+             x_fs_cold_highv x_tt_hot_lowv x_tt_cold_highv
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in hazard offset; do \
+	    signoff sim crossings/bulseg.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
+	    tail -n 4 build/crossings/$$bench-$$corner.log; \
+	done; done
+	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 4 -I CORNER sh -c \
+	    'signoff sim crossings/bulseg.toml macro --corner CORNER --out build/crossings/macro-CORNER \
+	        > build/crossings/macro-CORNER.log 2>&1; tail -n 4 build/crossings/macro-CORNER.log'
 
 unit: setup
 	tclsh tests/all.tcl

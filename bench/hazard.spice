@@ -2,6 +2,9 @@ Bulseg hazard bench: critical row, race replica and 16 sense latches on REF
 
 .include ../netlist/cam_row.spice
 .include ../netlist/replica_row.spice
+.include ../build/xschem/timing_ctrl.spice
+.include ../build/xschem/sl_driver.spice
+.include ../build/xschem/sense_latch.spice
 .include ../build/stim/hazard.spice
 .include ../build/stim/compare.spice
 

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, and
-again by a second reading of the plan and the specification. Each finding below
+The plan was read against the specification before design work, by readers who had
+no part in it, and again after the first whole circuit. Each finding below
 gives the failing case, its severity, the fix now in the design and the run that
 covers it. Where the covering part is not built yet, the finding says so and its
 row stays in ``signoff/pending``.
@@ -96,7 +96,7 @@ Second reading
      - Severity
      - Fix
      - Covered by
-   * - 10
+   * - 16
      - Repeated searches that miss the NAND segment and all 12 NOR bits charge
        VG to about 1.1 V, and the race that follows recovers ML late, while the
        replica starts every search with VG at 0 V. This held: the first hazard
@@ -106,7 +106,7 @@ Second reading
        so SAE waits for the slowest race, and N3 was widened to 2 um.
      - hazard bench, two searches of 5A57 before each race and before a charge
        sharing search, counted in both margin rows.
-   * - 11
+   * - 17
      - Rows that the specification binds on extracted layout are held on wire
        estimates.
      - verification gap
@@ -114,7 +114,7 @@ Second reading
        the extracted rows, replica and column.
      - not built yet. clk_to_flag, hazard_margin_mismatch and the extracted
        function run stay pending until they pass that way.
-   * - 12
+   * - 18
      - The pin table allowed any high phase from 2.25 ns and gave no minimum
        low phase, and no bench ran the shortest phases.
      - risks function
@@ -122,10 +122,77 @@ Second reading
        no longer waits for the clock, so the latch keeps its full time.
      - macro bench, the first 17 cycles at a 2.25 ns high phase and the rest at
        a 2.25 ns low phase, at every corner.
-   * - 13
+   * - 19
      - Every write in the macro bench landed on the simulator's initial state,
        so a cell that cannot flip a held bit would pass.
      - risks function
      - Every cell starts at the complement of the first word written to it, and
        word 12 is overwritten with word 3's value.
      - macro bench, 256 bits flipped against a held state at every corner.
+
+Review of Revision 1
+--------------------
+
+The first whole circuit was read netlist by netlist, its hazard bench was run again
+at tt and ss_cold with more nodes saved, and Revision 1 (the strobe path, the sense
+latch's load and the drawn core) was read for faults between its budgets. Findings
+10 to 15 are that reading's, in its numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At ss_cold with the shortest high phase, SAE rose 0.5 ns after CLK fell,
+       so a full match was read while its ML was already precharging.
+     - blocks function, clk_to_flag
+     - SLEN and PREB leave the clock buffer side by side, PREB falls only once a
+       dummy searchline is off, and the strobe path was rebuilt (Revision 1
+       changes 1 to 6). Every latch now decides at least 0.74 ns before PREB
+       falls in the hazard bench at every corner.
+     - ``sense_lead`` and ``sense_lead_mismatch`` rows (hazard bench, every corner
+       and 30 mismatch samples).
+   * - 11
+     - The hazard bench stood in for the other 15 rows with 9 um of gate per
+       searchline, from a compare width of 0.6 um, 40% light once the cell had
+       1 um devices.
+     - verification gap
+     - The stand-in is 15 times the cell's compare width, read from the cam10t
+       netlist (bench/compare.tcl); the cell now has 1.5 um compare devices.
+     - hazard bench at every corner; the macro bench, which has every row.
+   * - 12
+     - An input device of 2/0.6 um cannot decide a full match with REF at its
+       floor in 0.2 ns at ss_cold.
+     - blocks clk_to_flag
+     - 5/0.24 um inputs and kickback copies: the same 1.2 um2 as 8/0.15 um, W/L 21,
+       and 14.9 fF of small-signal load on ML and on REF. A 4/0.3 um pair was
+       tried first and read full matches wrongly at ss_cold (Design failures).
+     - offset bench at every corner (9.3 mV sigma at ff_hot); hazard bench match
+       margin and decision time at ss_cold.
+   * - 13
+     - REF's window between ss_cold (decision speed) and fs_hot (race ceiling)
+       is about 0.1 V.
+     - blocks hazard_margin_mismatch or function
+     - The restore PMOS went from 1.2 to 2.0 um (sized at fs_hot, limited by the
+       drawn controller), the dummy MIM is 11.5 x 11.5 um, and the race margin at
+       fs_hot is 318 mV nominal.
+     - hazard_margin_mismatch at fs_hot; hazard match margin at ss_cold.
+   * - 14
+     - On the falling edge PREB turned on before the searchlines were off.
+     - blocks ml_energy
+     - PREB is NAND(CLKB, DSLB), where DSLB detects the dummy searchline below
+       about 0.45 V, so precharge starts only once no compare path conducts.
+     - power bench at tt (matchline energy recorded in the matchline energy
+       attempts).
+   * - 15
+     - The energy budget sat below what must physically move.
+     - blocks ml_energy
+     - The budget is now a table of floors; the row stays pending after its
+       three attempts and is judged again on the extracted rows.
+     - power bench on the extracted rows; the split by item is not measured yet.
+

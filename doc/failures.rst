@@ -99,3 +99,51 @@ the replica, whose chain conducts in every search, REF's precharge device fed th
 dummy's reset device through the share switch. SLEN now falls with CLK and PREB is
 CLK or SLEN, so precharge starts only once SLEN is low, and the replica's M1B is held
 low while PRE is high. That removed about 38 fJ a word.
+
+Input pair too weak for a full match at ss_cold
+-----------------------------------------------
+
+With 4/0.3 um input devices and their kickback copies, the latch put 14 fF on ML
+(small-signal, against 17.4 fF for 8/0.15 um) but, at W/L 13, a full match at
+ss_cold with REF near 0.95 V took 1.2 ns to resolve and read as a miss (hazard
+bench, match margin -650 mV). The inputs are now 5/0.24 um: the same 1.2 um2, W/L
+21, 14.9 fF on ML and on REF, and a full match decides in about 0.17 ns at ss_cold.
+The SR latch's match path (QS pull-up, QB pull-down, output pull-up) was widened at
+the same time, since a match passes three gates after the decision.
+
+Extracted rows are heavier than the wire estimates
+--------------------------------------------------
+
+Once the rows were drawn, the chain nodes carried about twice the 0.2 fF/um
+estimate (M1 6.5 fF, C1 to C3 5.1 to 7.5 fF), VG 19.5 fF against 12.8 fF (about
+5 fF of it coupling to WL below it) and each searchline column 22 to 24 fF against
+about 10 fF. A full match at ss_cold then still had ML near 0.5 V at the strobe.
+The fast pull-down N4/N5 went from 0.8 to 1.05 um (the widest that the drawn
+controller takes without folding), the searchline driver's last stage from 3/1.5 to
+5/2.5 um and its NAND from 0.84 to 1.26 um.
+
+REF not fully recharged in the shortest low phase at ss_cold
+------------------------------------------------------------
+
+In the macro bench at ss_cold, the cycles that run at the 2.25 ns low phase start
+with REF at about 1.23 V instead of the rail, because PREB now falls only once the
+dummy searchline is off and REF's 2 um precharge device cannot refill REF, its 16
+latch inputs and the share switch in what is left. REF then shares down to about
+0.67 V, near the input device's threshold, and one full match (word 10 right after
+its charge-sharing search) resolved 4.7 ns after CLK. A 4 um precharge device
+refills REF, but REF then sits about 0.2 V higher at every corner and the race
+margin at ss_cold fell to 166 mV, so the dummy must grow to about 15 x 15 um to
+keep the ratio. One strip of the kit's MIM generator over the replica row holds at
+most 30 x 5.4 um, and our two-strip version did not yet extract as one capacitor.
+The design keeps the 2 um device and the 11.5 x 11.5 um dummy for now; this case is
+the open cause of the clock-to-flag miss at ss_cold (Clock-to-flag attempts,
+attempt 3).
+
+Hazard probes after extraction
+------------------------------
+
+The rows are extracted flat, so a controller's M1B is ``xctrl_m1b`` and a cell's
+storage node ``xb3_d``. The stimulus writer now names the storage nodes that way,
+and the hazard bench probes ``xreplica.xctrl_m1b``. A probe of an inner node of a
+drawn row fails whenever its LVS fails, so the planted circuit fault sits in a
+schematic block (the sense latch) and the layout fault is caught by LVS.

@@ -95,11 +95,11 @@ C {lab_pin.sym} 20 50 0 1 {name=l46 lab=SH}
 C {lab_pin.sym} -20 80 0 0 {name=l47 lab=PRE}
 C {lab_pin.sym} 20 110 0 1 {name=l48 lab=VSS}
 T {0.42/0.15 drops SH as precharge starts, so REF and the dummy reset apart} 45 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 80 0 0 {name=MP6 W=4 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 80 0 0 {name=MP6 W=2.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 50 0 1 {name=l49 lab=VDDML}
 C {lab_pin.sym} 300 80 0 0 {name=l50 lab=PREB}
 C {lab_pin.sym} 340 110 0 1 {name=l51 lab=REF}
-T {4/0.15 REF and 16 latch inputs back to the rail within the shortest low phase at ss_cold} 365 75 0 0 0.2 0.2 {}
+T {2.0/0.15 REF carries 16 latch inputs} 365 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 640 80 0 0 {name=MNRD W=0.84 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 50 0 1 {name=l52 lab=RD}
 C {lab_pin.sym} 620 80 0 0 {name=l53 lab=PRE}

@@ -94,8 +94,8 @@ C {lab_pin.sym} 1020 70 0 1 {name=l53 lab=QS}
 C {lab_pin.sym} 980 100 0 0 {name=l54 lab=QB}
 C {lab_pin.sym} 1020 130 0 1 {name=l55 lab=NA}
 C {lab_pin.sym} 1020 100 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MNAN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {0.84/0.15, nand pull-down, DP at the rail, else 10 mV hysteresis} 1040 335 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MNAN2 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.68/0.15, nand pull-down, DP at the rail, else 10 mV hysteresis, as MNBN2 so DP and DN carry equal loads} 1040 335 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 270 0 1 {name=l57 lab=NA}
 C {lab_pin.sym} 980 300 0 0 {name=l58 lab=DP}
 C {lab_pin.sym} 1020 330 0 1 {name=l59 lab=VSS}
