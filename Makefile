@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/array.spice \
            build/stim/compare.spice
 
-.PHONY: all setup netlists stimuli sim test unit signoff plots crossings clean
+.PHONY: all setup netlists stimuli sim test unit signoff plots layout-plots crossings clean
 
 all: setup netlists stimuli layout
 
@@ -76,6 +76,11 @@ crossings: all
 	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 4 -I CORNER sh -c \
 	    'signoff sim crossings/bulseg.toml macro --corner CORNER --out build/crossings/macro-CORNER \
 	        > build/crossings/macro-CORNER.log 2>&1; tail -n 4 build/crossings/macro-CORNER.log'
+
+# layout pictures for the datasheet, with KLayout's own Python
+layout-plots: layout
+	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/cam_row.gds -rd png=doc/plots/cam_row.png -rd width=1400
+	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/cam_array.gds -rd png=doc/plots/cam_array.png -rd width=480
 
 unit: setup
 	tclsh tests/all.tcl

@@ -28,3 +28,84 @@ After the precharge change of the matchline energy attempts (attempt 2 there), t
 same run at commit e2040fe gives 2.31 ns at tt, 1.86 ns at ff_hot, 2.75 ns at
 sf_cold, 3.01 ns at fs_hot and 3.29 ns at ss_cold. The three-input SLEN gate and the
 series PMOS of the PREB predriver probably account for the 90 ps lost at tt.
+
+Attempt 3: the strobe path of Revision 1, on the extracted rows
+----------------------------------------------------------------
+
+Six changes, each in the schematics with its reason beside the device:
+
+1. SLEN is NAND(CLKI, SE) and one inverter, and PREB is NAND(CLKB, DSLB), so
+   both leave the clock buffer side by side and PREB, two gates from CLK, is high
+   before any searchline moves.
+2. PREB falls only once a dummy searchline (a searchline driver into one column's
+   load) is below about 0.45 V.
+3. The sense latch's inputs and kickback copies are 5/0.24 um (1.2 um2, W/L 21,
+   14.9 fF on ML and on REF), and its match path through the SR latch is wider.
+4. REF stays precharged from the rail through 2 um, the dummy MIM is 11.5 x 11.5 um
+   and the restore PMOS is 2.0 um, sized at fs_hot.
+5. The NAND chain uses 1.5 um compare devices (every cell, so the drawn cell stays
+   one cell), the row and replica M1B pull-up is 1.5 um, the replica's M1B carries a
+   row's load and its REF share switch has a NOR of its own, and the M2R detector is
+   0.6/2.4 um so that it loads M2R no more than a row loads M2.
+6. The strobe taper is lighter on DET (1.2/0.6, 4/2, 13/6.5, 44/22 um).
+
+The rows, the replica and the array are now drawn and extracted, and every bench
+runs on the extracted rows.
+
+Stage times from the hazard bench (CLK at 50% to each node at 50%, latest over the
+20 searches, shortest high phase), runs
+``signoff sim signoff/cam_row.toml hazard --corner tt`` and
+``signoff sim signoff/bulseg.toml hazard --corner ss_cold --samples 0``, extracted
+rows with schematic periphery:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt (ns)
+     - ss_cold (ns)
+     - Budget at ss_cold (ns)
+   * - SLEN
+     - 0.26
+     - 0.34
+     - 0.35
+   * - searchline, far column
+     - 0.40
+     - 0.55
+     - 0.50
+   * - replica M1
+     - 0.81
+     - 1.07
+     - 1.00
+   * - replica M1B
+     - 0.91
+     - 1.25
+     - 1.12
+   * - M2R
+     - 1.18
+     - 1.58
+     - 1.42
+   * - M2R detector
+     - 1.32
+     - 1.82
+     - 1.57
+   * - SAE
+     - 1.64
+     - 2.28
+     - 1.77
+   * - MATCH, full match, hazard bench
+     - 1.99
+     - 2.54 to 2.68
+     - 2.05
+
+SAE is latest in the first search after the idle cycle (2.28 ns at ss_cold); the
+other searches strobe near 2.14 ns. A full match then decides 0.17 ns after SAE and
+its flag follows 0.39 ns after SAE. The restore allowance (detector to SAE) is
+0.36 ns at ss_cold and 0.40 ns at fs_hot, where the race keeps 318 mV of margin
+(``signoff sim signoff/bulseg.toml hazard --corner fs_hot --samples 0``).
+
+Against the budget, SLEN met it, and the time is lost in the chain and M1B
+(0.13 ns, mostly the extracted chain nodes at twice the wire estimate), the
+detector and the restore allowance (0.3 ns) and the flag (0.2 ns). The restore
+allowance cannot shrink without losing the race margin at fs_hot, and REF's level
+sets the flag's time at ss_cold. The macro bench's figures are in the next part.
