@@ -50,8 +50,9 @@ undefined until the first search.
 Characteristics
 ---------------
 
-From ``signoff run signoff/bulseg.toml`` at commit e2040fe, schematic with wire
-estimates.
+From the whole ``signoff run signoff/bulseg.toml`` of ``.ci/run`` on a clean clone of
+the commit that adds this table, extracted rows with schematic periphery, at the
+five sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -63,69 +64,109 @@ estimates.
      - sf_cold
      - fs_hot
      - Limit
+   * - Every flag correct at 200 MHz (%)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
    * - Clock to flag (ns)
-     - 2.31
-     - 3.29
-     - 1.86
-     - 2.75
-     - 3.01
-     - 2.5
+     - 1.88
+     - 4.79
+     - 1.48
+     - 4.34
+     - 2.44
+     - 2.5 (missed)
    * - Clock to matching ML at 50% (ns)
-     - 1.36
-     - 1.89
-     - 1.10
-     - 1.59
-     - 1.84
+     - 0.99
+     - 1.38
+     - 0.80
+     - 1.14
+     - 1.37
      - 1.2 at tt (stretch)
    * - Hazard margin, nominal (mV)
-     - 494
-     - 360
-     - 551
-     - 379
-     - 324
-     - 250
-   * - Hazard margin, least of 30 mismatch samples (mV)
-     - 459
+     - 519
+     - 419
+     - 529
+     - 491
      - 331
-     - 511
-     - 353
-     - 295
      - 250
+   * - Hazard margin, least of 30 samples (mV)
+     - 481
+     - 351
+     - 506
+     - 446
+     - 283
+     - 250
+   * - Latch decision to PREB falling, nominal (ns)
+     - 1.23
+     - 0.82
+     - 1.44
+     - 1.19
+     - 0.73
+     - 0.1
+   * - Latch decision to PREB falling, least of 30 samples (ns)
+     - 1.19
+     - 0.61
+     - 1.41
+     - 1.17
+     - 0.70
+     - 0.1
    * - Sense-latch offset sigma, 30 samples (mV)
-     - 9.1
-     - 8.2
-     - 10.1
-     - 8.5
-     - 9.0
+     - 8.4
+     - 7.4
+     - 9.4
+     - 7.8
+     - 8.1
      - 12
-   * - REF just before the strobe (fraction of VDD)
-     - 0.55
-     - 0.54
-     - 0.56
-     - 0.54
-     - 0.58
-     -
-   * - Matchline energy per word per search (fJ)
-     - 120
+   * - Matchline and controller energy per word per search (fJ)
+     - 156.2
      -
      -
      -
      -
-     - 75 at tt
+     - 75 at tt (missed)
    * - Macro power at 200 MHz, random keys (mW)
-     - 2.13
+     - 2.42
      -
      -
      -
      -
      - 3 at tt
 
-Energy and power are simulated at tt only. Area is not reported until the array is
-drawn.
+Energy and power are simulated at tt only. Clock to flag is missed at ss_cold and
+sf_cold: most flags there settle in 2.5 to 2.65 ns, and two full matches in the
+part of the macro bench at the shortest low phase settle only after 4.3 to 4.8 ns,
+because REF is not fully recharged in that low phase (Clock-to-flag attempts,
+attempt 3). The matchline energy rose from 120 fJ on the wire estimates to 156 fJ on
+the extracted rows; its split by item is not measured yet.
+
+Input set-up and hold times at each corner are not characterised yet.
+
+The sense latch's input noise has not been estimated yet. ngspice has no periodic
+noise analysis, so it will be an estimate from ``.noise`` at the latch's input.
+
+The macro has no feedback amplifier and no self-biased block. Every analog node is
+a precharged dynamic node, a clocked latch or a capacitive divider reset in every
+cycle, so no stability or start-up figure applies.
+
+Area
+----
+
+From ``make layout`` (Magic, the drawn core): cam10t 3.05 x 6.1 um (18.6 um2),
+cam_row 64.02 x 6.1 um (390.5 um2), cam_array 64.02 x 103.7 um (6639 um2). The
+periphery (input latches, timing, searchline and write drivers, decoder, sense
+latches) is not drawn, so the macro's area is not given yet.
+
+.. image:: plots/cam_row.png
+
+.. image:: plots/cam_array.png
 
 .. image:: plots/race_tt.png
 
-The plot (``make plots``, hazard bench at tt on the schematic, same design) shows
+The race plot (``make plots``, hazard bench at tt on the schematic with wire
+estimates, the design before Revision 1) shows
 word 15. A search that misses the NAND segment and all 12 NOR bits leaves VG near
 1.1 V, and the race on bit 15 that follows dips ML, which the restore device lifts
 before SAE, so MATCH15 stays low.

@@ -109,3 +109,24 @@ Against the budget, SLEN met it, and the time is lost in the chain and M1B
 detector and the restore allowance (0.3 ns) and the flag (0.2 ns). The restore
 allowance cannot shrink without losing the race margin at fs_hot, and REF's level
 sets the flag's time at ss_cold. The macro bench's figures are in the next part.
+
+The macro bench at ss_cold (``signoff sim signoff/bulseg.toml macro --corner
+ss_cold``, extracted rows, this design before the SR latch's pull-downs were
+balanced) reads every one of its 656 flags right. Of the 37 flags that change in a
+search, 35 settle between 2.50 and 2.64 ns after CLK. Two full matches in the part
+of the run at the shortest low phase (word 10 right after its charge-sharing search,
+and word 15 after its races) settle only 4.69 and 4.77 ns after CLK, so clock to
+flag is 4.77 ns there. In those cycles REF starts the search at about 1.23 V rather
+than the rail, because the 2 um REF precharge device cannot refill REF in what is
+left of a 2.25 ns low phase once PREB waits for the dummy searchline, and REF then
+shares down to about 0.67 V, near the input device's threshold (Design failures, REF
+not fully recharged in the shortest low phase at ss_cold). The row at tt was 1.89 ns
+on an earlier state of the same design (dummy 12 x 12 um).
+
+Result: clock to flag is missed at the slow corners after three attempts. The row
+stays in ``signoff/pending`` with the figures of the last sign-off run. What is
+left is known: a REF precharge that completes in the shortest low phase together
+with a dummy of about 15 x 15 um (two MIM strips over the replica row) to hold REF's
+ratio, which removes the 4.7 ns cases, and about 0.15 ns more from the chain and
+the flag path to bring the ordinary flags at ss_cold under 2.5 ns with room for
+mismatch.

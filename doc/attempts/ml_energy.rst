@@ -87,3 +87,22 @@ replica share. Reaching 75 fJ needs another way of making REF (a smaller REF loa
 than 16 latch inputs with their kickback copies, or a REF that is not recharged from
 the rail every search) or a chain whose nodes are not all precharged every cycle, and
 both reopen rows that are met now.
+
+After Revision 1 and the drawn rows (no further attempt)
+--------------------------------------------------------
+
+The three attempts on this row are spent, so the strobe path of Revision 1 was
+built for clock to flag and the energy is only recorded. Run: the whole
+``signoff run signoff/bulseg.toml`` of ``.ci/run`` on a clean clone, power bench at
+tt on the extracted rows with schematic periphery. Result: 156.2 fJ a word per
+search (macro power 2.42 mW).
+
+The rise from 120 fJ comes from the drawn rows and from the sizes that speed
+needed, not from the precharge overlap, which is gone (PREB now falls only once the
+dummy searchline is off). The extracted chain nodes, M2 and VG are about 1.3 to 2
+times the 0.2 fF/um estimate, the compare devices went from 1 to 1.5 um, the fast
+pull-down from 0.8 to 1.05 um, the restore PMOS from 1.2 to 2.0 um and the M1B
+pull-up from 1 to 1.5 um. The split of the 156.2 fJ by the five items of Revision 1
+(REF recharge, the replica, PREB and the precharge gates, the row chain nodes, the
+row M2, VG, ML and M1B) has not been measured on the extracted rows yet, so the
+floors of Revision 1 are not compared here.

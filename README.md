@@ -25,28 +25,67 @@ the reference generator uses one of the kit's MIM capacitors.
 
 ## Results
 
-Figures from `signoff run signoff/bulseg.toml` at commit e2040fe (verdict SIGNOFF
-OPEN), every one on the schematic with wire estimates at 0.2 fF/um. Nothing is
-extracted yet and the model is not built yet. The unmet rows are in
-`signoff/pending`.
+Figures from the last whole sign-off run (`make test` in `.ci/run` on a clean
+clone, see the table's run line), on transistors with the drawn rows extracted:
+every bench simulates cam_row and replica_row from their extracted layout, and the
+periphery (timing, searchline drivers, sense latches, write path) from its
+schematic. The model and the self-test logic are not built yet. The unmet rows are
+in `signoff/pending`.
+
+Run: `.ci/run` on a clean clone of the commit that adds this table, with an empty
+HOME: 163 passed, 0 failed, in 31 minutes on 8 cores. `signoff/bulseg.toml` ended
+SIGNOFF OPEN, `signoff/cam_row.toml` and `signoff/cam_array.toml` SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| every flag correct at 200 MHz, typical | 100% | 100% (656 flags) | tt | schematic | met |
-| every flag correct at 200 MHz | 100% | 100% (656 flags) | all five corners | schematic | met |
-| search clock to latched flag | at most 2.5 ns | 3.29 ns | ss_cold (2.31 ns at tt) | schematic | missed |
-| hazard margin, race and charge sharing | at least 250 mV | 324 mV | fs_hot | schematic | met |
-| hazard margin, 30 mismatch samples | at least 250 mV | 295 mV | fs_hot, sample 17 | schematic | met |
-| sense-latch offset sigma, 30 samples | at most 12 mV | 10.1 mV | ff_hot | schematic | met |
-| matchline energy per word per search | at most 75 fJ | 120 fJ | tt | schematic | missed |
-| macro power at 200 MHz | at most 3 mW | 2.13 mW | tt | schematic | met |
+| every flag correct at 200 MHz, typical | 100% | 100% (656 flags) | tt | extracted rows | met |
+| every flag correct at 200 MHz | 100% | 100% (656 flags) | all five corners | extracted rows | met |
+| search clock to latched flag | at most 2.5 ns | 4.79 ns | ss_cold (1.88 ns at tt, 2.44 at fs_hot) | extracted rows | missed |
+| hazard margin, race and charge sharing | at least 250 mV | 331 mV | fs_hot | extracted rows | met |
+| hazard margin, 30 mismatch samples | at least 250 mV | 283 mV | fs_hot, sample 17 | extracted rows | met |
+| sense-latch offset sigma, 30 samples | at most 12 mV | 9.4 mV | ff_hot | schematic | met |
+| matchline energy per word per search | at most 75 fJ | 156.2 fJ | tt | extracted rows | missed |
+| macro power at 200 MHz | at most 3 mW | 2.42 mW | tt | extracted rows | met |
 | model against transistors, match delay | at most 15% | | | model | not built |
-| match delay (stretch) | at most 1.2 ns | 1.36 ns | tt | schematic | missed, gates nothing |
+| match delay (stretch) | at most 1.2 ns | 0.99 ns | tt | extracted rows | met, gates nothing |
 | self-test rows (bench, reset, slack, route, co-simulation) | | | | | not built |
+| decision to precharge (own row) | at least 0.1 ns | 0.73 ns | fs_hot | extracted rows | met |
+| decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.61 ns | ss_cold, sample 4 | extracted rows | met |
+| cam_array: M2 fall spread of the 16 word rows (own row) | at most 2% | 0.35% | ss_cold | extracted array | met |
+| cam_array: replica M2R after the slowest M2 (own row) | at least 0 ps | 301 ps | ss_cold | extracted array | met |
+| cam_row: hazard margin of the extracted row (own row) | at least 250 mV | 331 mV | fs_hot | extracted rows | met |
 
-The specification binds clock to flag, the mismatch margin and the typical function
-row on the extracted array, so these stay open until cam_row and cam_array are drawn.
-The Bulseg datasheet in doc/ gives the figures at each corner.
+"Extracted rows" means cam_row and replica_row from their extracted layout with the
+periphery from its schematic. The crossings beyond the five corners are in
+doc/crossings.rst; the hazard margin is missed at slow, cold, low supply with the
+passives low (225 mV), and that case is in `signoff/pending`.
+
+## Drawn core
+
+The 16 by 16 cell array with its replica row and the 17 row controllers is drawn by
+the Magic Tcl scripts in `layout/` (`make layout`), with straight wires and no
+router. The CAM cells are painted as three shared-diffusion strips, since the kit's
+device generators cannot share diffusion between devices; the row controllers use
+the kit's device generators and its MIM generator. The rows and the array pass the
+KLayout deck and Magic's full rules with no error and match their schematics in
+LVS (`signoff/cam_row.toml`, `signoff/cam_array.toml`).
+
+| Cell | Size (um) | Area (um2) |
+| --- | --- | --- |
+| cam10t, cam_tie1, cam_tie0 | 3.05 x 6.1 | 18.6 |
+| ml_ctrl, replica_ctrl (devices) | 13.12 x 6.1 | 80.0 |
+| cam_row, replica_row | 64.02 x 6.1 | 390.5 |
+| cam_array | 64.02 x 103.7 | 6639 |
+
+Areas are from `make layout`; the MIM dummy of the replica extends over its tie
+cells in the MIM layers. The row pitch is 6.1 um, and the row's met2 tracks (from the
+bottom: VDD, storage VSS, WL, VG, C1, M2, C2, C3, M1, VSS) are set in
+`layout/lib.tcl`. Pictures: `doc/plots/cam_row.png` and `doc/plots/cam_array.png`
+(`make layout-plots`).
+
+The macro has no feedback amplifier and no self-biased block: every analog node
+is a precharged dynamic node, a clocked latch or a capacitive divider reset every
+cycle, so no stability or start-up row applies.
 
 ## Pins
 
@@ -87,8 +126,8 @@ kickback of the latch tail on ML and REF.
 The project needs `signoff`, the machine's sign-off command (`signoff help`). Only a
 run whose last line is `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`. The kit's ngspice,
-xschem and the SKY130 PDK under `$PDK_ROOT` are used as installed, and Tcl 8.6 with
-tcltest comes from Debian.
+xschem, Magic and KLayout and the SKY130 PDK under `$PDK_ROOT` are used as
+installed, and Tcl 8.6 with tcltest comes from Debian.
 
 ## Use
 
@@ -99,16 +138,19 @@ On a fresh machine two commands do all the set-up:
 - `make test` builds everything, runs the unit tests (`tclsh tests/all.tcl`) and runs
   `signoff run` on each configuration in `signoff/`. This is what `.ci/run` runs.
 
-One run of each bench at tt takes this much CPU time on this machine:
+One run of each bench takes about this much CPU time on this machine (the macro
+and power figures are from before the rows were drawn):
 
 | Bench | What one run holds | CPU time |
 | --- | --- | --- |
 | macro | whole macro, 43 cycles | 5.7 min at tt, 11 min at sf_cold |
 | power | whole macro, 37 cycles | 4.3 min |
-| hazard | one row, the replica, 16 latches, timing, 21 cycles | 0.5 min |
+| hazard | one extracted row, the replica, 16 latches, timing, 21 cycles | 20 to 40 s |
+| array | the extracted array, timing, 16 latches, 3 cycles | about 4 min |
 | offset | one sense latch, 161 strobes | 5 s |
 
-A whole `signoff run` took 19 minutes on 8 cores (113 CPU minutes).
+The three configurations together took 31 minutes in `.ci/run` on 8 cores.
+`make crossings` runs the crossings outside CI.
 
 Most of the macro and power time is ngspice expanding the kit's transistor
 subcircuits (each carries its own binned models), not the transient itself.
@@ -117,9 +159,11 @@ subcircuits (each carries its own binned models), not the transient itself.
 
 | Folder | Contents |
 | --- | --- |
+| layout | Magic Tcl scripts of the cells, rows, controllers and array |
+| crossings | the crossing corners, a configuration outside signoff/ (`make crossings`) |
 | xschem | leaf schematics |
 | netlist | cam_row, replica_row, cam_array and bulseg in SPICE |
 | bench | ngspice decks, their Tcl post-processors and the stimulus writer |
-| signoff | the configuration, the copy of the locked limits and the pending list |
+| signoff | the configurations (macro, drawn rows, drawn array), the copy of the locked limits and the pending list |
 | doc | design review, design failures, attempts |
-| tests | tcltest tests, and the bench sequences in tests/cases |
+| tests | tcltest tests, the bench sequences in tests/cases and the planted faults in tests/faults |
