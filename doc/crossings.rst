@@ -130,6 +130,35 @@ matchline. The mend is the larger dummy that the clock-to-flag row also needs
 (Clock-to-flag attempts, attempt 3); until then the case stands in
 ``signoff/pending``.
 
-The macro bench has not been run at the crossings yet (each run takes about ten
-minutes and 4 GB); ``make crossings`` runs it, and the case stands in
-``signoff/pending`` until its figures are here.
+Macro bench, run ``signoff sim crossings/bulseg.toml macro --corner C``, at four of
+the crossings (the other four have not been run yet and stand in
+``signoff/pending``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Flags correct (%)
+     - Clock to flag (ns)
+     - Match delay (ns)
+   * - x_ss_cold_rclow
+     - 100
+     - 2.83 (missed)
+     - 1.38
+   * - x_ff_hot_lowv
+     - 100
+     - 2.03
+     - 1.09
+   * - x_sf_hot_highv
+     - 100
+     - 1.66
+     - 0.89
+   * - x_ss_hot_highv
+     - 100
+     - 2.01
+     - 1.07
+
+At x_ss_cold_rclow the slowest flags are the two full matches at the shortest low
+phase, as at ss_cold, but they settle at 2.68 and 2.83 ns rather than 4.8 ns: with
+cap low the dummy is smaller, so REF shares to a higher level. This supports the
+cause given in the clock-to-flag attempts. Clock to flag is already pending.
