@@ -51,7 +51,7 @@ Characteristics
 ---------------
 
 From the whole ``signoff run signoff/bulseg.toml`` of ``.ci/run`` on a clean clone of
-the commit that adds this table, extracted rows with schematic periphery, at the
+commit ec621e2, extracted rows with schematic periphery, at the
 five sign-off corners.
 
 .. list-table::

@@ -32,7 +32,7 @@ periphery (timing, searchline drivers, sense latches, write path) from its
 schematic. The model and the self-test logic are not built yet. The unmet rows are
 in `signoff/pending`.
 
-Run: `.ci/run` on a clean clone of the commit that adds this table, with an empty
+Run: `.ci/run` on a clean clone of commit ec621e2 (the design as it stands), with an empty
 HOME: 163 passed, 0 failed, in 31 minutes on 8 cores (before the tests of the array
 bench were added, which bring the unit tests to 168). `signoff/bulseg.toml` ended
 SIGNOFF OPEN, `signoff/cam_row.toml` and `signoff/cam_array.toml` SIGNOFF PASS.
