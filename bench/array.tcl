@@ -22,8 +22,7 @@ proc array_bench::measure {wave cycles} {
         if {[dict get $cycle op] ne "search"} {
             continue
         }
-        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
-        set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
+        lassign [sequence::window $cycle] start stop
         set clock [wave::cross $wave v(clk) $half rise $start $stop]
         if {$clock eq ""} {
             error "array: cycle [dict get $cycle index] has no clock edge"

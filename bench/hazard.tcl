@@ -52,8 +52,7 @@ proc hazard::measure {wave cycles} {
         if {[dict get $cycle op] ne "search"} {
             continue
         }
-        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
-        set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
+        lassign [sequence::window $cycle] start stop
         set window [window $wave $half $start $stop]
         set flag [lindex $flags $word]
         if {$window eq ""} {
@@ -96,8 +95,7 @@ proc hazard::sense_lead {wave cycles} {
         if {[dict get $cycle op] ne "search"} {
             continue
         }
-        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
-        set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
+        lassign [sequence::window $cycle] start stop
         set open [wave::cross $wave v(sae) $half rise $start $stop]
         if {$open eq ""} {
             # the margin rows already fail such a search
@@ -143,8 +141,7 @@ proc hazard::stages {wave cycles} {
         if {[dict get $cycle op] ne "search"} {
             continue
         }
-        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
-        set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
+        lassign [sequence::window $cycle] start stop
         set clock [wave::cross $wave v(clk) $half rise $start $stop]
         if {$clock eq ""} {
             error "hazard: cycle [dict get $cycle index] has no clock edge"

@@ -33,8 +33,7 @@ proc macro::measure {wave cycles} {
     set misses {}
     set previous {}
     foreach cycle $cycles flags $expected {
-        set rise [expr {[dict get $cycle rise_ns] * 1e-9}]
-        set stop [expr {$rise + [dict get $cycle period_ns] * 1e-9}]
+        lassign [sequence::window $cycle] rise stop
         set sample [expr {$stop - 50e-12}]
         set clock [wave::cross $wave v(clk) $half rise [expr {$rise - 50e-12}] $stop]
         if {$clock eq ""} {

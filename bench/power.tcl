@@ -30,8 +30,7 @@ proc power::measure {wave cycles} {
     set core 0.0
     set time 0.0
     foreach cycle $measured {
-        set start [expr {[dict get $cycle rise_ns] * 1e-9}]
-        set stop [expr {$start + [dict get $cycle period_ns] * 1e-9}]
+        lassign [sequence::window $cycle] start stop
         set matchline [expr {$matchline + [energy $wave i(vvddml) $vdd $start $stop]}]
         set core [expr {$core + [energy $wave i(vvdd) $vdd $start $stop]}]
         set time [expr {$time + $stop - $start}]

@@ -214,4 +214,9 @@ test sequence-4.3 {power sequence} -body {
     list [llength $cycles] $measured [format %04X [lindex [sequence::initial $cycles] 15]]
 } -result {37 32 453A}
 
+test sequence-9.1 {cycle windows in seconds, first and a later cycle} -body {
+    set cycles [sequence::load [write_case windows.txt "period 5\nhigh 2.25\nidle settle\nperiod 6\nsearch A5A5\n"]]
+    lmap cycle $cycles {lmap time [sequence::window $cycle] {format %.4g $time}}
+} -result {{2e-09 7e-09} {7e-09 1.3e-08}}
+
 cleanupTests

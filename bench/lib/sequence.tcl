@@ -104,6 +104,12 @@ proc sequence::load {path} {
 }
 
 # End of the run: one period after the last rising edge
+# Start and end of one cycle in seconds, from its rising edge to the next
+proc sequence::window {cycle} {
+    set start [expr {[dict get $cycle rise_ns] * 1e-9}]
+    return [list $start [expr {$start + [dict get $cycle period_ns] * 1e-9}]]
+}
+
 proc sequence::stop_ns {cycles} {
     set last [lindex $cycles end]
     return [expr {[dict get $last rise_ns] + [dict get $last period_ns]}]

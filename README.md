@@ -34,7 +34,7 @@ in `signoff/pending`.
 
 Run: `.ci/run` on a clean clone of commit ec621e2 (the design as it stands), with an empty
 HOME: 163 passed, 0 failed, in 31 minutes on 8 cores (before the tests of the array
-bench were added, which bring the unit tests to 168). `signoff/bulseg.toml` ended
+bench and the cycle window were added, which bring the unit tests to 169). `signoff/bulseg.toml` ended
 SIGNOFF OPEN, `signoff/cam_row.toml` and `signoff/cam_array.toml` SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source | Status |
