@@ -100,3 +100,6 @@ clean:
 
 # layout of the drawn core
 -include layout/layout.mk
+
+# the timed model
+include model/model.mk

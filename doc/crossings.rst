@@ -130,9 +130,8 @@ matchline. The mend is the larger dummy that the clock-to-flag row also needs
 (Clock-to-flag attempts, attempt 3); until then the case stands in
 ``signoff/pending``.
 
-Macro bench, run ``signoff sim crossings/bulseg.toml macro --corner C``, at four of
-the crossings (the other four have not been run yet and stand in
-``signoff/pending``):
+Macro bench, run ``signoff sim crossings/bulseg.toml macro --corner C`` at every
+crossing, on the design of this commit:
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +156,22 @@ the crossings (the other four have not been run yet and stand in
      - 100
      - 2.01
      - 1.07
+   * - x_ff_cold_highv
+     - 100
+     - 1.25
+     - 0.69
+   * - x_fs_cold_highv
+     - 100
+     - 1.51
+     - 0.81
+   * - x_tt_hot_lowv
+     - 100
+     - 2.30
+     - 1.29
+   * - x_tt_cold_highv
+     - 100
+     - 1.48
+     - 0.80
 
 At x_ss_cold_rclow the slowest flags are the two full matches at the shortest low
 phase, as at ss_cold, but they settle at 2.68 and 2.83 ns rather than 4.8 ns: with

@@ -1,0 +1,395 @@
+# Model bench: block runs at one corner, the model's parameter file, the model and the
+# transistor macro on one short sequence
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib wave.tcl]
+source [file join $here lib sequence.tcl]
+source [file join $here lib post.tcl]
+source [file join $here hazard.tcl]
+source [file join $here macro.tcl]
+source [file join $here power.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join $here ..]]
+
+    # the kinds of search that the model prices, by their label in the core sequence
+    variable kinds {match race miss0 miss1 miss2 miss3}
+
+    # parameter file order, as the model reads it
+    variable names {
+        t_slen_ns t_searchline_ns t_chain_ns t_m1b_ns t_ml_ns t_m2_ns t_strobe_ns
+        t_latch_ns t_flag_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns
+        hazard_margin_mv e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj
+        e_race_fj e_match_fj e_idle_fj
+    }
+}
+
+proc model::Environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "model: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc model::Write {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# One ngspice run; an error line, a non-zero exit or a missing data file fails it
+proc model::Spice {directory deck data} {
+    set log [file join $directory [file rootname $deck].log]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    if {$status || [regexp -line {^(Error|ERROR)[: ].*$} $text line]} {
+        error "model: ngspice failed on $deck: [expr {[info exists line] ? $line : $message}]"
+    }
+    if {![file exists [file join $directory $data]]} {
+        error "model: $deck wrote no $data"
+    }
+}
+
+proc model::Includes {header netlist} {
+    return ".include $header\n.include $netlist\n"
+}
+
+proc model::Control {data vectors} {
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n$vectors\nwrdata $data\n.endc\n.end\n"
+}
+
+# Core path: critical row, replica, timing and drivers with a VDDML branch each
+proc model::CoreDeck {directory header netlist} {
+    variable root
+    exec tclsh [file join $root bench stim.tcl] [file join $root tests cases model_core_sequence.txt] \
+        [file join $directory core_stim.spice] xrow. 15
+    set text "Bulseg model bench: core path\n"
+    append text [Includes $header $netlist]
+    append text ".include [file join $root build stim compare.spice]\n"
+    append text ".include [file join $directory core_stim.spice]\n\n"
+    append text "vvdd vdd 0 {vdd}\nvvddml_timing vddml_timing 0 {vdd}\n"
+    append text "vvddml_row vddml_row 0 {vdd}\nvvddml_replica vddml_replica 0 {vdd}\n"
+    append text ".include [file join $root bench hazard_dut.spice]\n\n.option klu\n"
+    append text ".save v(clk) v(vdd) v(slen) v(sl15) v(slb15) v(xrow.m1) v(xrow.xctrl_m1b) v(ml)\n"
+    append text "+ v(m2r) v(sae) v(ref) v(preb) v(gn) v(xsa15.dp) v(xsa15.dn) v(xsa0.dp) v(xsa0.dn)\n"
+    append text "+ i(vvddml_timing) i(vvddml_row) i(vvddml_replica)\n\n"
+    append text [Control "model_core.dat v(clk) v(vdd) v(slen) sline v(xrow.m1) v(xrow.xctrl_m1b) v(ml) v(m2r) v(sae) v(ref) v(preb) v(gn) margin split split0 i(vvddml_timing) i(vvddml_row) i(vvddml_replica)" \
+        "let sline = v(sl15) + v(slb15)\nlet margin = v(ml) - v(ref)\nlet split = v(xsa15.dp) - v(xsa15.dn)\nlet split0 = v(xsa0.dp) - v(xsa0.dn)"]
+    Write [file join $directory model_core.spice] $text
+}
+
+# Sense latch and input latch on their own, driven with the core run's levels and edges
+proc model::CellsDeck {directory header netlist levels} {
+    dict with levels {}
+    set text "Bulseg model bench: sense latch and input latch\n"
+    append text [Includes $header $netlist]
+    append text ".param ref_level=$ref_v ml_level=$ml_v sae_edge=[expr {$sae_edge_ns * 1e-9}]\n\n"
+    append text "vvdd vdd 0 {vdd}\n\n"
+    append text "* a miss sets the flag low, then the matching level is strobed\n"
+    append text "vref ref_source 0 {ref_level}\nrref ref_source ref 2k\ncref ref 0 250f\n"
+    append text "vml ml_source 0 pwl(0 {vdd} 5n {vdd} 5.1n {ml_level})\nrml ml_source ml 2k\ncml ml 0 30f\n"
+    append text "vsae sae 0 pwl(0 0 2n 0 {2e-9+sae_edge} {vdd} 3.5n {vdd} {3.5e-9+sae_edge} 0 7n 0 {7e-9+sae_edge} {vdd})\n"
+    append text "xsa ref ml sae q vdd 0 sense_latch\ncq q 0 10f\n\n"
+    append text "* input latch, transparent, into a searchline driver's data input\n"
+    append text "vd d_source 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)\nrd d_source d 2k\n"
+    append text "xin d 0 latched vdd 0 in_latch\nxsl latched 0 sl slb vdd 0 sl_driver\n\n"
+    append text ".tran 5p 10n\n.option klu\n.save v(vdd) v(sae) v(q) v(xsa.dp) v(xsa.dn) v(d) v(latched)\n\n"
+    append text [Control "model_cells.dat v(vdd) v(sae) v(q) split v(d) v(latched)" \
+        "let split = v(xsa.dp) - v(xsa.dn)"]
+    Write [file join $directory model_cells.spice] $text
+}
+
+# The whole macro from its own netlists on the short sequence
+proc model::PathDeck {directory header netlist} {
+    variable root
+    exec tclsh [file join $root bench stim.tcl] [file join $root tests cases model_sequence.txt] \
+        [file join $directory path_stim.spice]
+    set fh [open [file join $root bench macro_dut.spice] r]
+    set dut [read $fh]
+    close $fh
+    set text "Bulseg model bench: transistor macro\n"
+    append text [Includes $header $netlist]
+    append text ".include [file join $root netlist cam_array.spice]\n"
+    append text ".include [file join $root netlist bulseg.spice]\n"
+    foreach line [split $dut \n] {
+        if {![string match -nocase .include* $line]} {
+            append text $line\n
+        }
+    }
+    append text ".include [file join $directory path_stim.spice]\n\n.option klu\n"
+    set nodes {v(clk) v(vdd)}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend nodes v(match$word) v(xdut.ml$word)
+    }
+    append text ".save [join $nodes]\n\n"
+    append text [Control "model_path.dat [join $nodes]" ""]
+    Write [file join $directory model_path.spice] $text
+}
+
+# Time of a crossing at half the supply, which must exist
+proc model::Cross {wave name direction t0 t1 what} {
+    set half [expr {[wave::at $wave v(vdd) 0] / 2}]
+    set time [wave::cross $wave $name $half $direction $t0 $t1]
+    if {$time eq ""} {
+        error "model: $what: $name never crosses"
+    }
+    return $time
+}
+
+proc model::Labelled {cycles label} {
+    foreach cycle $cycles {
+        if {[dict get $cycle label] eq $label} {
+            return $cycle
+        }
+    }
+    error "model: the core sequence has no cycle labelled $label"
+}
+
+# Stage delays, REF and ML at the strobe, SAE's edge, energies and the margin from the
+# core run. The stages are taken in the full match, where every node of the path moves.
+proc model::Core {wave cycles} {
+    variable kinds
+    set vdd [wave::at $wave v(vdd) 0]
+    lassign [sequence::window [Labelled $cycles match]] start stop
+    set clock [Cross $wave v(clk) rise $start $stop "core clock"]
+    set slen [Cross $wave v(slen) rise $clock $stop SLEN]
+    set line [Cross $wave sline rise $slen $stop searchline]
+    set m1 [Cross $wave v(xrow.m1) fall $line $stop M1]
+    set m1b [Cross $wave v(xrow.xctrl_m1b) rise $m1 $stop M1B]
+    set ml [Cross $wave v(ml) fall $m1b $stop ML]
+    set m2r [Cross $wave v(m2r) fall $m1b $stop M2R]
+    set sae [Cross $wave v(sae) rise $m2r $stop SAE]
+    set fall [Cross $wave v(clk) fall $clock $stop "core clock"]
+    set preb [Cross $wave v(preb) fall $fall $stop PREB]
+    set recovered [wave::cross $wave v(ml) [expr {0.9 * $vdd}] rise $preb $stop]
+    if {$recovered eq ""} {
+        error "model: ML never recovers to 90% in the cycle"
+    }
+    set gn [Cross $wave v(gn) rise $start $stop GN]
+    set edge_low [wave::cross $wave v(sae) [expr {0.1 * $vdd}] rise $m2r $stop]
+    set edge_high [wave::cross $wave v(sae) [expr {0.9 * $vdd}] rise $m2r $stop]
+    if {$edge_low eq "" || $edge_high eq ""} {
+        error "model: SAE does not swing from 10% to 90%"
+    }
+
+    set figures [dict create \
+        t_slen_ns [expr {($slen - $clock) * 1e9}] \
+        t_searchline_ns [expr {($line - $slen) * 1e9}] \
+        t_chain_ns [expr {($m1 - $line) * 1e9}] \
+        t_m1b_ns [expr {($m1b - $m1) * 1e9}] \
+        t_ml_ns [expr {($ml - $m1b) * 1e9}] \
+        t_m2_ns [expr {($m2r - $m1b) * 1e9}] \
+        t_strobe_ns [expr {($sae - $m2r) * 1e9}] \
+        t_preb_ns [expr {($preb - $fall) * 1e9}] \
+        t_precharge_ns [expr {($recovered - $preb) * 1e9}] \
+        t_gn_ns [expr {($gn - $clock) * 1e9}]]
+    dict set figures levels [dict create ref_v [wave::at $wave v(ref) $sae] \
+        ml_v [wave::at $wave v(ml) $sae] sae_edge_ns [expr {($edge_high - $edge_low) / 0.8 * 1e9}]]
+
+    # energy of each VDDML branch over each labelled cycle
+    set fixed {}
+    foreach kind $kinds {
+        lassign [sequence::window [Labelled $cycles $kind]] start stop
+        dict set figures e_${kind}_fj [expr {[power::energy $wave i(vvddml_row) $vdd $start $stop] * 1e15}]
+        lappend fixed [expr {[power::energy $wave i(vvddml_timing) $vdd $start $stop]
+            + [power::energy $wave i(vvddml_replica) $vdd $start $stop]}]
+    }
+    dict set figures e_fixed_fj [expr {[tcl::mathop::+ {*}$fixed] / [llength $fixed] * 1e15}]
+    set idle 0.0
+    set count 0
+    foreach cycle $cycles {
+        if {[dict get $cycle label] eq "idle"} {
+            lassign [sequence::window $cycle] start stop
+            set idle [expr {$idle + [power::energy $wave i(vvddml_timing) $vdd $start $stop]
+                + [power::energy $wave i(vvddml_replica) $vdd $start $stop]
+                + 16 * [power::energy $wave i(vvddml_row) $vdd $start $stop]}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "model: the core sequence has no idle cycle"
+    }
+    dict set figures e_idle_fj [expr {$idle / $count * 1e15}]
+
+    # the hazard bench's own margin over the race and charge-sharing searches
+    dict set figures hazard_margin_mv [dict get [hazard::measure $wave $cycles] margin_mv]
+    return $figures
+}
+
+# Latch decision and flag from the second strobe, input latch delay both ways
+proc model::Cells {wave} {
+    set vdd [wave::at $wave v(vdd) 0]
+    set half [expr {$vdd / 2}]
+    set strobe [Cross $wave v(sae) rise 6e-9 10e-9 "second strobe"]
+    set decided [wave::cross $wave split [expr {-$half}] fall $strobe 10e-9]
+    set other [wave::cross $wave split $half rise $strobe 10e-9]
+    if {$decided eq "" && $other eq ""} {
+        error "model: the sense latch never decides"
+    }
+    if {$decided eq "" || ($other ne "" && $other < $decided)} {
+        set decided $other
+    }
+    set flag [Cross $wave v(q) rise $decided 10e-9 "flag"]
+    if {[wave::at $wave v(q) 4.9e-9] > $half} {
+        error "model: the first strobe left the flag high on a miss"
+    }
+    set delays {}
+    foreach direction {rise fall} from {0.5e-9 3.5e-9} {
+        set input [Cross $wave v(d) $direction $from 10e-9 "input pin"]
+        set output [Cross $wave v(latched) $direction $input 10e-9 "input latch"]
+        lappend delays [expr {$output - $input}]
+    }
+    return [dict create t_latch_ns [expr {($decided - $strobe) * 1e9}] \
+        t_flag_ns [expr {($flag - $decided) * 1e9}] \
+        t_dq_ns [expr {[tcl::mathfunc::max {*}$delays] * 1e9}]]
+}
+
+proc model::Parameters {path corner vdd figures} {
+    variable names
+    set text "# Bulseg model parameters at $corner, written by bench/model.tcl\ncorner $corner\nvdd_v $vdd\n"
+    foreach name $names {
+        append text [format "%s %.6g\n" $name [dict get $figures $name]]
+    }
+    Write $path $text
+}
+
+# Expected energy of one word in a random search: the lowest mismatching NAND bit is
+# bit k with probability 2^-(k+1); the NOR segment misses all but one time in 4096
+proc model::random_word_energy {figures} {
+    set energy [expr {[dict get $figures e_fixed_fj] / 16.0}]
+    foreach k {0 1 2 3} {
+        set energy [expr {$energy + [dict get $figures e_miss${k}_fj] / (2 ** ($k + 1))}]
+    }
+    set full [expr {1.0 / 4096}]
+    return [expr {$energy + ((1 - $full) * [dict get $figures e_race_fj]
+        + $full * [dict get $figures e_match_fj]) / 16.0}]
+}
+
+# Vector file for the model's testbench: one line a cycle
+proc model::Vectors {path cycles} {
+    set text ""
+    dict for {word value} [dict get [lindex $cycles end] preload] {
+        append text [format "preload %d %04X\n" $word $value]
+    }
+    foreach cycle $cycles {
+        append text [format "%s %.4f %.4f %.4f %d %04X\n" [dict get $cycle op] \
+            [dict get $cycle rise_ns] [dict get $cycle high_ns] [dict get $cycle period_ns] \
+            [expr {[dict get $cycle word] eq "" ? 0 : [dict get $cycle word]}] \
+            [expr {[dict get $cycle data] eq "" ? 0 : [dict get $cycle data]}]]
+    }
+    Write $path $text
+}
+
+# The testbench prints "flags INDEX HEX" once a cycle and the delays it saw
+proc model::Simulation {text cycles} {
+    set figures [dict create]
+    set flags {}
+    foreach line [split $text \n] {
+        if {[regexp {^flags (\d+) ([0-9A-Fa-fxXzZ]{4})$} $line -> index value]} {
+            lappend flags $index $value
+        } elseif {[regexp {^(match_delay_ns|clk_to_flag_ns) = ([-0-9.eE+]+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name {match_delay_ns clk_to_flag_ns} {
+        if {![dict exists $figures $name]} {
+            error "model: the model run printed no $name"
+        }
+    }
+    set checked 0
+    set correct 0
+    foreach cycle $cycles expected [sequence::expected $cycles] {
+        if {$expected eq ""} {
+            continue
+        }
+        set index [dict get $cycle index]
+        if {![dict exists $flags $index]} {
+            error "model: the model run printed no flags for cycle $index"
+        }
+        set want 0
+        foreach flag [lreverse $expected] {
+            set want [expr {($want << 1) | $flag}]
+        }
+        incr checked
+        if {[string toupper [dict get $flags $index]] eq [format %04X $want]} {
+            incr correct
+        }
+    }
+    dict set figures flags_correct_pct [expr {100.0 * $correct / $checked}]
+    return $figures
+}
+
+proc model::main {directory} {
+    variable root
+    set header [Environment SIGNOFF_HEADER]
+    set netlist [Environment SIGNOFF_NETLIST]
+    set corner [Environment SIGNOFF_CORNER]
+
+    # blocks
+    CoreDeck $directory $header $netlist
+    Spice $directory model_core.spice model_core.dat
+    set core_cycles [sequence::load [file join $root tests cases model_core_sequence.txt]]
+    set core_wave [wave::load [file join $directory model_core.dat]]
+    set vdd [wave::at $core_wave v(vdd) 0]
+    set figures [Core $core_wave $core_cycles]
+    CellsDeck $directory $header $netlist [dict get $figures levels]
+    Spice $directory model_cells.spice model_cells.dat
+    set figures [dict merge $figures [Cells [wave::load [file join $directory model_cells.dat]]]]
+
+    # input windows from the clock buffer and the latch: data must be through the latch
+    # before GN closes it, and held until it has
+    dict set figures t_setup_ns [expr {[dict get $figures t_dq_ns] - [dict get $figures t_gn_ns]}]
+    dict set figures t_hold_ns [dict get $figures t_gn_ns]
+    set params [file join $directory bulseg_params.txt]
+    Parameters $params $corner $vdd $figures
+
+    set cycles [sequence::load [file join $root tests cases model_sequence.txt]]
+
+    # the transistor macro on the short sequence
+    PathDeck $directory $header $netlist
+    Spice $directory model_path.spice model_path.dat
+    set path [macro::measure [wave::load [file join $directory model_path.dat]] $cycles]
+
+    # the model on the same sequence
+    Vectors [file join $directory model_vectors.txt] $cycles
+    exec iverilog -g2012 -o [file join $directory model.vvp] \
+        [file join $root model bulseg.sv] [file join $root tb model_bench_tb.sv] 2>@1
+    set output [exec vvp -n [file join $directory model.vvp] +bulseg_params=$params \
+        +vectors=[file join $directory model_vectors.txt] 2>@1]
+    Write [file join $directory model.log] $output
+    set model [Simulation $output $cycles]
+
+    set model_delay [dict get $model match_delay_ns]
+    set path_delay [dict get $path match_delay_ns]
+    dict set figures match_delay_model_ns $model_delay
+    dict set figures match_delay_transistor_ns $path_delay
+    dict set figures match_delay_error_pct [expr {100.0 * abs($model_delay - $path_delay) / $path_delay}]
+    dict set figures clk_to_flag_ns [dict get $model clk_to_flag_ns]
+    dict set figures clk_to_flag_transistor_ns [dict get $path clk_to_flag_ns]
+    dict set figures model_flags_correct_pct [dict get $model flags_correct_pct]
+    dict set figures transistor_flags_correct_pct [dict get $path flags_correct_pct]
+    dict set figures ml_energy_fj [random_word_energy $figures]
+
+    # shortest phases: the latches decide before PREB falls, and ML is back before CLK rises
+    dict set figures min_high_ns [expr {[dict get $figures t_slen_ns] + [dict get $figures t_searchline_ns]
+        + [dict get $figures t_chain_ns] + [dict get $figures t_m1b_ns] + [dict get $figures t_m2_ns]
+        + [dict get $figures t_strobe_ns] + [dict get $figures t_latch_ns] - [dict get $figures t_preb_ns]}]
+    dict set figures min_low_ns [expr {[dict get $figures t_preb_ns] + [dict get $figures t_precharge_ns]}]
+    post::print $figures {
+        match_delay_error_pct match_delay_model_ns match_delay_transistor_ns clk_to_flag_ns
+        clk_to_flag_transistor_ns model_flags_correct_pct transistor_flags_correct_pct
+        t_slen_ns t_searchline_ns t_chain_ns t_m1b_ns t_ml_ns t_m2_ns t_strobe_ns t_latch_ns
+        t_flag_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns hazard_margin_mv
+        e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj e_race_fj e_match_fj e_idle_fj
+        ml_energy_fj min_high_ns min_low_ns
+    }
+}
+
+if {[post::invoked [info script]]} {
+    post::run model model::main
+}

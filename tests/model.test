@@ -1,0 +1,173 @@
+# Model bench measurements, its testbench and the model's own function test
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench model.tcl]
+
+set cases [file join $root build tests model]
+file mkdir $cases
+
+proc write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+proc write_wave {path wave} {
+    set names [dict keys $wave]
+    set columns [lmap name $names {dict get $wave $name}]
+    set text "[join $names " "]\n"
+    for {set row 0} {$row < [llength [lindex $columns 0]]} {incr row} {
+        append text "[join [lmap column $columns {lindex $column $row}] " "]\n"
+    }
+    return [write_text $path $text]
+}
+
+proc value_at {points t} {
+    lassign [lindex $points 0] t0 v0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        if {$t <= $t1} {
+            return [expr {$t <= $t0 ? $v0 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        lassign $point t0 v0
+    }
+    return $v0
+}
+
+proc build {signals stop} {
+    set times [list 0.0 $stop]
+    foreach points [dict values $signals] {
+        foreach point $points {
+            lappend times [lindex $point 0]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set wave [dict create time $times]
+    dict for {name points} $signals {
+        dict set wave $name [lmap t $times {value_at $points $t}]
+    }
+    return $wave
+}
+
+proc near {a b {tolerance 1e-3}} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# Sense latch strobed twice (second strobe at 7 ns, 50% at 7.05 ns), its outputs
+# splitting by half the supply after the given time and the flag crossing 50%
+# after another; the input latch delays rise and fall separately
+proc cells_wave {decide flag rise fall {vdd 1.8}} {
+    set strobe 7.05e-9
+    set decided [expr {$strobe + $decide}]
+    set flagged [expr {$decided + $flag}]
+    set half [expr {$vdd / 2}]
+    set signals [dict create \
+        v(vdd) [list [list 0 $vdd]] \
+        v(sae) [list {0 0} {2e-9 0} [list 2.1e-9 $vdd] [list 3.5e-9 $vdd] {3.6e-9 0} {7e-9 0} [list 7.1e-9 $vdd]] \
+        split [list {0 0} {7.05e-9 0} [list $decided [expr {-$half}]] [list [expr {$decided + 0.1e-9}] [expr {-$vdd}]]] \
+        v(q) [list {0 0} [list [expr {$flagged - 0.05e-9}] 0] [list [expr {$flagged + 0.05e-9}] $vdd]] \
+        v(d) [list {0 0} {1e-9 0} [list 1.1e-9 $vdd] [list 4e-9 $vdd] {4.1e-9 0}] \
+        v(latched) [list {0 0} [list [expr {1.05e-9 + $rise - 0.02e-9}] 0] \
+            [list [expr {1.05e-9 + $rise + 0.02e-9}] $vdd] [list [expr {4.05e-9 + $fall - 0.02e-9}] $vdd] \
+            [list [expr {4.05e-9 + $fall + 0.02e-9}] 0]]]
+    return [build $signals 10e-9]
+}
+
+test model-cells-1 {latch decision, flag and the slower input latch edge} -body {
+    set path [write_wave [file join $cases cells1.dat] [cells_wave 0.12e-9 0.30e-9 0.20e-9 0.35e-9]]
+    set figures [model::Cells [wave::load $path]]
+    list [near [dict get $figures t_latch_ns] 0.12] [near [dict get $figures t_flag_ns] 0.30] \
+        [near [dict get $figures t_dq_ns] 0.35]
+} -result {1 1 1}
+
+test model-cells-2 {the slower input latch edge in the other order} -body {
+    set path [write_wave [file join $cases cells2.dat] [cells_wave 0.12e-9 0.30e-9 0.35e-9 0.20e-9]]
+    near [dict get [model::Cells [wave::load $path]] t_dq_ns] 0.35
+} -result 1
+
+test model-cells-3 {a latch that never decides fails} -body {
+    set wave [cells_wave 0.12e-9 0.30e-9 0.2e-9 0.2e-9]
+    dict set wave split [lrepeat [llength [dict get $wave time]] 0.0]
+    model::Cells [wave::load [write_wave [file join $cases cells3.dat] $wave]]
+} -returnCodes error -match glob -result {*never decides*}
+
+test model-energy-1 {random-search energy of one word} -body {
+    set figures [dict create e_fixed_fj 160.0 e_miss0_fj 16.0 e_miss1_fj 32.0 e_miss2_fj 64.0 \
+        e_miss3_fj 128.0 e_race_fj 160.0 e_match_fj 320.0]
+    set expected [expr {10.0 + 8 + 8 + 8 + 8 + (160.0 * 4095 / 4096 + 320.0 / 4096) / 16}]
+    near [model::random_word_energy $figures] $expected 1e-9
+} -result 1
+
+test model-energy-2 {the miss weights fall with the bit} -body {
+    set base [dict create e_fixed_fj 0.0 e_miss0_fj 0.0 e_miss1_fj 0.0 e_miss2_fj 0.0 \
+        e_miss3_fj 0.0 e_race_fj 0.0 e_match_fj 0.0]
+    list [model::random_word_energy [dict replace $base e_miss0_fj 100.0]] \
+        [model::random_word_energy [dict replace $base e_miss3_fj 100.0]]
+} -result {50.0 6.25}
+
+test model-parameters-1 {every name is written, and a missing one fails} -body {
+    set figures [dict create]
+    foreach name $model::names {
+        dict set figures $name 1.5
+    }
+    set path [file join $cases params.txt]
+    model::Parameters $path tt 1.8 $figures
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set written [llength [lsearch -all -regexp $lines {^[a-z_0-9]+ }]]
+    dict unset figures e_idle_fj
+    list $written [catch {model::Parameters $path tt 1.8 $figures}]
+} -result {24 1}
+
+# A three-cycle sequence: write, a search that matches word 2, a search that matches none
+set sequence [write_text [file join $cases sequence.txt] "period 5.0\nhigh 2.25\n[join [lmap word {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format {preload %d %04X} $word [expr {$word * 4369}]}] \n]\nwrite 2 1234\nsearch 1234\nsearch 0001\n"]
+
+test model-simulation-1 {flags and delays from the testbench's lines} -body {
+    set cycles [sequence::load $sequence]
+    set figures [model::Simulation "flags 1 0004\nflags 2 0000\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\n" $cycles]
+    list [dict get $figures match_delay_ns] [dict get $figures clk_to_flag_ns] [dict get $figures flags_correct_pct]
+} -result {0.99 1.93 100.0}
+
+test model-simulation-2 {a wrong flag counts against the model} -body {
+    set cycles [sequence::load $sequence]
+    dict get [model::Simulation "flags 1 0004\nflags 2 0040\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\n" $cycles] flags_correct_pct
+} -result 50.0
+
+test model-simulation-3 {a missing delay fails} -body {
+    model::Simulation "flags 1 0004\nflags 2 0000\nmatch_delay_ns = 0.99\n" [sequence::load $sequence]
+} -returnCodes error -match glob -result {*no clk_to_flag_ns*}
+
+test model-simulation-4 {a missing cycle fails} -body {
+    model::Simulation "flags 1 0004\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\n" [sequence::load $sequence]
+} -returnCodes error -match glob -result {*no flags for cycle 2*}
+
+# The model and the model bench's testbench on the same sequence, with the test figures:
+# match delay 0.99 ns and clock to flag 1.93 ns by their sums
+test model-testbench-1 {the testbench sees the model's summed delays} -body {
+    set cycles [sequence::load $sequence]
+    set vectors [file join $cases vectors.txt]
+    model::Vectors $vectors $cycles
+    exec iverilog -g2012 -o [file join $cases bench.vvp] [file join $root model bulseg.sv] \
+        [file join $root tb model_bench_tb.sv]
+    set output [exec vvp -n [file join $cases bench.vvp] \
+        +bulseg_params=[file join $root tests cases model_params.txt] +vectors=$vectors 2>@1]
+    set figures [model::Simulation $output $cycles]
+    list [near [dict get $figures match_delay_ns] 0.99 0.002] [near [dict get $figures clk_to_flag_ns] 1.93 0.002] \
+        [dict get $figures flags_correct_pct]
+} -result {1 1 100.0}
+
+test model-function-1 {the model's own table of writes and searches} -body {
+    exec iverilog -g2012 -o [file join $cases function.vvp] [file join $root tb model_function_tb.sv] \
+        [file join $root model bulseg.sv]
+    set output [exec vvp -N [file join $cases function.vvp] \
+        +bulseg_params=[file join $root tests cases model_params.txt] \
+        +table=[file join $root tests cases model_function.txt] 2>@1]
+    regexp -line {model_function: \d+ checks, 0 failed} $output
+} -result 1
+
+cleanupTests
