@@ -166,7 +166,8 @@ proc model::Core {wave cycles} {
     set sae [Cross $wave v(sae) rise $m2r $stop SAE]
     set fall [Cross $wave v(clk) fall $clock $stop "core clock"]
     set preb [Cross $wave v(preb) fall $fall $stop PREB]
-    set recovered [wave::cross $wave v(ml) [expr {0.9 * $vdd}] rise $preb $stop]
+    # ML can be back before PREB falls (the searchlines are off by then), and counts from there
+    set recovered [wave::cross $wave v(ml) [expr {0.9 * $vdd}] rise $fall $stop]
     if {$recovered eq ""} {
         error "model: ML never recovers to 90% in the cycle"
     }
@@ -186,7 +187,7 @@ proc model::Core {wave cycles} {
         t_m2_ns [expr {($m2r - $m1b) * 1e9}] \
         t_strobe_ns [expr {($sae - $m2r) * 1e9}] \
         t_preb_ns [expr {($preb - $fall) * 1e9}] \
-        t_precharge_ns [expr {($recovered - $preb) * 1e9}] \
+        t_precharge_ns [expr {max(0.0, $recovered - $preb) * 1e9}] \
         t_gn_ns [expr {($gn - $clock) * 1e9}]]
     dict set figures levels [dict create ref_v [wave::at $wave v(ref) $sae] \
         ml_v [wave::at $wave v(ml) $sae] sae_edge_ns [expr {($edge_high - $edge_low) / 0.8 * 1e9}]]

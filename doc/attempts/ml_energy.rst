@@ -102,7 +102,53 @@ needed, not from the precharge overlap, which is gone (PREB now falls only once 
 dummy searchline is off). The extracted chain nodes, M2 and VG are about 1.3 to 2
 times the 0.2 fF/um estimate, the compare devices went from 1 to 1.5 um, the fast
 pull-down from 0.8 to 1.05 um, the restore PMOS from 1.2 to 2.0 um and the M1B
-pull-up from 1 to 1.5 um. The split of the 156.2 fJ by the five items of Revision 1
-(REF recharge, the replica, PREB and the precharge gates, the row chain nodes, the
-row M2, VG, ML and M1B) has not been measured on the extracted rows yet, so the
-floors of Revision 1 are not compared here.
+pull-up from 1 to 1.5 um.
+
+Split by item
+-------------
+
+The model bench's core run gives each VDDML branch a source of its own: the PREB
+drivers in timing_ctrl, the replica row with REF, and one extracted word row. It
+searches the word once for each kind of search (the lowest mismatching NAND bit 0 to
+3, a race, a full match) and twice with SE low. Run: ``signoff sim
+signoff/bulseg.toml model --corner tt`` (extracted rows, schematic periphery). A word's
+share in a random search weights the kinds by their odds (bit k is the lowest
+mismatching NAND bit with odds 2^-(k+1), and a NAND match is a race all but one time
+in 4096), and the drivers and the replica are shared by the 16 words.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Per search (fJ)
+     - Per word (fJ)
+     - Floor (fJ)
+   * - REF recharge and the replica's M2R, chain, VG and M1B (one branch)
+     - 1070
+     - 66.9
+     - 41
+   * - PREB drivers and the 102 precharge gates
+     - 275
+     - 17.2
+     - 12.5
+   * - row chain nodes, with M2 recharged after charge sharing onto VG
+     - 
+     - 72.5
+     - 21
+   * - row M2, VG, ML, M1B and the restore in searches whose NAND segment matches
+     - 
+     - 24.7
+     - 12.5
+   * - total
+     - 
+     - 181.3
+     - 87
+
+REF and the replica share one branch, so their split is not measured. The block
+sum is 16% above the power bench's 156.2 fJ. The core run searches at the shortest
+high phase and its stand-in loads for the other 15 rows are estimates, where the
+power bench runs the whole macro with random keys, so the power bench's figure is the
+one the row is judged on. Every item is above its floor, and the chain item most
+(3.5 times). A word whose bit 0 misses still draws 55 fJ, because the NOR cells that
+miss join M2 to VG when the searchlines rise, even with the NAND segment off, and M2
+is recharged in the next precharge.
