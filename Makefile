@@ -101,5 +101,6 @@ clean:
 # layout of the drawn core
 -include layout/layout.mk
 
-# the timed model
+# the timed model and the self-test controller
 include model/model.mk
+include rtl/bist.mk
