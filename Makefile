@@ -104,3 +104,4 @@ clean:
 # the timed model and the self-test controller
 include model/model.mk
 include rtl/bist.mk
+include bench/cosim.mk
