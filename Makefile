@@ -57,10 +57,15 @@ build/stim/compare.spice: build/xschem/cam10t.spice bench/compare.tcl
 sim: all
 	signoff sim $(CONFIG) macro --corner tt
 
-# datasheet plot from the hazard bench at typical (needs Debian's gnuplot-nox)
+# datasheet plots (need Debian's gnuplot-nox): the race from the hazard bench at typical,
+# and clock to flag and the energy split from the last signoff run of $(CONFIG)
 plots: all
 	signoff sim $(CONFIG) hazard --corner tt --samples 0
 	gnuplot -c doc/plots/race.gp build/signoff/bulseg.sim.hazard/spec/hazard/tt/hazard.dat doc/plots/race_tt.png
+	tclsh doc/plots/figures.tcl build/signoff/bulseg/spec/values.csv \
+	    build/signoff/bulseg/spec/model/tt/command.log build/plots
+	gnuplot -c doc/plots/clk_to_flag.gp build/plots/clk_to_flag.dat doc/plots/clk_to_flag.png
+	gnuplot -c doc/plots/energy.gp build/plots/energy.dat doc/plots/energy.png
 
 # hazard, offset and macro benches once at each crossing of crossings/bulseg.toml, outside
 # CI; at most four macro runs at once, since each holds about 4 GB

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
 source [file join $here lib post.tcl]
+source [file join $here lib heavy.tcl]
 
 namespace eval cosim {
     variable root [file dirname $here]
@@ -14,7 +15,7 @@ namespace eval cosim {
     variable first_rise_ns 2.0
     variable reset_release_ns 5.5
     variable test_start_ns 8.0
-    variable cycles 23
+    variable cycles 25
 
     # the controller's one-word checkerboard; every word starts at its complement
     variable checker 0x5555
@@ -149,8 +150,12 @@ proc cosim::verdict {wave stop_ns test_start_ns} {
         done_ns [expr {$rise eq "" ? "" : $rise * 1e9}]]
 }
 
-proc cosim::run {command log} {
-    set status [catch {exec {*}$command >& $log} message]
+proc cosim::run {command log {whole_macro 0}} {
+    if {$whole_macro} {
+        set status [catch {heavy::run $command $log} message]
+    } else {
+        set status [catch {exec {*}$command >& $log} message]
+    }
     set fh [open $log r]
     set text [read $fh]
     close $fh
@@ -198,7 +203,7 @@ proc cosim::main {directory} {
     close $fh
     set here [pwd]
     cd $directory
-    set status [catch {run [list ngspice -b $deck] ngspice.log} text]
+    set status [catch {run [list ngspice -b $deck] ngspice.log 1} text]
     cd $here
     if {$status} {
         error $text

@@ -8,6 +8,7 @@ source [file join $here lib post.tcl]
 source [file join $here hazard.tcl]
 source [file join $here macro.tcl]
 source [file join $here power.tcl]
+source [file join $here lib heavy.tcl]
 
 namespace eval model {
     variable root [file normalize [file join $here ..]]
@@ -38,11 +39,15 @@ proc model::Write {path text} {
 }
 
 # One ngspice run; an error line, a non-zero exit or a missing data file fails it
-proc model::Spice {directory deck data} {
+proc model::Spice {directory deck data {whole_macro 0}} {
     set log [file join $directory [file rootname $deck].log]
     set here [pwd]
     cd $directory
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    if {$whole_macro} {
+        set status [catch {heavy::run [list ngspice -b $deck] $log} message]
+    } else {
+        set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    }
     cd $here
     set fh [open $log r]
     set text [read $fh]
@@ -353,7 +358,7 @@ proc model::main {directory} {
 
     # the transistor macro on the short sequence
     PathDeck $directory $header $netlist
-    Spice $directory model_path.spice model_path.dat
+    Spice $directory model_path.spice model_path.dat 1
     set path [macro::measure [wave::load [file join $directory model_path.dat]] $cycles]
 
     # the model on the same sequence

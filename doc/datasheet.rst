@@ -3,9 +3,10 @@ Bulseg datasheet
 
 Bulseg is a 16-word by 16-bit binary CAM macro on SKY130 with one write port, one
 search port and one latched match flag per word, at 200 MHz from 1.62 to 1.98 V and
--40 to 105 C. Every figure below names its run and its source. All of them come from
-the schematic with wire estimates; nothing is extracted yet and the model is not
-built yet.
+-40 to 105 C. Every figure below names its run and its source: extracted means
+cam_row and replica_row simulated from their extracted layout with the periphery
+(timing, searchline and write drivers, decoder, input and sense latches) from its
+schematic, and model means the timed SystemVerilog model.
 
 Pins
 ----
@@ -34,8 +35,8 @@ Pins
      - core supply, matchline supply at the VDD voltage, ground
 
 Inputs are latched while CLK is high and must be stable from before the rising edge
-until the clock buffer's delay after it. The set-up and hold times at each corner are
-not characterised yet.
+until the clock buffer's delay after it. The set-up and hold times at each corner
+are in the table below.
 
 Operation
 ---------
@@ -50,9 +51,10 @@ undefined until the first search.
 Characteristics
 ---------------
 
-From the whole ``signoff run signoff/bulseg.toml`` of ``.ci/run`` on a clean clone of
-commit ec621e2, extracted rows with schematic periphery, at the
-five sign-off corners.
+Run: ``signoff run signoff/bulseg.toml`` at commit 9dd9cf6 (SIGNOFF FAIL only for the
+co-simulation, which that run lost to the machine's memory, and for the rows in
+``signoff/pending``), at the five sign-off corners. Source: extracted, except where
+the row says model.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +80,13 @@ five sign-off corners.
      - 4.34
      - 2.44
      - 2.5 (missed)
+   * - Clock to flag, model (ns)
+     - 1.80
+     - 2.46
+     - 1.44
+     - 2.09
+     - 2.37
+     - 2.5 (own row)
    * - Clock to matching ML at 50% (ns)
      - 0.99
      - 1.38
@@ -85,16 +94,51 @@ five sign-off corners.
      - 1.14
      - 1.37
      - 1.2 at tt (stretch)
+   * - Match delay, model against transistors (%)
+     - 3.6
+     - 5.2
+     - 2.5
+     - 3.6
+     - 5.4
+     - 15
+   * - Input set-up, model bench (ns)
+     - -0.15
+     - -0.17
+     - -0.14
+     - -0.21
+     - -0.15
+     -
+   * - Input hold, model bench (ns)
+     - 0.29
+     - 0.39
+     - 0.24
+     - 0.37
+     - 0.32
+     -
+   * - Shortest high phase, model (ns)
+     - 0.96
+     - 1.23
+     - 0.76
+     - 0.95
+     - 1.39
+     - 2.25 (pin table)
+   * - Shortest low phase, model (ns)
+     - 0.84
+     - 1.18
+     - 0.67
+     - 0.98
+     - 1.44
+     - 2.25 (pin table)
    * - Hazard margin, nominal (mV)
      - 519
      - 419
      - 529
      - 491
-     - 331
+     - 328
      - 250
    * - Hazard margin, least of 30 samples (mV)
      - 481
-     - 351
+     - 349
      - 506
      - 446
      - 283
@@ -105,14 +149,14 @@ five sign-off corners.
      - 1.44
      - 1.19
      - 0.73
-     - 0.1
+     - 0.1 (own row)
    * - Latch decision to PREB falling, least of 30 samples (ns)
      - 1.19
-     - 0.61
+     - 0.087 (missed)
      - 1.41
-     - 1.17
+     - 1.16
      - 0.70
-     - 0.1
+     - 0.1 (own row)
    * - Sense-latch offset sigma, 30 samples (mV)
      - 8.4
      - 7.4
@@ -120,6 +164,13 @@ five sign-off corners.
      - 7.8
      - 8.1
      - 12
+   * - Sense-latch input noise, estimate (uV rms)
+     - 448
+     - 418
+     - 501
+     - 390
+     - 587
+     -
    * - Matchline and controller energy per word per search (fJ)
      - 156.2
      -
@@ -136,20 +187,137 @@ five sign-off corners.
      - 3 at tt
 
 Energy and power are simulated at tt only. Clock to flag is missed at ss_cold and
-sf_cold: most flags there settle in 2.5 to 2.65 ns, and two full matches in the
-part of the macro bench at the shortest low phase settle only after 4.3 to 4.8 ns,
-because REF is not fully recharged in that low phase (Clock-to-flag attempts,
-attempt 3). The matchline energy rose from 120 fJ on the wire estimates to 156 fJ on
-the extracted rows; its split by item is not measured yet.
+sf_cold in the macro bench. Most flags there settle in 2.5 to 2.65 ns, and two full
+matches in the part of the bench at the shortest low phase settle only after 4.3 to
+4.8 ns, because REF is not fully recharged in that low phase (Clock-to-flag attempts,
+attempt 3). The model's clock to flag is the sum of its stage delays, each taken
+from a block run that starts from a settled cycle, so it does not see that case and
+stays under 2.5 ns. The latch decision misses its own 0.1 ns row in one mismatch
+sample at ss_cold, where a full match's ML is still high when SAE fires (Design
+failures). Both are listed in ``signoff/pending``.
 
-Input set-up and hold times at each corner are not characterised yet.
+Set-up and hold come from the model bench: hold is CLK rising to GN rising (the input
+latches close), and set-up is the input latch's delay from pin to output, less that
+time. A negative set-up means that data may arrive just after CLK rises. The
+shortest high phase is the time by which every latch has decided, less CLK falling
+to PREB falling, and the shortest low phase is CLK falling to ML back at 90% of the
+supply. Neither covers REF's recharge, which needs longer at ss_cold (above), so the
+pin table keeps 2.25 ns for both.
 
-The sense latch's input noise has not been estimated yet. ngspice has no periodic
-noise analysis, so it will be an estimate from ``.noise`` at the latch's input.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It
+is the ``.noise`` input-referred noise of one input device of the sense latch
+(5/0.24 um) at the bias it has while it integrates, from 1 kHz to 5 GHz, counted for
+both devices of the pair (``signoff sim signoff/bulseg.toml noise --corner C``, at
+commit 3b3fbf3). It is small against the offset sigma. A StrongARM held strobed at
+DC has its input pair in triode, so the whole latch gives no usable figure there
+(Design failures).
 
 The macro has no feedback amplifier and no self-biased block. Every analog node is
 a precharged dynamic node, a clocked latch or a capacitive divider reset in every
 cycle, so no stability or start-up figure applies.
+
+.. image:: plots/clk_to_flag.png
+
+Energy by item
+--------------
+
+The model bench runs the critical row, the replica and timing_ctrl with a VDDML
+source each, and prices every kind of search. A word's share in a random search at tt
+is 181.3 fJ by that sum, against 156.2 fJ from the power bench on the whole macro,
+which is the figure the specification's row judges. Run: the model bench at tt of the
+run above. Source: extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - fJ per word
+   * - PREB drivers and precharge gates (275 fJ a search)
+     - 17.2
+   * - replica, with REF's recharge (1070 fJ a search)
+     - 66.9
+   * - row, searches whose NAND segment misses
+     - 72.5
+   * - row, searches whose NAND segment matches
+     - 24.7
+
+.. image:: plots/energy.png
+
+``make model-sweep`` ran 10,000 random searches of 16 random words through the model
+with the parameters of that tt run: 181.2 fJ a word on average, sigma 13.2 fJ, from
+160.1 to 202.6 fJ. The energy depends almost only on KEY[3:0], so it takes few values.
+The whole self-test through the model takes 1157 cycles (5.79 us at 200 MHz) and
+5.17 nJ from VDDML.
+
+Timed model
+-----------
+
+``model/bulseg.sv`` has the macro's pins and runs in Icarus (``-g2012``). It reads one
+parameter file per corner (plusarg ``+bulseg_params``), written by the model bench
+from block runs at that corner, and adds named stage delays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sum
+   * - clock to flag
+     - t_slen + t_searchline + t_chain + t_m1b + t_m2 + t_strobe + t_latch + t_flag
+   * - match delay
+     - t_slen + t_searchline + t_chain + t_m1b + t_ml
+   * - ML recovery, from CLK falling
+     - t_preb + t_precharge
+   * - energy of a search
+     - e_fixed + the sum over the words of e_miss0..3, e_race or e_match
+
+A flag becomes unknown on a set-up or hold violation, a high phase too short for
+the latches to decide before PREB falls, a low phase too short for ML to recover, or
+a hazard margin at or below zero. The model bench checks it against a short run of
+the transistor macro at every corner.
+
+Self-test controller
+--------------------
+
+``rtl/bist.sv`` takes the write and search ports while TEST_EN is high. For each
+pattern (checkerboard, its inverse, walking one, walking zero) it writes every word,
+then searches each word with its stored value, with bit 0 flipped and with each
+other bit flipped. It drives the macro from falling-edge registers and samples MATCH
+one cycle after each search edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK, RST_N
+     - in
+     - the macro's clock, asynchronous reset (low)
+   * - TEST_EN
+     - in
+     - starts the test; results hold while it stays high
+   * - SYS_WE, SYS_WADDR, SYS_WDATA, SYS_SE, SYS_KEY
+     - in
+     - the system's write and search ports, passed through while TEST_EN is low
+   * - CAM_WE, CAM_WADDR, CAM_WDATA, CAM_SE, CAM_KEY
+     - out
+     - to the macro's pins
+   * - CAM_MATCH
+     - in
+     - the macro's flags
+   * - DONE, PASS, FAIL_WORD[3:0]
+     - out
+     - end of test, no wrong flag, first word whose flag was wrong
+
+Parameters WORDS (1 to 16) and PATTERNS (1 to 4) shorten the test. With one word
+and the checkerboard it runs on the transistor macro through d_cosim at tt and ends
+with DONE and PASS high (``signoff sim signoff/bulseg.toml cosim --corner tt``,
+extracted rows). Through the kit's
+OpenROAD flow for sky130hd at 200 MHz (slow library at 1.60 V and -40 C, fast at
+1.95 V and -40 C, 5% derate), the run above gave 0.191 ns setup slack, 0.214 ns hold
+slack and no routing violation, in about 13,900 um2. The flow's budgets assume the
+system drives the SYS ports 0.1 to 0.5 ns after CLK falls, TEST_EN 0.1 to 1.0 ns
+after CLK rises, and MATCH arriving 1.0 to 2.5 ns after CLK rises.
 
 Area
 ----
@@ -157,7 +325,11 @@ Area
 From ``make layout`` (Magic, the drawn core): cam10t 3.05 x 6.1 um (18.6 um2),
 cam_row 64.02 x 6.1 um (390.5 um2), cam_array 64.02 x 103.7 um (6639 um2). The
 periphery (input latches, timing, searchline and write drivers, decoder, sense
-latches) is not drawn, so the macro's area is not given yet.
+latches) and the self-test controller are not drawn. As an estimate, the periphery
+holds 1,422 transistors, and at about 4 um2 each with their wiring (twice the cell
+array's 1.9 um2 a transistor, since its devices are wider) it takes about 5,700 um2,
+which puts the macro near 12,300 um2. The self-test controller adds about
+13,900 um2 of standard cells in the flow's own layout.
 
 .. image:: plots/cam_row.png
 
@@ -165,8 +337,7 @@ latches) is not drawn, so the macro's area is not given yet.
 
 .. image:: plots/race_tt.png
 
-The race plot (``make plots``, hazard bench at tt on the schematic with wire
-estimates, the design before Revision 1) shows
-word 15. A search that misses the NAND segment and all 12 NOR bits leaves VG near
-1.1 V, and the race on bit 15 that follows dips ML, which the restore device lifts
+The race plot (``make plots``, hazard bench at tt, extracted) shows word 15. A search
+that misses the NAND segment and all 12 NOR bits leaves VG near 1.1 V, and the race
+on bit 15 that follows dips ML to about 0.45 V, which the restore device lifts
 before SAE, so MATCH15 stays low.

@@ -147,3 +147,68 @@ storage node ``xb3_d``. The stimulus writer now names the storage nodes that way
 and the hazard bench probes ``xreplica.xctrl_m1b``. A probe of an inner node of a
 drawn row fails whenever its LVS fails, so the planted circuit fault sits in a
 schematic block (the sense latch) and the layout fault is caught by LVS.
+
+Model's high-phase rule stricter than the circuit
+-------------------------------------------------
+
+The first model made every flag unknown when the search had not decided by CLK
+falling. At ss_cold the model bench's stage sum put the decision at 2.29 ns, past
+the 2.25 ns shortest high phase, so every flag of the model's short run was
+unknown while the transistor macro read them all correctly. Precharge starts when
+PREB falls at the rows, which comes t_preb (about 1.06 ns at ss_cold) after CLK
+falls, and Revision 1 times the decision against that edge. The model now
+requires the decision before CLK falling plus t_preb, and the model bench prints
+that difference as the shortest high phase.
+
+ML back before PREB falls
+-------------------------
+
+The model bench first timed ML's recovery from PREB falling to ML at 90% of the
+supply. At sf_cold ML is already above 90% when PREB falls, because the searchlines
+are off by then and the fast pull-down has let go, so the measure found the dip of
+the next cycle and gave 1.44 ns. Recovery is now timed from CLK falling, and the
+precharge stage is the part of it after PREB falls (zero where ML is back first).
+
+Sense-latch noise at a strobed operating point
+----------------------------------------------
+
+A .noise run of the whole sense latch held strobed (SAE high, inputs equal) gave
+73 mV. At that DC point XP and XN sit near ground, so the input pair is in triode
+and nearly no gain is left to refer the output noise through. Holding SAE part way
+up instead kept the pair in saturation, but the figure moved by a factor of 5 with
+the chosen SAE level and reached 19 to 40 mV at sf_cold, where the tail barely
+conducts. The estimate is now made on the input device alone at the bias it has
+while it integrates, which gives 0.4 to 0.6 mV at the five corners.
+
+Self-test flow at the kit's 1.40 V slow library
+-----------------------------------------------
+
+The first flow of the self-test controller used the sky130_fd_sc_hd slow library at
+1.40 V and ended at about -6.5 ns of setup slack at 200 MHz. That supply is below
+the macro's 1.62 V floor, so the slow corner is now the library at 1.60 V and
+-40 C, which was slower than the hot one at that supply. TEST_EN also reaches the
+sequencer through two registers now (one on each edge), which adds a cycle before
+the first write and gives the port mux's path a whole cycle.
+
+Co-simulation port wider than 32 bits
+-------------------------------------
+
+A co-simulation wrapper with one 44-bit output vector stopped ngspice (no progress
+in 120 s), while a 32-bit port worked. ngspice's ivlng bridge passes at most 32 bits
+per port, so the wrapper has one input vector and two output vectors
+(``dout_search`` and ``dout_write``), each under 32 bits.
+
+A full match strobed before its ML has fallen (ss_cold, one mismatch sample)
+---------------------------------------------------------------------------
+
+Once the hazard bench's circuit moved into a file of its own (shared with the model
+bench), its 30 mismatch draws at each corner changed, since the draws follow the
+deck's device order. In the new sample 4 at ss_cold, the full match that follows a
+race on the near NOR bit still has ML at 1.19 V when SAE fires (0.08 V in the
+nominal run), so its latch decides 1.09 ns after SAE and only 0.087 ns before PREB
+falls. The flag is right, but the own row on the decision's lead (0.1 ns) is
+missed. The strobe follows the race replica's M2R, and in that sample the row's
+NAND chain and M1B are slower than the replica's, which the replica does not
+track. The mend belongs with the REF and strobe rework that clock to flag needs at
+ss_cold, so the case stands in ``signoff/pending``. The earlier draws gave 0.61 ns
+at worst.

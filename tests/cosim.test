@@ -45,11 +45,11 @@ test cosim-1.1 {clock edges, first two cycles} -body {
 test cosim-1.2 {clock ends with the last falling edge, then the resistor} -body {
     set lines [split [cosim::clock] \n]
     list [lindex $lines end-1] [lindex $lines end] [regexp -all {\{vdd\}} [cosim::clock]]
-} -result {{+ 109.6000n 0 112.0000n 0 112.1000n {vdd} 114.5000n {vdd} 114.6000n 0)} {rclk clk_source clk 2k} 46}
+} -result {{+ 119.6000n 0 122.0000n 0 122.1000n {vdd} 124.5000n {vdd} 124.6000n 0)} {rclk clk_source clk 2k} 50}
 
 test cosim-1.3 {run length} -body {
     cosim::stop_ns
-} -result 117.0
+} -result 127.0
 
 test cosim-1.4 {reset step} -body {
     cosim::step rst_n 5.5
@@ -64,7 +64,7 @@ test cosim-1.6 {deck holds the project levels but not the rows} -body {
     set deck [cosim::deck /h/header.spice /h/cells.spice]
     list [regexp -all -line {^\.include .*} $deck] [regexp {cam_row} $deck] \
         [regexp -line {^\.include .*/netlist/bulseg\.spice$} $deck] \
-        [regexp -line {^set num_threads=1$} $deck] [regexp -line {^\.tran 0\.1n 117\.000n$} $deck]
+        [regexp -line {^set num_threads=1$} $deck] [regexp -line {^\.tran 0\.1n 127\.000n$} $deck]
 } -result {5 0 1 1 1}
 
 # Log screening

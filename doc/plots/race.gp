@@ -2,7 +2,7 @@
 # gnuplot -c doc/plots/race.gp HAZARD_DAT OUTPUT_PNG
 set terminal png size 900,480
 set output ARG2
-set title "Word 15: miss with VG charged, then race on bit 15 (schematic, tt)"
+set title "Word 15: miss with VG charged, then race on bit 15 (extracted rows, tt)"
 set xlabel "time (ns)"
 set ylabel "V"
 set xrange [66.5:77]

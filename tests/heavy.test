@@ -1,0 +1,64 @@
+# Start gate of the whole-macro runs
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench lib heavy.tcl]
+
+set cases [file join $root build tests heavy]
+file mkdir $cases
+set heavy::lock [file join $cases start.lock]
+set heavy::free_kb 1
+set heavy::grown_kb 1
+set heavy::polls 20
+set heavy::poll_ms 10
+
+proc slurp {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+set script [file join $cases echo.tcl]
+set fh [open $script w]
+puts $fh {puts "ran [lindex $argv 0]"; exit [lindex $argv 1]}
+close $fh
+
+test heavy-1 {a run writes its log and frees the lock} -body {
+    set log [file join $cases ok.log]
+    heavy::run [list tclsh $script first 0] $log
+    list [string trim [slurp $log]] [file exists $heavy::lock]
+} -result {{ran first} 0}
+
+test heavy-2 {a failing run is an error, and the lock is freed} -body {
+    set code [catch {heavy::run [list tclsh $script second 3] [file join $cases fail.log]} message]
+    list $code [string match "heavy: tclsh failed*" $message] [file exists $heavy::lock]
+} -result {1 1 0}
+
+test heavy-3 {a lock left by a process that has gone is taken over} -body {
+    set fh [open $heavy::lock w]
+    puts $fh 999999999
+    close $fh
+    heavy::run [list tclsh $script third 0] [file join $cases stale.log]
+    string trim [slurp [file join $cases stale.log]]
+} -result {ran third}
+
+test heavy-4 {a lock held by a live process is waited for, then given up} -body {
+    set fh [open $heavy::lock w]
+    puts $fh 1
+    close $fh
+    set code [catch {heavy::run [list tclsh $script fourth 0] [file join $cases held.log]} message]
+    file delete $heavy::lock
+    list $code [string match "*was not free after 20 polls" $message]
+} -result {1 1}
+
+test heavy-5 {no run starts while memory is short} -body {
+    set heavy::free_kb 1000000000000
+    set code [catch {heavy::run [list tclsh $script fifth 0] [file join $cases short.log]} message]
+    set heavy::free_kb 1
+    list $code [string match "*free after 20 polls" $message] [file exists [file join $cases short.log]] [file exists $heavy::lock]
+} -result {1 1 0 0}
+
+cleanupTests

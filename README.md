@@ -25,36 +25,45 @@ the reference generator uses one of the kit's MIM capacitors.
 
 ## Results
 
-Figures from the last whole sign-off run (`make test` in `.ci/run` on a clean
-clone, see the table's run line), on transistors with the drawn rows extracted:
-every bench simulates cam_row and replica_row from their extracted layout, and the
-periphery (timing, searchline drivers, sense latches, write path) from its
-schematic. The model and the self-test logic are not built yet. The unmet rows are
-in `signoff/pending`.
-
-Run: `.ci/run` on a clean clone of commit ec621e2 (the design as it stands), with an empty
-HOME: 163 passed, 0 failed, in 31 minutes on 8 cores (before the tests of the array
-bench and the cycle window were added, which bring the unit tests to 169). `signoff/bulseg.toml` ended
-SIGNOFF OPEN, `signoff/cam_row.toml` and `signoff/cam_array.toml` SIGNOFF PASS.
+Figures from the whole `signoff run signoff/bulseg.toml` at commit 9dd9cf6, on
+transistors with the drawn rows extracted: every bench simulates cam_row and
+replica_row from their extracted layout, and the periphery (timing, searchline
+drivers, sense latches, write path) from its schematic. That run lost the
+co-simulation to the machine's memory (eight whole-macro runs at once), so its row
+comes from `signoff sim signoff/bulseg.toml cosim --corner tt` on the design of this
+commit, and our command benches now start their whole-macro runs one at a time
+while memory lasts. The cam_row and cam_array rows come from `.ci/run` on a clean
+clone of commit ec621e2, whose drawn core is the one here. The unmet rows are in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | every flag correct at 200 MHz, typical | 100% | 100% (656 flags) | tt | extracted rows | met |
 | every flag correct at 200 MHz | 100% | 100% (656 flags) | all five corners | extracted rows | met |
 | search clock to latched flag | at most 2.5 ns | 4.79 ns | ss_cold (1.88 ns at tt, 2.44 at fs_hot) | extracted rows | missed |
-| hazard margin, race and charge sharing | at least 250 mV | 331 mV | fs_hot | extracted rows | met |
+| hazard margin, race and charge sharing | at least 250 mV | 328 mV | fs_hot | extracted rows | met |
 | hazard margin, 30 mismatch samples | at least 250 mV | 283 mV | fs_hot, sample 17 | extracted rows | met |
 | sense-latch offset sigma, 30 samples | at most 12 mV | 9.4 mV | ff_hot | schematic | met |
 | matchline energy per word per search | at most 75 fJ | 156.2 fJ | tt | extracted rows | missed |
 | macro power at 200 MHz | at most 3 mW | 2.42 mW | tt | extracted rows | met |
-| model against transistors, match delay | at most 15% | | | model | not built |
+| model against transistors, match delay | at most 15% | 5.4% | fs_hot | model and extracted rows | met |
 | match delay (stretch) | at most 1.2 ns | 0.99 ns | tt | extracted rows | met, gates nothing |
-| self-test rows (bench, reset, slack, route, co-simulation) | | | | | not built |
+| self-test bench around the model, failures | 0 | 0 | 17 runs | model | met |
+| self-test reset test, unknown outputs | 0 | 0 | | logic | met |
+| self-test setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.191 and 0.214 ns | | routed layout | met |
+| self-test routing violations | 0 | 0 | | routed layout | met |
+| one-word self-test on the transistor macro | 1 | 1 | tt | extracted rows | met |
+| clock to flag from the model (own row) | at most 2.5 ns | 2.46 ns | ss_cold | model | met |
 | decision to precharge (own row) | at least 0.1 ns | 0.73 ns | fs_hot | extracted rows | met |
-| decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.61 ns | ss_cold, sample 4 | extracted rows | met |
+| decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.087 ns | ss_cold, sample 4 | extracted rows | missed |
 | cam_array: M2 fall spread of the 16 word rows (own row) | at most 2% | 0.35% | ss_cold | extracted array | met |
 | cam_array: replica M2R after the slowest M2 (own row) | at least 0 ps | 301 ps | ss_cold | extracted array | met |
 | cam_row: hazard margin of the extracted row (own row) | at least 250 mV | 331 mV | fs_hot | extracted rows | met |
+
+The four planted faults (kickback copies grounded, a NOR drain left off M2 in
+cam_row's layout, the sense latch's tail at a quarter of its width, the self-test
+keeping the last failing word) were each caught in those runs. The datasheet
+(`doc/datasheet.rst`) gives every figure at every corner.
 
 "Extracted rows" means cam_row and replica_row from their extracted layout with the
 periphery from its schematic. The crossings beyond the five corners are in
@@ -122,13 +131,35 @@ near 0.55 VDD at every corner, and the 16 StrongARM latches compare each ML with
 also drives a copy of its input device whose channel is SAE, which cancels the
 kickback of the latch tail on ML and REF.
 
+## Model and self-test
+
+`model/bulseg.sv` is a timed real-number model of the macro for the chip's own
+simulations. Its delays, energies and hazard margin come from one parameter file per
+corner, which the model bench (`bench/model.tcl`) writes from block runs at that
+corner: the critical row with the replica, timing and searchline drivers, and the
+sense and input latches. The same bench runs a short sequence on the model and on
+the transistor macro and compares the match delay. The model's equations are in the
+datasheet.
+
+`rtl/bist.sv` is the self-test controller that the production tester drives with
+TEST_EN. It writes the checkerboard, its inverse, walking one and walking zero, and
+searches every word with its stored value, the charge-sharing key and each one-hot
+miss, then reports DONE, PASS and FAIL_WORD. Its bench runs it around the model with
+a flag injector (`tb/bist_tb.sv`), its reset test runs in Icarus, `flow/bist_flow.tcl`
+takes it through the kit's OpenROAD flow for sky130hd, and `bench/cosim.tcl` runs
+its one-word checkerboard (23 cycles with reset and tail) on the transistor macro
+through ngspice's d_cosim and Icarus. ngspice's ivlng bridge passes at most 32 bits
+a port, so the co-simulation wrapper has one input vector and two output vectors.
+
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). Only a
 run whose last line is `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`. The kit's ngspice,
 xschem, Magic and KLayout and the SKY130 PDK under `$PDK_ROOT` are used as
-installed, and Tcl 8.6 with tcltest comes from Debian.
+installed, as are Icarus Verilog (iverilog, vvp and ngspice's ivlng code model),
+Yosys and the OpenROAD flow scripts under `$FLOW_HOME`. Tcl 8.6 with tcltest and
+tcllib comes from Debian, and the datasheet plots need Debian's gnuplot-nox.
 
 ## Use
 
@@ -149,9 +180,17 @@ and power figures are from before the rows were drawn):
 | hazard | one extracted row, the replica, 16 latches, timing, 21 cycles | 20 to 40 s |
 | array | the extracted array, timing, 16 latches, 3 cycles | about 4 min |
 | offset | one sense latch, 161 strobes | 5 s |
+| model | core path, latches, then the whole macro for 7 cycles, and the model | 2.5 to 9 min |
+| cosim | whole macro with the self-test logic, 23 cycles | about 8 min |
+| bist, bist_reset | Icarus, 17 runs of the whole self-test around the model | 5 s |
+| bist_flow | OpenROAD flow of the self-test controller | about 2 min (4 threads) |
 
-The three configurations together took 31 minutes in `.ci/run` on 8 cores.
-`make crossings` runs the crossings outside CI.
+`signoff run signoff/bulseg.toml` alone took 42 minutes on 8 cores at commit
+9dd9cf6 (32 for the rows, 10 for the planted faults), so `.ci/run` now takes longer
+than its 30-minute aim. The hazard and offset benches' 300 mismatch runs are the
+largest part. `make crossings` runs the crossings outside CI, `make model-sweep
+MODEL_PARAMS=FILE` runs 10,000 random searches and the whole self-test through the
+model, and `make plots` remakes the datasheet's plots from the last sign-off run.
 
 Most of the macro and power time is ngspice expanding the kit's transistor
 subcircuits (each carries its own binned models), not the transient itself.
@@ -166,5 +205,9 @@ subcircuits (each carries its own binned models), not the transient itself.
 | netlist | cam_row, replica_row, cam_array and bulseg in SPICE |
 | bench | ngspice decks, their Tcl post-processors and the stimulus writer |
 | signoff | the configurations (macro, drawn rows, drawn array), the copy of the locked limits and the pending list |
-| doc | design review, design failures, attempts |
+| doc | datasheet, design review, design failures, attempts, crossings |
+| model | the timed SystemVerilog model |
+| rtl | the self-test controller |
+| tb | Icarus testbenches of the model and the self-test controller, and the co-simulation wrapper |
+| flow | the OpenROAD flow script of the self-test controller |
 | tests | tcltest tests, the bench sequences in tests/cases and the planted faults in tests/faults |
