@@ -51,9 +51,9 @@ undefined until the first search.
 Characteristics
 ---------------
 
-Run: ``signoff run signoff/bulseg.toml`` at commit 9dd9cf6 (SIGNOFF FAIL only for the
-co-simulation, which that run lost to the machine's memory, and for the rows in
-``signoff/pending``), at the five sign-off corners. Source: extracted, except where
+Run: ``signoff run signoff/bulseg.toml`` at commit 9dd9cf6, at the five sign-off
+corners. ``.ci/run`` on a clean clone of commit 2084cd8 gave the same figures, with
+the co-simulation, which the earlier run had lost to the machine's memory. Source: extracted, except where
 the row says model.
 
 .. list-table::

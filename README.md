@@ -25,16 +25,15 @@ the reference generator uses one of the kit's MIM capacitors.
 
 ## Results
 
-Figures from the whole `signoff run signoff/bulseg.toml` at commit 9dd9cf6, on
-transistors with the drawn rows extracted: every bench simulates cam_row and
-replica_row from their extracted layout, and the periphery (timing, searchline
-drivers, sense latches, write path) from its schematic. That run lost the
-co-simulation to the machine's memory (eight whole-macro runs at once), so its row
-comes from `signoff sim signoff/bulseg.toml cosim --corner tt` on the design of this
-commit, and our command benches now start their whole-macro runs one at a time
-while memory lasts. The cam_row and cam_array rows come from `.ci/run` on a clean
-clone of commit ec621e2, whose drawn core is the one here. The unmet rows are in
-`signoff/pending`.
+Figures from `.ci/run` on a clean clone of commit 2084cd8 with an empty HOME (227
+passed, 0 failed, exit 0, 40 minutes on 8 cores), which runs `signoff run` on every
+configuration, on transistors with the drawn rows extracted: every bench simulates
+cam_row and replica_row from their extracted layout, and the periphery (timing,
+searchline drivers, sense latches, write path) from its schematic.
+`signoff/bulseg.toml` ended SIGNOFF OPEN, `signoff/cam_row.toml` and
+`signoff/cam_array.toml` SIGNOFF PASS. Its figures equal those of the earlier whole
+`signoff run signoff/bulseg.toml` at commit 9dd9cf6, which the datasheet cites. The
+unmet rows are in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -62,7 +61,7 @@ clone of commit ec621e2, whose drawn core is the one here. The unmet rows are in
 
 The four planted faults (kickback copies grounded, a NOR drain left off M2 in
 cam_row's layout, the sense latch's tail at a quarter of its width, the self-test
-keeping the last failing word) were each caught in those runs. The datasheet
+keeping the last failing word) were each caught in that run. The datasheet
 (`doc/datasheet.rst`) gives every figure at every corner.
 
 "Extracted rows" means cam_row and replica_row from their extracted layout with the
@@ -147,7 +146,7 @@ searches every word with its stored value, the charge-sharing key and each one-h
 miss, then reports DONE, PASS and FAIL_WORD. Its bench runs it around the model with
 a flag injector (`tb/bist_tb.sv`), its reset test runs in Icarus, `flow/bist_flow.tcl`
 takes it through the kit's OpenROAD flow for sky130hd, and `bench/cosim.tcl` runs
-its one-word checkerboard (23 cycles with reset and tail) on the transistor macro
+its one-word checkerboard (25 cycles with reset and tail) on the transistor macro
 through ngspice's d_cosim and Icarus. ngspice's ivlng bridge passes at most 32 bits
 a port, so the co-simulation wrapper has one input vector and two output vectors.
 
@@ -181,13 +180,13 @@ and power figures are from before the rows were drawn):
 | array | the extracted array, timing, 16 latches, 3 cycles | about 4 min |
 | offset | one sense latch, 161 strobes | 5 s |
 | model | core path, latches, then the whole macro for 7 cycles, and the model | 2.5 to 9 min |
-| cosim | whole macro with the self-test logic, 23 cycles | about 8 min |
+| cosim | whole macro with the self-test logic, 25 cycles | about 10 min |
 | bist, bist_reset | Icarus, 17 runs of the whole self-test around the model | 5 s |
 | bist_flow | OpenROAD flow of the self-test controller | about 2 min (4 threads) |
 
-`signoff run signoff/bulseg.toml` alone took 42 minutes on 8 cores at commit
-9dd9cf6 (32 for the rows, 10 for the planted faults), so `.ci/run` now takes longer
-than its 30-minute aim. The hazard and offset benches' 300 mismatch runs are the
+`.ci/run` took 40 minutes on 8 cores at commit 2084cd8 (bulseg 26 minutes for its
+rows and 9 for the planted faults, then the two drawn blocks), longer than its
+30-minute aim. The hazard and offset benches' 300 mismatch runs are the
 largest part. `make crossings` runs the crossings outside CI, `make model-sweep
 MODEL_PARAMS=FILE` runs 10,000 random searches and the whole self-test through the
 model, and `make plots` remakes the datasheet's plots from the last sign-off run.
