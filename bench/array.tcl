@@ -18,15 +18,8 @@ proc array_bench::measure {wave cycles} {
     set half [expr {$vdd / 2}]
     set spread {}
     set lag {}
-    foreach cycle $cycles {
-        if {[dict get $cycle op] ne "search"} {
-            continue
-        }
-        lassign [sequence::window $cycle] start stop
-        set clock [wave::cross $wave v(clk) $half rise $start $stop]
-        if {$clock eq ""} {
-            error "array: cycle [dict get $cycle index] has no clock edge"
-        }
+    foreach edge [sequence::search_edges $wave $cycles array] {
+        lassign $edge cycle clock stop
         set falls {}
         for {set word 0} {$word < $words} {incr word} {
             set time [wave::cross $wave v(xarray.xw${word}_m2) $half fall $clock $stop]

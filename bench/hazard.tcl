@@ -137,15 +137,9 @@ proc hazard::stages {wave cycles} {
     set vdd [wave::at $wave v(vdd) 0]
     set half [expr {$vdd / 2}]
     set latest [dict create]
-    foreach cycle $cycles {
-        if {[dict get $cycle op] ne "search"} {
-            continue
-        }
-        lassign [sequence::window $cycle] start stop
-        set clock [wave::cross $wave v(clk) $half rise $start $stop]
-        if {$clock eq ""} {
-            error "hazard: cycle [dict get $cycle index] has no clock edge"
-        }
+    foreach edge [sequence::search_edges $wave $cycles hazard] {
+        lassign $edge cycle clock stop
+        set start [lindex [sequence::window $cycle] 0]
         if {[wave::cross $wave v(sae) $half rise $start $stop] eq ""} {
             continue
         }

@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench lib wave.tcl]
 source [file join $root bench lib sequence.tcl]
 
 set cases [file join $root build tests sequence]
@@ -218,5 +219,44 @@ test sequence-9.1 {cycle windows in seconds, first and a later cycle} -body {
     set cycles [sequence::load [write_case windows.txt "period 5\nhigh 2.25\nidle settle\nperiod 6\nsearch A5A5\n"]]
     lmap cycle $cycles {lmap time [sequence::window $cycle] {format %.4g $time}}
 } -result {{2e-09 7e-09} {7e-09 1.3e-08}}
+
+# A clock at 1.8 V that rises through 0.9 V 50 ps into each cycle, with the second
+# search's edge left out when asked
+proc edge_wave {cycles {skip {}}} {
+    set times {0.0}
+    set clock {0.0}
+    foreach cycle $cycles {
+        lassign [sequence::window $cycle] start stop
+        if {[dict get $cycle index] != $skip} {
+            lappend times [expr {$start + 10e-12}] [expr {$start + 90e-12}] [expr {$start + 2e-9}] [expr {$start + 2.1e-9}]
+            lappend clock 0.0 1.8 1.8 0.0
+        }
+    }
+    lappend times [lindex [sequence::window [lindex $cycles end]] 1]
+    lappend clock 0.0
+    return [dict create time $times v(clk) $clock v(vdd) [lrepeat [llength $times] 1.8]]
+}
+
+proc load_edge_wave {wave} {
+    set path [file join $::cases edges.dat]
+    set fh [open $path w]
+    puts $fh "time v(clk) v(vdd)"
+    foreach t [dict get $wave time] c [dict get $wave v(clk)] v [dict get $wave v(vdd)] {
+        puts $fh "$t $c $v"
+    }
+    close $fh
+    return [wave::load $path]
+}
+
+test sequence-10.1 {search cycles with their clock edges, other cycles left out} -body {
+    set cycles [sequence::load [write_case edges.txt "period 5\nhigh 2.25\nidle settle\nsearch A5A5\nwrite 3 1234\nsearch 1234\n"]]
+    set edges [sequence::search_edges [load_edge_wave [edge_wave $cycles]] $cycles test]
+    lmap edge $edges {lassign $edge cycle clock stop; list [dict get $cycle index] [format %.4g $clock] [format %.4g $stop]}
+} -result {{1 7.05e-09 1.2e-08} {3 1.705e-08 2.2e-08}}
+
+test sequence-10.2 {a search with no clock edge fails} -body {
+    set cycles [sequence::load [write_case edges.txt "period 5\nhigh 2.25\nidle settle\nsearch A5A5\nwrite 3 1234\nsearch 1234\n"]]
+    sequence::search_edges [load_edge_wave [edge_wave $cycles 3]] $cycles test
+} -returnCodes error -result {test: cycle 3 has no clock edge}
 
 cleanupTests

@@ -110,6 +110,25 @@ proc sequence::window {cycle} {
     return [list $start [expr {$start + [dict get $cycle period_ns] * 1e-9}]]
 }
 
+# The search cycles of a run, each with its rising clock edge at half the supply and
+# the end of its window, in seconds; a search with no edge fails the run
+proc sequence::search_edges {wave cycles bench} {
+    set half [expr {[wave::at $wave v(vdd) 0] / 2}]
+    set edges {}
+    foreach cycle $cycles {
+        if {[dict get $cycle op] ne "search"} {
+            continue
+        }
+        lassign [window $cycle] start stop
+        set clock [wave::cross $wave v(clk) $half rise $start $stop]
+        if {$clock eq ""} {
+            error "$bench: cycle [dict get $cycle index] has no clock edge"
+        }
+        lappend edges [list $cycle $clock $stop]
+    }
+    return $edges
+}
+
 proc sequence::stop_ns {cycles} {
     set last [lindex $cycles end]
     return [expr {[dict get $last rise_ns] + [dict get $last period_ns]}]
