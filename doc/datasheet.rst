@@ -52,7 +52,7 @@ Characteristics
 ---------------
 
 Run: ``signoff run signoff/bulseg.toml`` at commit 9dd9cf6, at the five sign-off
-corners. ``.ci/run`` on a clean clone of commit 2084cd8 gave the same figures, with
+corners. ``.ci/run`` on a clean clone of commit 11f68d6 gave the same figures, with
 the co-simulation, which the earlier run had lost to the machine's memory. Source: extracted, except where
 the row says model.
 

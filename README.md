@@ -25,8 +25,8 @@ the reference generator uses one of the kit's MIM capacitors.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 2084cd8 with an empty HOME (227
-passed, 0 failed, exit 0, 40 minutes on 8 cores), which runs `signoff run` on every
+Figures from `.ci/run` on a clean clone of commit 11f68d6 with an empty HOME (229
+passed, 0 failed, exit 0, 47 minutes on 8 cores), which runs `signoff run` on every
 configuration, on transistors with the drawn rows extracted: every bench simulates
 cam_row and replica_row from their extracted layout, and the periphery (timing,
 searchline drivers, sense latches, write path) from its schematic.
@@ -184,7 +184,7 @@ and power figures are from before the rows were drawn):
 | bist, bist_reset | Icarus, 17 runs of the whole self-test around the model | 5 s |
 | bist_flow | OpenROAD flow of the self-test controller | about 2 min (4 threads) |
 
-`.ci/run` took 40 minutes on 8 cores at commit 2084cd8 (bulseg 26 minutes for its
+`.ci/run` took 47 minutes on 8 cores at commit 11f68d6 (bulseg 33 minutes for its
 rows and 9 for the planted faults, then the two drawn blocks), longer than its
 30-minute aim. The hazard and offset benches' 300 mismatch runs are the
 largest part. `make crossings` runs the crossings outside CI, `make model-sweep
