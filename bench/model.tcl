@@ -264,16 +264,23 @@ proc model::Parameters {path corner vdd figures} {
     Write $path $text
 }
 
-# Expected energy of one word in a random search: the lowest mismatching NAND bit is
-# bit k with probability 2^-(k+1); the NOR segment misses all but one time in 4096
-proc model::random_word_energy {figures} {
-    set energy [expr {[dict get $figures e_fixed_fj] / 16.0}]
+# One word's share of a random search by item: the drivers and replica, split over 16
+# words; the row when its NAND segment misses, where the lowest mismatching bit is
+# bit k with probability 2^-(k+1); and the row when it matches, one search in 16,
+# where the NOR segment misses all but one time in 4096
+proc model::random_word_shares {figures} {
+    set miss 0.0
     foreach k {0 1 2 3} {
-        set energy [expr {$energy + [dict get $figures e_miss${k}_fj] / (2 ** ($k + 1))}]
+        set miss [expr {$miss + [dict get $figures e_miss${k}_fj] / (2 ** ($k + 1))}]
     }
     set full [expr {1.0 / 4096}]
-    return [expr {$energy + ((1 - $full) * [dict get $figures e_race_fj]
-        + $full * [dict get $figures e_match_fj]) / 16.0}]
+    return [dict create fixed [expr {[dict get $figures e_fixed_fj] / 16.0}] miss $miss \
+        match [expr {((1 - $full) * [dict get $figures e_race_fj]
+            + $full * [dict get $figures e_match_fj]) / 16.0}]]
+}
+
+proc model::random_word_energy {figures} {
+    return [tcl::mathop::+ {*}[dict values [random_word_shares $figures]]]
 }
 
 # Vector file for the model's testbench: one line a cycle
@@ -291,18 +298,20 @@ proc model::Vectors {path cycles} {
     Write $path $text
 }
 
-# The testbench prints "flags INDEX HEX" once a cycle and the delays it saw
+# The testbench prints "flags INDEX HEX" once a cycle, the delays it saw and the
+# model's shortest phases
 proc model::Simulation {text cycles} {
     set figures [dict create]
     set flags {}
     foreach line [split $text \n] {
         if {[regexp {^flags (\d+) ([0-9A-Fa-fxXzZ]{4})$} $line -> index value]} {
             lappend flags $index $value
-        } elseif {[regexp {^(match_delay_ns|clk_to_flag_ns) = ([-0-9.eE+]+)$} $line -> name value]} {
+        } elseif {[regexp {^(match_delay_ns|clk_to_flag_ns|min_high_ns|min_low_ns) = ([-0-9.eE+]+)$} \
+                $line -> name value]} {
             dict set figures $name $value
         }
     }
-    foreach name {match_delay_ns clk_to_flag_ns} {
+    foreach name {match_delay_ns clk_to_flag_ns min_high_ns min_low_ns} {
         if {![dict exists $figures $name]} {
             error "model: the model run printed no $name"
         }
@@ -381,11 +390,9 @@ proc model::main {directory} {
     dict set figures transistor_flags_correct_pct [dict get $path flags_correct_pct]
     dict set figures ml_energy_fj [random_word_energy $figures]
 
-    # shortest phases: the latches decide before PREB falls, and ML is back before CLK rises
-    dict set figures min_high_ns [expr {[dict get $figures t_slen_ns] + [dict get $figures t_searchline_ns]
-        + [dict get $figures t_chain_ns] + [dict get $figures t_m1b_ns] + [dict get $figures t_m2_ns]
-        + [dict get $figures t_strobe_ns] + [dict get $figures t_latch_ns] - [dict get $figures t_preb_ns]}]
-    dict set figures min_low_ns [expr {[dict get $figures t_preb_ns] + [dict get $figures t_precharge_ns]}]
+    # shortest phases, as the model derives them
+    dict set figures min_high_ns [dict get $model min_high_ns]
+    dict set figures min_low_ns [dict get $model min_low_ns]
     post::print $figures {
         match_delay_error_pct match_delay_model_ns match_delay_transistor_ns clk_to_flag_ns
         clk_to_flag_transistor_ns model_flags_correct_pct transistor_flags_correct_pct

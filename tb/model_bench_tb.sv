@@ -148,6 +148,8 @@ module model_bench_tb;
             $fatal(1, "model_bench_tb: the sequence showed no match or no flag change");
         $display("match_delay_ns = %0.4f", match_delay);
         $display("clk_to_flag_ns = %0.4f", clk_to_flag);
+        $display("min_high_ns = %0.4f", dut.min_high_ns);
+        $display("min_low_ns = %0.4f", dut.ml_recovery_ns);
         $finish;
     end
 endmodule

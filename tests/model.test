@@ -129,13 +129,13 @@ set sequence [write_text [file join $cases sequence.txt] "period 5.0\nhigh 2.25\
 
 test model-simulation-1 {flags and delays from the testbench's lines} -body {
     set cycles [sequence::load $sequence]
-    set figures [model::Simulation "flags 1 0004\nflags 2 0000\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\n" $cycles]
+    set figures [model::Simulation "flags 1 0004\nflags 2 0000\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" $cycles]
     list [dict get $figures match_delay_ns] [dict get $figures clk_to_flag_ns] [dict get $figures flags_correct_pct]
 } -result {0.99 1.93 100.0}
 
 test model-simulation-2 {a wrong flag counts against the model} -body {
     set cycles [sequence::load $sequence]
-    dict get [model::Simulation "flags 1 0004\nflags 2 0040\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\n" $cycles] flags_correct_pct
+    dict get [model::Simulation "flags 1 0004\nflags 2 0040\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" $cycles] flags_correct_pct
 } -result 50.0
 
 test model-simulation-3 {a missing delay fails} -body {
@@ -143,11 +143,12 @@ test model-simulation-3 {a missing delay fails} -body {
 } -returnCodes error -match glob -result {*no clk_to_flag_ns*}
 
 test model-simulation-4 {a missing cycle fails} -body {
-    model::Simulation "flags 1 0004\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\n" [sequence::load $sequence]
+    model::Simulation "flags 1 0004\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" [sequence::load $sequence]
 } -returnCodes error -match glob -result {*no flags for cycle 2*}
 
 # The model and the model bench's testbench on the same sequence, with the test figures:
-# match delay 0.99 ns and clock to flag 1.93 ns by their sums
+# match delay 0.99 ns, clock to flag 1.93 ns, shortest high phase 1.78 - 0.15 ns and
+# shortest low phase 0.15 + 0.85 ns by their sums
 test model-testbench-1 {the testbench sees the model's summed delays} -body {
     set cycles [sequence::load $sequence]
     set vectors [file join $cases vectors.txt]
@@ -158,8 +159,9 @@ test model-testbench-1 {the testbench sees the model's summed delays} -body {
         +bulseg_params=[file join $root tests cases model_params.txt] +vectors=$vectors 2>@1]
     set figures [model::Simulation $output $cycles]
     list [near [dict get $figures match_delay_ns] 0.99 0.002] [near [dict get $figures clk_to_flag_ns] 1.93 0.002] \
-        [dict get $figures flags_correct_pct]
-} -result {1 1 100.0}
+        [dict get $figures flags_correct_pct] [near [dict get $figures min_high_ns] 1.63 1e-6] \
+        [near [dict get $figures min_low_ns] 1.0 1e-6]
+} -result {1 1 100.0 1 1}
 
 test model-function-1 {the model's own table of writes and searches} -body {
     exec iverilog -g2012 -o [file join $cases function.vvp] [file join $root tb model_function_tb.sv] \

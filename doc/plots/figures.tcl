@@ -2,6 +2,7 @@
 # tclsh doc/plots/figures.tcl VALUES_CSV MODEL_TT_LOG OUTPUT_FOLDER
 
 package require csv
+source [file join [file dirname [file normalize [info script]]] .. .. bench model.tcl]
 
 lassign $argv values_csv model_log output
 if {$output eq ""} {
@@ -53,14 +54,10 @@ foreach name {e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj e_race_fj e
         exit 1
     }
 }
-set miss 0.0
-foreach k {0 1 2 3} {
-    set miss [expr {$miss + [dict get $figures e_miss${k}_fj] / (2 ** ($k + 1))}]
-}
-set match [expr {([dict get $figures e_race_fj] * 4095 + [dict get $figures e_match_fj]) / 4096 / 16}]
+set shares [model::random_word_shares $figures]
 set fh [open [file join $output energy.dat] w]
 puts $fh "# item fJ, from $model_log"
-puts $fh [format "\"PREB, replica, REF\" %.1f" [expr {[dict get $figures e_fixed_fj] / 16}]]
-puts $fh [format "\"row, NAND miss\" %.1f" $miss]
-puts $fh [format "\"row, NAND match\" %.1f" $match]
+puts $fh [format "\"PREB, replica, REF\" %.1f" [dict get $shares fixed]]
+puts $fh [format "\"row, NAND miss\" %.1f" [dict get $shares miss]]
+puts $fh [format "\"row, NAND match\" %.1f" [dict get $shares match]]
 close $fh
