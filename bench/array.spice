@@ -4,6 +4,7 @@ Bulseg array bench: every word races on its far NOR bit beside the replica
 .include ../build/xschem/timing_ctrl.spice
 .include ../build/xschem/sl_driver.spice
 .include ../build/xschem/sense_latch.spice
+.include ../build/xschem/ref_gen.spice
 .include ../build/stim/array.spice
 
 vvdd vdd 0 {vdd}
@@ -34,11 +35,13 @@ xsl14 key14 slen sl14 slb14 vdd 0 sl_driver
 xsl15 key15 slen sl15 slb15 vdd 0 sl_driver
 
 * wordlines off and bitlines held high, as between writes
-xarray vdd vddml 0 preb ref m2r
+xarray vdd vddml vddml 0 preb m2r
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
 + ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 cam_array
+
+xref preb ref vddml 0 ref_gen
 
 * the sense latches and their flag loads
 xsa0 ref ml0 sae match0 vdd 0 sense_latch

@@ -5,6 +5,7 @@ Bulseg hazard bench: critical row, race replica and 16 sense latches on REF
 .include ../build/xschem/timing_ctrl.spice
 .include ../build/xschem/sl_driver.spice
 .include ../build/xschem/sense_latch.spice
+.include ../build/xschem/ref_gen.spice
 .include ../build/stim/hazard.spice
 .include ../build/stim/compare.spice
 
@@ -12,6 +13,7 @@ vvdd vdd 0 {vdd}
 vvddml_timing vddml_timing 0 {vdd}
 vvddml_row vddml_row 0 {vdd}
 vvddml_replica vddml_replica 0 {vdd}
+vvddml_ref vddml_ref 0 {vdd}
 
 .include hazard_dut.spice
 

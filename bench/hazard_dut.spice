@@ -29,18 +29,44 @@ xsl15 key15 slen sl15 slb15 vdd 0 sl_driver
 * word 15 with its bitlines precharged and its wordline off, then the replica row
 xrow 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 preb ml vdd vddml_row 0 cam_row
-xreplica sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 preb ref m2r vdd vddml_replica 0 replica_row
+xreplica sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 preb m2r vdd vddml_replica 0 replica_row
+
+* REF for the 16 latches
+xref preb ref vddml_ref 0 ref_gen
 
 * all 16 sense latches load REF; the other 15 see a held matchline
-* Latches 1 to 14 see the same nodes, so one instance of 14 stands for them. In a
-* mismatch run the 14 share one draw, which spreads their load on REF wider than 14
-* draws of their own would.
 xsa15 ref ml sae match15 vdd 0 sense_latch
 xsa0 ref vdd sae match0 vdd 0 sense_latch
-xsa1 ref vdd sae match1 vdd 0 sense_latch m=14
+xsa1 ref vdd sae match1 vdd 0 sense_latch
+xsa2 ref vdd sae match2 vdd 0 sense_latch
+xsa3 ref vdd sae match3 vdd 0 sense_latch
+xsa4 ref vdd sae match4 vdd 0 sense_latch
+xsa5 ref vdd sae match5 vdd 0 sense_latch
+xsa6 ref vdd sae match6 vdd 0 sense_latch
+xsa7 ref vdd sae match7 vdd 0 sense_latch
+xsa8 ref vdd sae match8 vdd 0 sense_latch
+xsa9 ref vdd sae match9 vdd 0 sense_latch
+xsa10 ref vdd sae match10 vdd 0 sense_latch
+xsa11 ref vdd sae match11 vdd 0 sense_latch
+xsa12 ref vdd sae match12 vdd 0 sense_latch
+xsa13 ref vdd sae match13 vdd 0 sense_latch
+xsa14 ref vdd sae match14 vdd 0 sense_latch
 cmatch15 match15 0 10f
 cmatch0 match0 0 10f
-cmatch1 match1 0 {14*10f}
+cmatch1 match1 0 10f
+cmatch2 match2 0 10f
+cmatch3 match3 0 10f
+cmatch4 match4 0 10f
+cmatch5 match5 0 10f
+cmatch6 match6 0 10f
+cmatch7 match7 0 10f
+cmatch8 match8 0 10f
+cmatch9 match9 0 10f
+cmatch10 match10 0 10f
+cmatch11 match11 0 10f
+cmatch12 match12 0 10f
+cmatch13 match13 0 10f
+cmatch14 match14 0 10f
 
 * the other 15 rows: one compare gate each on every searchline, 0.6 fF of wire each
 xload_sl0 0 sl0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={15*compare_w} nf=1 ad={0.29*15*compare_w} as={0.29*15*compare_w} pd={2*(15*compare_w+0.29)} ps={2*(15*compare_w+0.29)}

@@ -4,9 +4,14 @@
 .include ../netlist/replica_row.spice
 .include ../netlist/cam_array.spice
 .include ../netlist/bulseg.spice
+.include ../build/xschem/ref_gen.spice
 
 vvdd vdd 0 {vdd}
-vvddml vddml 0 {vdd}
+* one source a VDDML branch, for the power bench's energy split
+vvddml_row vddml_row 0 {vdd}
+vvddml_replica vddml_replica 0 {vdd}
+vvddml_ref vddml_ref 0 {vdd}
+vvddml_preb vddml_preb 0 {vdd}
 
 xdut clk we waddr0 waddr1 waddr2 waddr3
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7
@@ -15,7 +20,7 @@ xdut clk we waddr0 waddr1 waddr2 waddr3
 + key8 key9 key10 key11 key12 key13 key14 key15
 + match0 match1 match2 match3 match4 match5 match6 match7
 + match8 match9 match10 match11 match12 match13 match14 match15
-+ vdd vddml 0 bulseg
++ vdd vddml_row vddml_replica vddml_ref vddml_preb 0 bulseg_core
 
 * next-stage load on every flag
 cmatch0 match0 0 10f

@@ -78,12 +78,12 @@ proc model::CoreDeck {directory header netlist} {
     append text ".include [file join $root build stim compare.spice]\n"
     append text ".include [file join $directory core_stim.spice]\n\n"
     append text "vvdd vdd 0 {vdd}\nvvddml_timing vddml_timing 0 {vdd}\n"
-    append text "vvddml_row vddml_row 0 {vdd}\nvvddml_replica vddml_replica 0 {vdd}\n"
+    append text "vvddml_row vddml_row 0 {vdd}\nvvddml_replica vddml_replica 0 {vdd}\nvvddml_ref vddml_ref 0 {vdd}\n"
     append text ".include [file join $root bench hazard_dut.spice]\n\n.option klu\n"
     append text ".save v(clk) v(vdd) v(slen) v(sl15) v(slb15) v(xrow.m1) v(xrow.xctrl_m1b) v(ml)\n"
     append text "+ v(m2r) v(sae) v(ref) v(preb) v(gn) v(xsa15.dp) v(xsa15.dn) v(xsa0.dp) v(xsa0.dn)\n"
-    append text "+ i(vvddml_timing) i(vvddml_row) i(vvddml_replica)\n\n"
-    append text [Control "model_core.dat v(clk) v(vdd) v(slen) sline v(xrow.m1) v(xrow.xctrl_m1b) v(ml) v(m2r) v(sae) v(ref) v(preb) v(gn) margin split split0 i(vvddml_timing) i(vvddml_row) i(vvddml_replica)" \
+    append text "+ i(vvddml_timing) i(vvddml_row) i(vvddml_replica) i(vvddml_ref)\n\n"
+    append text [Control "model_core.dat v(clk) v(vdd) v(slen) sline v(xrow.m1) v(xrow.xctrl_m1b) v(ml) v(m2r) v(sae) v(ref) v(preb) v(gn) margin split split0 i(vvddml_timing) i(vvddml_row) i(vvddml_replica) i(vvddml_ref)" \
         "let sline = v(sl15) + v(slb15)\nlet margin = v(ml) - v(ref)\nlet split = v(xsa15.dp) - v(xsa15.dn)\nlet split0 = v(xsa0.dp) - v(xsa0.dn)"]
     Write [file join $directory model_core.spice] $text
 }
@@ -203,7 +203,8 @@ proc model::Core {wave cycles} {
         lassign [sequence::window [Labelled $cycles $kind]] start stop
         dict set figures e_${kind}_fj [expr {[power::energy $wave i(vvddml_row) $vdd $start $stop] * 1e15}]
         lappend fixed [expr {[power::energy $wave i(vvddml_timing) $vdd $start $stop]
-            + [power::energy $wave i(vvddml_replica) $vdd $start $stop]}]
+            + [power::energy $wave i(vvddml_replica) $vdd $start $stop]
+            + [power::energy $wave i(vvddml_ref) $vdd $start $stop]}]
     }
     dict set figures e_fixed_fj [expr {[tcl::mathop::+ {*}$fixed] / [llength $fixed] * 1e15}]
     set idle 0.0
@@ -213,6 +214,7 @@ proc model::Core {wave cycles} {
             lassign [sequence::window $cycle] start stop
             set idle [expr {$idle + [power::energy $wave i(vvddml_timing) $vdd $start $stop]
                 + [power::energy $wave i(vvddml_replica) $vdd $start $stop]
+                + [power::energy $wave i(vvddml_ref) $vdd $start $stop]
                 + 16 * [power::energy $wave i(vvddml_row) $vdd $start $stop]}]
             incr count
         }

@@ -4,6 +4,15 @@
 + SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
 + VDD VDDML VSS
+xcore CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 VDD VDDML VDDML VDDML VDDML VSS bulseg_core
+.ends bulseg
+
+* The core keeps the four VDDML branches apart (word rows, replica row, REF generator,
+* PREB drivers), so that the power bench can split the matchline energy by branch.
+.subckt bulseg_core CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15
++ SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
++ VDD VDDML_ROW VDDML_REPLICA VDDML_REF VDDML_PREB VSS
 
 * input latches, transparent while CLK is low
 xlse SE GN SEL VDD VSS in_latch
@@ -45,7 +54,7 @@ xld13 WDATA13 GN WD13 VDD VSS in_latch
 xld14 WDATA14 GN WD14 VDD VSS in_latch
 xld15 WDATA15 GN WD15 VDD VSS in_latch
 
-xtiming CLK SEL WEL M2R DSL PREB SLEN WLEN BLPREB SAE GN VDD VDDML VSS timing_ctrl
+xtiming CLK SEL WEL M2R DSL PREB SLEN WLEN BLPREB SAE GN VDD VDDML_PREB VSS timing_ctrl
 
 * dummy searchline: a driver that follows SLEN into one column's load, so that
 * precharge starts only once the real searchlines are off
@@ -91,12 +100,14 @@ xwd13 WD13 WLEN BLPREB BL13 BLB13 VDD VSS write_driver
 xwd14 WD14 WLEN BLPREB BL14 BLB14 VDD VSS write_driver
 xwd15 WD15 WLEN BLPREB BL15 BLB15 VDD VSS write_driver
 
-xarray VDD VDDML VSS PREB REF M2R
+xarray VDD VDDML_ROW VDDML_REPLICA VSS PREB M2R
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15 SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + ML0 ML1 ML2 ML3 ML4 ML5 ML6 ML7 ML8 ML9 ML10 ML11 ML12 ML13 ML14 ML15
 + cam_array
+
+xref PREB REF VDDML_REF VSS ref_gen
 
 * sense latches, a match when ML is below REF
 xsa0 REF ML0 SAE MATCH0 VDD VSS sense_latch
@@ -125,4 +136,4 @@ cw_slen SLEN VSS 16f
 cw_wlen WLEN VSS 16f
 cw_blpreb BLPREB VSS 16f
 cw_gn GN VSS 16f
-.ends bulseg
+.ends bulseg_core

@@ -1,7 +1,7 @@
 * replica_row: race replica, NAND bits always match and NOR bit 15 always misses
 
 .subckt replica_row SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15 SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PREB REF M2R VDD VDDML VSS
++ PREB M2R VDD VDDML VSS
 
 * NAND segment, as cam_row
 xb0 SL0 SLB0 C1 VSS VDD VSS cam_tie1
@@ -23,5 +23,5 @@ xb13 SL13 SLB13 M2R VG VDD VSS cam_tie0
 xb14 SL14 SLB14 M2R VG VDD VSS cam_tie0
 xb15 SL15 SLB15 M2R VG VDD VSS cam_tie1
 
-xctrl PREB M1 C1 C2 C3 M2R VG REF VDDML VSS replica_ctrl
+xctrl PREB M1 C1 C2 C3 M2R VG VDDML VSS replica_ctrl
 .ends replica_row

@@ -20,11 +20,11 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDML}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=PREB}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=M1}
 T {0.42/0.15 M1 precharge} 45 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 -400 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -430 0 1 {name=l4 lab=VDDML}
-C {lab_pin.sym} 300 -400 0 0 {name=l5 lab=PREB}
-C {lab_pin.sym} 340 -370 0 1 {name=l6 lab=C1}
-T {0.42/0.15 chain node precharge} 365 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 -400 0 0 {name=MNC1 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -430 0 1 {name=l4 lab=C1}
+C {lab_pin.sym} 300 -400 0 0 {name=l5 lab=PRE}
+C {lab_pin.sym} 340 -370 0 1 {name=l6 lab=VSS}
+T {0.42/0.15 empties C1 in every low phase, so each search starts alike and C1 costs no refill} 365 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 640 -400 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -430 0 1 {name=l7 lab=VDDML}
 C {lab_pin.sym} 620 -400 0 0 {name=l8 lab=PREB}
@@ -75,3 +75,13 @@ C {lab_pin.sym} 340 -110 0 1 {name=l34 lab=VDDML}
 C {lab_pin.sym} 300 -80 0 0 {name=l35 lab=M2}
 C {lab_pin.sym} 340 -50 0 1 {name=l36 lab=ML}
 T {2.0/0.15 level restore, sized at fs_hot, the weakest PMOS, to lift a raced ML before the strobe} 365 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 -80 0 0 {name=MPP W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -110 0 1 {name=l37 lab=VDDML}
+C {lab_pin.sym} 620 -80 0 0 {name=l38 lab=PREB}
+C {lab_pin.sym} 660 -50 0 1 {name=l39 lab=PRE}
+T {0.42/0.15 PREB inverse for the C1 discharge} 685 -85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 -80 0 0 {name=MNP W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -110 0 1 {name=l40 lab=PRE}
+C {lab_pin.sym} 940 -80 0 0 {name=l41 lab=PREB}
+C {lab_pin.sym} 980 -50 0 1 {name=l42 lab=VSS}
+T {0.42/0.15 PREB inverse} 1005 -85 0 0 0.2 0.2 {}

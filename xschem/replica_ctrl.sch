@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {replica_ctrl: race-replica precharge and REF generator for all 16 sense latches} -400 -520 0 0 0.4 0.4 {}
+T {replica_ctrl: race-replica precharge, chain and tail} -400 -520 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -440 0 0 {name=p1 lab=PREB}
 C {iopin.sym} -400 -410 0 0 {name=p2 lab=M1}
 C {iopin.sym} -400 -380 0 0 {name=p3 lab=C1}
@@ -12,7 +12,6 @@ C {iopin.sym} -400 -350 0 0 {name=p4 lab=C2}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=C3}
 C {iopin.sym} -400 -290 0 0 {name=p6 lab=M2R}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=VG}
-C {opin.sym} -400 -230 0 0 {name=p8 lab=REF}
 C {iopin.sym} -400 -200 0 0 {name=p9 lab=VDDML}
 C {iopin.sym} -400 -170 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -400 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
@@ -20,10 +19,10 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDML}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=PREB}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=M1}
 T {0.42/0.15 as ml_ctrl} 45 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 -400 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -430 0 1 {name=l4 lab=VDDML}
-C {lab_pin.sym} 300 -400 0 0 {name=l5 lab=PREB}
-C {lab_pin.sym} 340 -370 0 1 {name=l6 lab=C1}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 -400 0 0 {name=MNC1 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -430 0 1 {name=l4 lab=C1}
+C {lab_pin.sym} 300 -400 0 0 {name=l5 lab=PRE}
+C {lab_pin.sym} 340 -370 0 1 {name=l6 lab=VSS}
 T {0.42/0.15 as ml_ctrl} 365 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 640 -400 0 0 {name=MP3 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -430 0 1 {name=l7 lab=VDDML}
@@ -53,7 +52,7 @@ T {0.42/0.15 as ml_ctrl} 365 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 640 -240 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -270 0 1 {name=l22 lab=VG}
 C {lab_pin.sym} 620 -240 0 0 {name=l23 lab=M1B}
-C {lab_pin.sym} 660 -210 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 660 -210 0 1 {name=l24 lab=ST}
 T {2/0.15 as ml_ctrl} 685 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 960 -240 0 0 {name=MN5 W=1.05 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -270 0 1 {name=l25 lab=VSS}
@@ -75,44 +74,9 @@ C {lab_pin.sym} 340 -110 0 1 {name=l34 lab=PRE}
 C {lab_pin.sym} 300 -80 0 0 {name=l35 lab=PREB}
 C {lab_pin.sym} 340 -50 0 1 {name=l36 lab=VSS}
 T {0.42/0.15 PREB inverse} 365 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 640 -80 0 0 {name=MPSH1 W=2 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -110 0 1 {name=l37 lab=VDDML}
-C {lab_pin.sym} 620 -80 0 0 {name=l38 lab=PRE}
-C {lab_pin.sym} 660 -50 0 1 {name=l39 lab=SHP}
-T {2/0.15 share enable NOR2(M1, PRE)} 685 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 -80 0 0 {name=MPSH2 W=2 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -110 0 1 {name=l40 lab=SHP}
-C {lab_pin.sym} 940 -80 0 0 {name=l41 lab=M1}
-C {lab_pin.sym} 980 -50 0 1 {name=l42 lab=SH}
-T {2/0.15 share enable, M1 next to the output} 1005 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1280 -80 0 0 {name=MNSH1 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -110 0 1 {name=l43 lab=SH}
-C {lab_pin.sym} 1260 -80 0 0 {name=l44 lab=M1}
-C {lab_pin.sym} 1300 -50 0 1 {name=l45 lab=VSS}
-T {0.42/0.15 share enable} 1325 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 80 0 0 {name=MNSH2 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 50 0 1 {name=l46 lab=SH}
-C {lab_pin.sym} -20 80 0 0 {name=l47 lab=PRE}
-C {lab_pin.sym} 20 110 0 1 {name=l48 lab=VSS}
-T {0.42/0.15 drops SH as precharge starts, so REF and the dummy reset apart} 45 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 320 80 0 0 {name=MP6 W=4.0 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 50 0 1 {name=l49 lab=VDDML}
-C {lab_pin.sym} 300 80 0 0 {name=l50 lab=PREB}
-C {lab_pin.sym} 340 110 0 1 {name=l51 lab=REF}
-T {4.0/0.15 refills REF and its 16 latch inputs in the shortest low phase at ss_cold} 365 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 640 80 0 0 {name=MNRD W=1.68 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 50 0 1 {name=l52 lab=RD}
-C {lab_pin.sym} 620 80 0 0 {name=l53 lab=PRE}
-C {lab_pin.sym} 660 110 0 1 {name=l54 lab=VSS}
-T {1.68/0.15 empties the dummy in the shortest low phase at ss_cold} 685 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 80 0 0 {name=MNSH W=4 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 50 0 1 {name=l55 lab=REF}
-C {lab_pin.sym} 940 80 0 0 {name=l56 lab=SH}
-C {lab_pin.sym} 980 110 0 1 {name=l57 lab=RD}
-T {4/0.15 joins REF and the dummy in 0.1 ns} 1005 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 80 0 0 {name=CD model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1280 50 0 1 {name=l58 lab=RD}
-C {lab_pin.sym} 1280 110 0 1 {name=l59 lab=VSS}
-T {11.5 x 11.5 MIM, dummy, linear so the REF ratio holds at every corner} 1325 75 0 0 0.2 0.2 {}
-T {REF by charge sharing: once the replica's NAND segment matches, SH joins REF to the dummy CD, which precharge emptied, so REF lands at a fixed fraction of VDD at every corner. M1B is a row's inverter with a row's load, and SH comes from a NOR of its own, so the replica's M1B is no faster than a row's.
 VG is precharged to VDD less a threshold, as repeated misses leave a row's VG, so the strobe waits for the slowest race.} -400 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 80 0 0 {name=MNST W=4 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 50 0 1 {name=l52 lab=ST}
+C {lab_pin.sym} 620 80 0 0 {name=l53 lab=M2R}
+C {lab_pin.sym} 660 110 0 1 {name=l54 lab=VSS}
+T {4/0.15 M2R stop, twice N3 so the strobe path loses little} 685 75 0 0 0.2 0.2 {}
