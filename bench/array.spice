@@ -41,7 +41,9 @@ xarray vdd vddml vddml 0 preb m2r
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
 + ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 cam_array
 
+* REF from its settled level, as in the hazard bench
 xref preb ref vddml 0 ref_gen
+.ic v(ref)={0.7*vdd} v(xref.rh)={0.7*vdd}
 
 * the sense latches and their flag loads
 xsa0 ref ml0 sae match0 vdd 0 sense_latch

@@ -130,6 +130,52 @@ proc hazard::sense_lead {wave cycles} {
     return [expr {$least * 1e9}]
 }
 
+# REF's window. For every strobed search: REF and ML at the decision as fractions of
+# the supply, and REF's fall from its level at the clock edge to the lowest point
+# before the strobe. Gives REF's lowest and highest level at the decision, the
+# lowest ML of a search whose flag is 0 (the race), REF's largest swing and the
+# latest full-match decision after CLK.
+proc hazard::reference {wave cycles} {
+    variable word
+    set vdd [wave::at $wave v(vdd) 0]
+    set half [expr {$vdd / 2}]
+    set levels {}
+    set misses {}
+    set swings {}
+    set matches {}
+    set expected [dict create]
+    foreach cycle $cycles flags [sequence::expected $cycles] {
+        dict set expected [dict get $cycle index] [lindex $flags $word]
+    }
+    foreach edge [sequence::search_edges $wave $cycles hazard] {
+        lassign $edge cycle clock stop
+        set start [lindex [sequence::window $cycle] 0]
+        set window [window $wave $half $start $stop]
+        if {$window eq ""} {
+            continue
+        }
+        lassign $window open decision
+        set ref [wave::at $wave v(ref) $decision]
+        lappend levels [expr {$ref / $vdd}]
+        if {[dict get $expected [dict get $cycle index]]} {
+            lappend matches [expr {($decision - $clock) * 1e9}]
+        } else {
+            lappend misses [expr {($ref + [wave::at $wave margin $decision]) / $vdd}]
+        }
+        set shared [wave::extreme $wave v(ref) min $clock $open]
+        lappend swings [expr {([wave::at $wave v(ref) $clock] - $shared) / $vdd}]
+    }
+    if {[llength $misses] == 0 || [llength $matches] == 0} {
+        error "hazard: REF's window needs strobed searches that miss and that match"
+    }
+    return [dict create \
+        ref_low_frac [tcl::mathfunc::min {*}$levels] \
+        ref_high_frac [tcl::mathfunc::max {*}$levels] \
+        ref_swing_frac [tcl::mathfunc::max {*}$swings] \
+        race_ml_frac [tcl::mathfunc::min {*}$misses] \
+        match_decision_ns [tcl::mathfunc::max {*}$matches]]
+}
+
 # Latest time after CLK of each stage of the strobe path over the searches, all
 # at 50% of the supply
 proc hazard::stages {wave cycles} {
@@ -170,9 +216,11 @@ proc hazard::main {directory sequence_file} {
     lassign [dict get $figures worst] margin index label
     puts "least margin in cycle $index ($label)"
     dict set figures sense_lead_ns [sense_lead $wave $cycles]
+    set window [reference $wave $cycles]
     set stage_times [stages $wave $cycles]
-    set figures [dict merge $figures $stage_times]
-    post::print $figures [list margin_mv match_margin_mv sense_lead_ns {*}[dict keys $stage_times]]
+    set figures [dict merge $figures $window $stage_times]
+    post::print $figures [list margin_mv match_margin_mv sense_lead_ns {*}[dict keys $window] \
+        {*}[dict keys $stage_times]]
 }
 
 if {[post::invoked [info script]]} {

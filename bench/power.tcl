@@ -6,7 +6,10 @@ source [file join $here lib sequence.tcl]
 source [file join $here lib post.tcl]
 source [file join $here macro.tcl]
 
-namespace eval power {}
+namespace eval power {
+    # VDDML branches: word rows, replica row, REF generator, PREB drivers
+    variable branches {rows i(vvddml_row) replica i(vvddml_replica) ref i(vvddml_ref) preb i(vvddml_preb)}
+}
 
 # Energy a supply delivers over [t0, t1]; ngspice gives a source's current into its
 # positive terminal, so a delivering supply reads negative
@@ -26,16 +29,27 @@ proc power::measure {wave cycles} {
     if {[llength $measured] == 0} {
         error "power: the sequence has no measured search"
     }
-    set matchline 0.0
+    variable branches
     set core 0.0
     set time 0.0
+    foreach {name current} $branches {
+        set part($name) 0.0
+    }
     foreach cycle $measured {
         lassign [sequence::window $cycle] start stop
-        set matchline [expr {$matchline + [energy $wave i(vvddml) $vdd $start $stop]}]
+        foreach {name current} $branches {
+            set part($name) [expr {$part($name) + [energy $wave $current $vdd $start $stop]}]
+        }
         set core [expr {$core + [energy $wave i(vvdd) $vdd $start $stop]}]
         set time [expr {$time + $stop - $start}]
     }
     set count [llength $measured]
+    set matchline 0.0
+    set ledger [dict create]
+    foreach {name current} $branches {
+        set matchline [expr {$matchline + $part($name)}]
+        dict set ledger ml_${name}_fj [expr {$part($name) / ($count * 16) * 1e15}]
+    }
 
     set checked 0
     set correct 0
@@ -53,16 +67,16 @@ proc power::measure {wave cycles} {
             incr word
         }
     }
-    return [dict create \
+    return [dict merge [dict create \
         ml_energy_fj [expr {$matchline / ($count * 16) * 1e15}] \
         power_mw [expr {($matchline + $core) / $time * 1e3}] \
         searches $count \
-        flags_correct_pct [expr {100.0 * $correct / $checked}]]
+        flags_correct_pct [expr {100.0 * $correct / $checked}]] $ledger]
 }
 
 proc power::main {directory sequence_file} {
     set figures [measure [wave::load [file join $directory power.dat]] [sequence::load $sequence_file]]
-    post::print $figures {searches flags_correct_pct ml_energy_fj power_mw}
+    post::print $figures {searches flags_correct_pct ml_energy_fj power_mw ml_rows_fj ml_replica_fj ml_ref_fj ml_preb_fj}
 }
 
 if {[post::invoked [info script]]} {

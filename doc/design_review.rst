@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was read against the specification before design work, and again after
-the first whole circuit. Each finding below gives the failing case, its severity,
-the fix now in the design and the run that covers it.
+the first whole circuit. Revision 2 was given a third reading by one reviewer, who
+worked cases by hand and ran no simulation. Each finding below gives the failing
+case, its severity, the fix and the run that covers it. Where the covering part is
+not built yet, the finding says so and names the test that will cover it.
 
 First review
 ------------
@@ -197,3 +199,125 @@ latch's load and the drawn core) was read for faults between its budgets. Findin
        three attempts and is judged again on the extracted rows.
      - power bench on the extracted rows; the split by item is not measured yet.
 
+Review of Revision 2
+--------------------
+
+Revision 2 (REF, matchline energy, the priority encoder and ternary storage) was
+read against the specification and the whole plan, with every case worked by hand.
+Findings 16 to 23 are that reading's, in its numbering, which repeats the numbers of
+the second reading's 16 to 19. The priority encoder and the ternary macro are later
+work, so five of these findings have their fix in the plan only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - In the ternary macro, KMASK[15] drives both searchlines of column 15 low
+       and removes the replica's only missing cell, so M2R never falls, SAE never
+       fires and MATCH keeps the last search's flags. With KMASK[3:0] set, the
+       replica's tie cells conduct through both pairs, and SAE comes about 0.2 ns
+       early at ss_cold.
+     - blocks function, hazard_margin
+     - The replica's cells take their searchlines from dummy drivers that KMASK
+       never reaches, driven and loaded as a far column.
+     - not built yet (the ternary macro is later work). The ternary macro and
+       hazard benches will search with KMASK[15] set, and with KMASK[3:0] set on
+       words holding 0 and 1 in their NAND bits that miss at bit 15.
+   * - 17
+     - The priority encoder's two gate inputs and 25 to 100 um of wire put 9 to
+       24 fF on MATCH, which moves clock to flag at ss_cold from 2.481 ns to 2.51
+       to 2.55 ns. An encoder rippling along the column keeps MATCH light but puts
+       ADDR near 3.7 ns.
+     - blocks clk_to_flag
+     - Each flag reaches the encoder through a small inverter of its own on the
+       SR latch's other output, so MATCH keeps its 10 fF. Every change on the
+       strobe path is given its time at ss_cold before it lands.
+     - not built yet (the priority encoder is later work). clk_to_flag measured
+       at MATCH with the encoder in place, and clk_to_addr at every corner.
+   * - 18
+     - REF's window is empty. At ss_cold REF at 0.574 of the supply, from a larger
+       dummy, already starved the latch, while at fs_hot the worst sample's race
+       ML at today's restore allows at most 0.56 of the supply after the 50 mV
+       guard. PMOS inputs of the same 1.2 um2 would take the pair's sigma from 4.3
+       to 9.5 mV, and PMOS inputs large enough to hold the offset triple the load
+       on ML and REF.
+     - blocks hazard_margin_mismatch or function
+     - NMOS inputs stay on the sense latch. REF now comes from a new block,
+       ref_gen. In every low phase REF is lifted by sharing with a MOS dummy H
+       charged to VDD, and early in every high phase it shares with a MOS dummy D
+       made of the latch input's own 5/0.24 um device, its gate swept up from
+       ground with source and drain low. REF's level is then a ratio of MOS
+       capacitances that follows VDD, with no MIM capacitor in it. The
+       level-restore PMOS is sized at fs_hot.
+     - hazard bench at every corner, which prints REF at the decision as a
+       fraction of the supply, the race ML at the decision and the full-match
+       decision time. hazard_margin_mismatch at fs_hot and the match margin at
+       ss_cold.
+   * - 19
+     - The first draft of the ternary rows held the hazard margin in mismatch at
+       tt only, where the binary macro has 191 mV in hand, and not at fs_hot,
+       where it has 22 mV, although ternary words race in 15% of searches against
+       6%. It had no decision-to-precharge or power row.
+     - verification gap
+     - The ternary rows mirror the locked rows where they apply, with mismatch at
+       tt and at the corner with the least nominal margin, decision to precharge
+       and macro power.
+     - not built yet (the ternary macro is later work). The ternary macro's own
+       rows (signoff/bulseg_ternary.toml) at the five corners.
+   * - 20
+     - The ternary macro, hazard, power and model runs at the binary benches'
+       lengths add about 80 CPU-minutes to today's 216, which brings CI to about
+       40 minutes, and to about 55 with mismatch at every corner. The operating
+       point alone takes about 290 s at sf_cold.
+     - risks the CI time
+     - The ternary benches run shorter sequences from initial conditions on the
+       storage nodes. Each bench's CPU time is listed with CI's measured time, an
+       overrun is written down with its cause, and no row, corner or sample is
+       dropped for time.
+     - not built yet (the ternary benches are later work). CI's measured time,
+       listed with each bench's CPU time.
+   * - 21
+     - REF's swing of about 0.42 of the supply on 0.36 pF is 30.6 fJ a word at
+       1.8 V, not 42, so the rest of the shared branch, about 42 fJ, is the
+       replica's. The first draft's energy budgets sat below what their levers
+       reach.
+     - verification gap
+     - The energy table gives what each lever reaches (95 to 110 fJ in all). The
+       power bench's random-key run splits the VDDML current by branch (word
+       rows, replica row, REF generator, PREB drivers), and the ledger is the
+       fourth of the matchline energy attempts.
+     - power bench at tt, whose ledger branches add up to its total within 2%.
+   * - 22
+     - Words 2 and 7 hold K, and one cycle writes word 2 and searches K. MATCH[2]
+       is undefined, so ADDR can be 2 or 7, and if only word 2 held K, HIT is
+       undefined as well.
+     - risks function
+     - The pin table gives HIT and ADDR as undefined in a cycle with both WE and
+       SE, as the written word's flag already is, and benches do not judge them
+       there.
+     - not built yet (the priority encoder is later work). The macro benches'
+       sequence tables, with HIT and ADDR left unjudged in those cycles.
+   * - 23
+     - Without a precharge, C1 carries history. The replica's C1 starts every
+       search at ground, while a row whose last search missed bit 0 and matched
+       bit 1 starts with C1 near half the supply. That row's M1 crosses half the
+       supply about 40 ps after the replica's at ss_cold, so the strobe is early.
+     - blocks hazard_margin
+     - C1 is discharged in every low phase through an NMOS gated by PRE, in every
+       row and in the replica, so every search starts with C1 at ground.
+     - hazard bench, the charge-sharing searches (bit 0 missing, bits 1 to 3
+       matching) at every corner and in the mismatch samples.
+
+The same reading found no fault in the encoding of data and mask, in either KMASK
+rule in the word rows, or in a word whose four NAND bits are all don't care. The
+encoder's choice among several matches and with none was found sound, and so was
+the 0.8 ns from flag to ADDR, about six gates at ss_cold. With C1 at ground, M1
+droops by about 23% in the charge-sharing search (about 30% with masked NAND bits)
+and stays above M1B's switching point. REF's kick with many words matching and M2R
+stopping once the detector has fired were also checked.

@@ -66,7 +66,8 @@ proc build {signals stop} {
 # falls 0.3 ns after SAE does. late
 # gives, per cycle, extra time on M2R and everything after it; slow0 gives,
 # per cycle, extra time for the other latch's decision.
-proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8} {late {}} {slow0 {}}} {
+proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8} {late {}} {slow0 {}} {refs {}}} {
+    set ref [list [list 0.0 [expr {0.72 * $vdd}]]]
     set sae [list {0.0 0.0}]
     set split [list {0.0 0.0}]
     set split0 [list {0.0 0.0}]
@@ -93,6 +94,10 @@ proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8} {late {}} {slow0 {}}} {
             lassign [list 0.5 0.05 $vdd] base outside swing
         }
         set peak [dict get $peaks $index]
+        set shared [expr {([dict exists $refs $index] ? [dict get $refs $index] : 0.6) * $vdd}]
+        lappend ref [list [expr {$start + 0.3e-9}] [expr {0.72 * $vdd}]] \
+            [list [expr {$start + 0.4e-9}] $shared] [list [expr {$low + 0.3e-9}] $shared] \
+            [list [expr {$low + 0.4e-9}] [expr {0.72 * $vdd}]]
         lappend margin [list [expr {$start + 0.2e-9}] $base] \
             [list [expr {$open - 0.5e-9}] $base] [list [expr {$open - 0.4e-9}] $outside] \
             [list [expr {$open - 0.3e-9}] $base] [list [expr {$open + 0.05e-9}] $base] \
@@ -122,7 +127,7 @@ proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8} {late {}} {slow0 {}}} {
             [list [expr {$low - 50e-12}] $swing] [list [expr {$low + 0.1e-9}] [expr {-0.6 * $swing}]] \
             [list [expr {$low + 0.3e-9}] 0.0]
     }
-    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(sae) $sae split $split margin $margin \
+    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(sae) $sae split $split margin $margin v(ref) $ref \
         split0 $split0 v(clk) $clk v(preb) $preb v(slen) [dict get $path slen] sline [dict get $path sline] \
         v(xreplica.m1) [dict get $path m1] v(xreplica.xctrl_m1b) [dict get $path m1b] \
         v(m2r) [dict get $path m2r] v(xtiming.det) [dict get $path det]]
@@ -265,13 +270,40 @@ test hazard-6.3 {a path node that never moves} -body {
     hazard::stages $wave $cycles
 } -returnCodes error -match glob -result {*v(m2r) never crosses*}
 
+# REF's window
+proc window_ends {args} {
+    set figures [hazard::reference [hazard_wave $::cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {*}$args] $::cycles]
+    dict map {name value} $figures {format %.4g $value}
+}
+
+test hazard-7.1 {REF window, known answer} -body {
+    window_ends
+} -result {ref_low_frac 0.6 ref_high_frac 0.6 ref_swing_frac 0.12 race_ml_frac 0.8778 match_decision_ns 1.25}
+
+test hazard-7.2 {lowest and highest REF, in either order} -body {
+    list [window_ends {} 1.62 {} {} {1 0.55 3 0.65}] [window_ends {} 1.62 {} {} {1 0.65 3 0.55}]
+} -result {{ref_low_frac 0.55 ref_high_frac 0.65 ref_swing_frac 0.17 race_ml_frac 0.9086 match_decision_ns 1.25} {ref_low_frac 0.55 ref_high_frac 0.65 ref_swing_frac 0.17 race_ml_frac 0.8586 match_decision_ns 1.25}}
+
+test hazard-7.3 {latest full-match decision, in either order} -body {
+    list [dict get [window_ends {} 1.8 {1 0.2 4 0.05}] match_decision_ns] \
+        [dict get [window_ends {} 1.8 {1 0.05 4 0.2}] match_decision_ns]
+} -result {1.45 1.45}
+
+test hazard-7.4 {no strobed miss} -body {
+    window_ends {2 3}
+} -returnCodes error -match glob -result {*needs strobed searches that miss and that match*}
+
+test hazard-7.5 {wave without REF} -body {
+    hazard::reference [dict remove [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}] v(ref)] $cycles
+} -returnCodes error -match glob -result {*no signal v(ref)*}
+
 # Files and the script
 test hazard-4.1 {figures from a run folder} -body {
     set folder [file join $cases run]
     file mkdir $folder
     write_wave [file join $folder hazard.dat] [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35} {4}]
     hazard::main $folder $sequence_file
-} -output "note: cycle 4: no strobe\nleast margin in cycle 3 (charge sharing)\nmargin_mv = 280\nmatch_margin_mv = -1800\nsense_lead_ns = 1\nslen_ns = 0.2\nsearchline_ns = 0.35\nreplica_m1_ns = 0.55\nreplica_m1b_ns = 0.65\nm2r_ns = 0.75\ndetector_ns = 0.85\nsae_ns = 0.95\n"
+} -output "note: cycle 4: no strobe\nleast margin in cycle 3 (charge sharing)\nmargin_mv = 280\nmatch_margin_mv = -1800\nsense_lead_ns = 1\nref_low_frac = 0.6\nref_high_frac = 0.6\nref_swing_frac = 0.12\nrace_ml_frac = 0.8778\nmatch_decision_ns = 1.25\nslen_ns = 0.2\nsearchline_ns = 0.35\nreplica_m1_ns = 0.55\nreplica_m1b_ns = 0.65\nm2r_ns = 0.75\ndetector_ns = 0.85\nsae_ns = 0.95\n"
 
 test hazard-4.2 {script with an empty run folder} -body {
     set folder [file join $cases empty_run]

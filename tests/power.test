@@ -84,7 +84,13 @@ proc power_wave {cycles ml_amps {vdd 1.8}} {
             }
         }
     }
-    set signals [dict create v(vdd) [list [list 0.0 $vdd]] i(vvddml) $ml i(vvdd) $core]
+    # the VDDML current splits over its four branches in unequal shares
+    set signals [dict create v(vdd) [list [list 0.0 $vdd]] i(vvdd) $core]
+    foreach {branch share} {row 0.5 replica 0.25 ref 0.15 preb 0.1} {
+        dict set signals i(vvddml_$branch) [lmap point $ml {
+            list [lindex $point 0] [expr {[lindex $point 1] * $share}]
+        }]
+    }
     for {set word 0} {$word < 16} {incr word} {
         dict set signals v(match$word) $flag_points($word)
     }
@@ -145,6 +151,12 @@ test power-2.4 {wrong flag} -body {
     figures $wave $measured
 } -result {2 185.6 0.972 96.88}
 
+test power-2.6 {branch ledger adds up to the total} -body {
+    set figures [power::measure [power_wave $cycles $amps] $cycles]
+    set parts [lmap name {rows replica ref preb} {format %.4g [dict get $figures ml_${name}_fj]}]
+    list {*}$parts [format %.4g [tcl::mathop::+ {*}$parts]]
+} -result {92.81 46.41 27.84 18.56 185.6}
+
 # Searches between the measured ones are not measured, so their energy must
 # stay out of the figure
 test power-2.5 {warm-up search between measured ones} -body {
@@ -158,9 +170,9 @@ test power-3.1 {no measured search} -body {
     power::measure [power_wave $unmeasured {0 0 1 0 2 0}] $unmeasured
 } -returnCodes error -match glob -result {*no measured search*}
 
-test power-3.2 {missing VDDML current} -body {
-    power::measure [dict remove [power_wave $cycles $amps] i(vvddml)] $cycles
-} -returnCodes error -match glob -result {*no signal i(vvddml)*}
+test power-3.2 {missing VDDML branch} -body {
+    power::measure [dict remove [power_wave $cycles $amps] i(vvddml_ref)] $cycles
+} -returnCodes error -match glob -result {*no signal i(vvddml_ref)*}
 
 test power-3.3 {missing flag} -body {
     power::measure [dict remove [power_wave $cycles $amps] v(match9)] $cycles
@@ -180,7 +192,7 @@ test power-4.1 {figures from a run folder} -body {
     file mkdir $folder
     write_wave [file join $folder power.dat] [power_wave $cycles $amps]
     power::main $folder $sequence_file
-} -output "searches = 2\nflags_correct_pct = 100\nml_energy_fj = 185.6\npower_mw = 0.972\n"
+} -output "searches = 2\nflags_correct_pct = 100\nml_energy_fj = 185.6\npower_mw = 0.972\nml_rows_fj = 92.81\nml_replica_fj = 46.41\nml_ref_fj = 27.84\nml_preb_fj = 18.56\n"
 
 test power-4.2 {script with an empty run folder} -body {
     set folder [file join $cases empty_run]

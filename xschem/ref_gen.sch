@@ -99,31 +99,36 @@ C {lab_pin.sym} 660 50 0 1 {name=l52 lab=RH}
 C {lab_pin.sym} 620 80 0 0 {name=l53 lab=BB}
 C {lab_pin.sym} 660 110 0 1 {name=l54 lab=REF}
 T {4/0.15 joins H to REF in the low phase, settles REF in 1.2 ns at ss_cold} 685 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 80 0 0 {name=MPDJ W=2 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 80 0 0 {name=MPDJ W=16 L=0.15 nf=4 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 50 0 1 {name=l55 lab=REF}
 C {lab_pin.sym} 940 80 0 0 {name=l56 lab=AB}
 C {lab_pin.sym} 980 110 0 1 {name=l57 lab=RD}
-T {2/0.15 joins REF to D early in the high phase} 1005 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1280 80 0 0 {name=MNDJ W=2 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {16/0.15 joins REF to D early in the high phase and keeps D on REF through the latches' kick} 1005 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 80 0 0 {name=MNDJ W=4 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 50 0 1 {name=l58 lab=RD}
 C {lab_pin.sym} 1260 80 0 0 {name=l59 lab=A}
 C {lab_pin.sym} 1300 110 0 1 {name=l60 lab=REF}
-T {2/0.15 with MPDJ, so D fills whatever the corner} 1325 75 0 0 0.2 0.2 {}
+T {4/0.15 with MPDJ, D fills from ground quickly} 1325 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 0 240 0 0 {name=MNDD W=1 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l61 lab=RD}
 C {lab_pin.sym} -20 240 0 0 {name=l62 lab=B}
 C {lab_pin.sym} 20 270 0 1 {name=l63 lab=VSS}
 T {1/0.15 empties D in the low phase} 45 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 320 240 0 0 {name=MCH W=20 L=1.2 nf=4 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 240 0 0 {name=MCH W=17 L=1.2 nf=3 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 210 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 300 240 0 0 {name=l65 lab=RH}
 C {lab_pin.sym} 340 270 0 1 {name=l66 lab=VSS}
-T {20/1.2 nf=4, H: inverted over its whole swing, so its share is linear} 365 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 640 240 0 0 {name=MCD W=65 L=0.24 nf=13 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {17/1.2 nf=3, H: inverted over its whole swing, so its share is linear} 365 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 640 240 0 0 {name=MCX W=20 L=1.2 nf=4 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 620 240 0 0 {name=l68 lab=RD}
+C {lab_pin.sym} 620 240 0 0 {name=l68 lab=REF}
 C {lab_pin.sym} 660 270 0 1 {name=l69 lab=VSS}
-T {65/0.24 nf=13, D: the sense latch input device, gate from ground, S/D low as in the decision} 685 235 0 0 0.2 0.2 {}
+T {20/1.2 nf=4, REF decoupling, halves the latches' kick on REF} 685 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 240 0 0 {name=MCD W=55 L=0.24 nf=11 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 210 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 940 240 0 0 {name=l71 lab=RD}
+C {lab_pin.sym} 980 270 0 1 {name=l72 lab=VSS}
+T {55/0.24 nf=11, D: the sense latch input device, gate from ground, S/D low as in the decision} 1005 235 0 0 0.2 0.2 {}
 T {In the low phase D is emptied and H, charged to VDD in the high phase, lifts REF to its precharge level near 0.78 VDD. Early in the high phase REF shares with D and falls by about 0.14 VDD. A and B never overlap, so no switch joins VDD or ground to REF.
 D is the latch input's own device, its gate swept from ground with its source and drain low, as the inputs' are in the decision, so REF's share follows the inputs over process and temperature.
 Every level is a ratio of MOS capacitances, so REF follows VDD. From any start REF settles within about ten clock cycles.} -400 500 0 0 0.25 0.25 {}
