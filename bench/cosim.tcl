@@ -19,7 +19,7 @@ namespace eval cosim {
 
     # the controller's one-word checkerboard; every word starts at its complement
     variable checker 0x5555
-    variable row xdut.xarray.xw%d.
+    variable row xdut.xcore.xarray.xw%d.
 
     variable codemodels /usr/local/lib/ngspice
 }

@@ -76,12 +76,42 @@ proc macro::measure {wave cycles} {
         misses $misses]
 }
 
+# REF's start-up: the clock cycles from power-up until REF's level at every later
+# rising edge stays within 1% of the supply of its level at the last edge
+proc macro::settle {wave cycles} {
+    set vdd [wave::at $wave v(vdd) 0]
+    set levels {}
+    foreach cycle $cycles {
+        lassign [sequence::window $cycle] rise stop
+        set clock [wave::cross $wave v(clk) [expr {$vdd / 2}] rise [expr {$rise - 50e-12}] $stop]
+        if {$clock eq ""} {
+            error "macro: no clock edge in cycle [dict get $cycle index]"
+        }
+        lappend levels [wave::at $wave v(xdut.ref) $clock]
+    }
+    if {[llength $levels] < 2} {
+        error "macro: REF's start-up needs at least two cycles"
+    }
+    set final [lindex $levels end]
+    set settled [llength $levels]
+    for {set index [expr {[llength $levels] - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $levels $index] - $final) > 0.01 * $vdd} {
+            break
+        }
+        set settled $index
+    }
+    return $settled
+}
+
 proc macro::main {directory sequence_file} {
-    set figures [measure [wave::load [file join $directory macro.dat]] [sequence::load $sequence_file]]
+    set wave [wave::load [file join $directory macro.dat]]
+    set cycles [sequence::load $sequence_file]
+    set figures [measure $wave $cycles]
+    dict set figures ref_settle_cycles [settle $wave $cycles]
     foreach miss [lrange [dict get $figures misses] 0 19] {
         puts "miss: $miss"
     }
-    post::print $figures {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns}
+    post::print $figures {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns ref_settle_cycles}
 }
 
 if {[post::invoked [info script]]} {

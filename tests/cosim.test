@@ -58,7 +58,7 @@ test cosim-1.4 {reset step} -body {
 test cosim-1.5 {held node follows each stored bit} -body {
     set lines [split [cosim::initial_states 0xAAAA] \n]
     list [llength $lines] [lrange [lindex $lines 0] 0 3] [lindex $lines 15 end]
-} -result {16 {.ic v(xdut.xarray.xw0.xb0_d)=0 v(xdut.xarray.xw0.xb1_db)=0 v(xdut.xarray.xw0.xb2_d)=0} v(xdut.xarray.xw15.xb15_db)=0}
+} -result {16 {.ic v(xdut.xcore.xarray.xw0.xb0_d)=0 v(xdut.xcore.xarray.xw0.xb1_db)=0 v(xdut.xcore.xarray.xw0.xb2_d)=0} v(xdut.xcore.xarray.xw15.xb15_db)=0}
 
 test cosim-1.6 {deck holds the project levels but not the rows} -body {
     set deck [cosim::deck /h/header.spice /h/cells.spice]

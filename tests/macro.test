@@ -68,11 +68,16 @@ proc edges {start changes} {
 
 # Flags and matchlines that follow the expected flags. A delay is given per
 # {cycle word}, counted from the clock at 50%; "never" leaves the node where it is.
-proc macro_wave {cycles {flag_delays {}} {ml_delays {}} {vdd 1.8}} {
+proc macro_wave {cycles {flag_delays {}} {ml_delays {}} {vdd 1.8} {ref_levels {0.3 0.55 0.695}}} {
     set clock {}
+    set ref {}
     foreach cycle $cycles {
         set rise [expr {[dict get $cycle rise_ns] * 1e-9 + 50e-12}]
         lappend clock [list $rise $vdd] [list [expr {$rise + [dict get $cycle high_ns] * 1e-9}] 0]
+        # the next cycle's level, set in this cycle's low phase
+        set index [expr {[llength $ref] + 1}]
+        set fraction [expr {$index < [llength $ref_levels] ? [lindex $ref_levels $index] : 0.7}]
+        lappend ref [list [expr {$rise + 3e-9}] [expr {$fraction * $vdd}]]
     }
     set level [lrepeat 16 0]
     for {set word 0} {$word < 16} {incr word} {
@@ -105,7 +110,8 @@ proc macro_wave {cycles {flag_delays {}} {ml_delays {}} {vdd 1.8}} {
             }
         }
     }
-    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(clk) [edges 0 $clock]]
+    set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(clk) [edges 0 $clock] \
+        v(xdut.ref) [edges [expr {[lindex $ref_levels 0] * $vdd}] $ref]]
     for {set word 0} {$word < 16} {incr word} {
         dict set signals v(match$word) [edges 0 $flag_changes($word)]
         dict set signals v(xdut.ml$word) [edges $vdd $ml_changes($word)]
@@ -222,13 +228,31 @@ test macro-3.10 {searches that never change a flag} -body {
     macro::measure [macro_wave $same] $same
 } -returnCodes error -match glob -result {*changes no flag*}
 
+# REF's start-up
+test macro-5.1 {REF settles, known answer} -body {
+    macro::settle [macro_wave $cycles] $cycles
+} -result 2
+
+test macro-5.2 {a late excursion counts} -body {
+    list [macro::settle [macro_wave $cycles {} {} 1.8 {0.3 0.55 0.695 0.72 0.7}] $cycles] \
+        [macro::settle [macro_wave $cycles {} {} 1.8 {0.3 0.72 0.695 0.7 0.7}] $cycles]
+} -result {4 2}
+
+test macro-5.3 {lower supply} -body {
+    macro::settle [macro_wave $cycles {} {} 1.62 {0.3 0.55 0.695}] $cycles
+} -result 2
+
+test macro-5.4 {wave without REF} -body {
+    macro::settle [dict remove [macro_wave $cycles] v(xdut.ref)] $cycles
+} -returnCodes error -match glob -result {*no signal v(xdut.ref)*}
+
 # Files and the script
 test macro-4.1 {figures from a run folder} -body {
     set folder [file join $cases run]
     file mkdir $folder
     write_wave [file join $folder macro.dat] [macro_wave $cycles {{2 1} 1.2e-9} {{2 2} 0.45e-9}]
     macro::main $folder $sequence_file
-} -output "flags_checked = 64\nflags_correct_pct = 100\nclk_to_flag_ns = 1.2\nmatch_delay_ns = 0.45\n"
+} -output "flags_checked = 64\nflags_correct_pct = 100\nclk_to_flag_ns = 1.2\nmatch_delay_ns = 0.45\nref_settle_cycles = 2\n"
 
 test macro-4.2 {misses are printed} -body {
     set folder [file join $cases run_miss]
