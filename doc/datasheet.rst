@@ -319,7 +319,7 @@ Area
 ----
 
 From ``make layout`` (Magic, the drawn core): cam10t 3.05 x 6.1 um (18.6 um2),
-cam_row 64.46 x 6.1 um (393.2 um2), cam_array 64.46 x 103.7 um (6685 um2). The
+cam_row 63.9 x 6.1 um (389.8 um2), cam_array 63.9 x 103.7 um (6626 um2). The
 periphery (input latches, timing, searchline and write drivers, decoder, sense
 latches) and the self-test controller are not drawn. As an estimate, the periphery
 holds 1,422 transistors, and at about 4 um2 each with their wiring (twice the cell

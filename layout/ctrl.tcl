@@ -6,31 +6,26 @@ if {[llength [info commands port_label]] == 0} {
 
 # device widths (um), every length 0.15 um
 array set ml_ctrl_w {
-    MP1 0.42 MP2 0.42 MP3 0.42 MP4 0.42 MP5 1.8 MP6 0.6 MPI 1.5 MPR 2.0
-    MNI 0.42 MN3 2.0 MN4 1.05 MN5 1.05
+    MP1 0.42 MP3 0.42 MP4 0.42 MP5 1.8 MP6 0.6 MPP 0.42 MPI 1.5 MPR 2.0
+    MNC1 0.42 MNP 0.42 MNI 0.42 MN3 2.0 MN4 1.05 MN5 1.05
 }
 array set replica_ctrl_w {
-    MP1 0.42 MP2 0.42 MP3 0.42 MP4 0.42 MP5 1.8 MP6 4.0 MPP 0.42 MPI 1.5 MPSH1 2.0 MPSH2 2.0
-    MNP 0.42 MNI 0.42 MN3 2.0 MN5 1.05 MNVG 0.42 MNSH1 0.42 MNSH2 0.42 MNRD 1.68 MNSH 4.0
+    MP1 0.42 MP3 0.42 MP4 0.42 MP5 1.8 MPP 0.42 MPI 1.5
+    MNC1 0.42 MNP 0.42 MNI 0.42 MN3 2.0 MN5 1.05 MNVG 0.42 MNST 4.0
 }
 set fet_l 0.15
 
-# dummy MIM, capm W by L um
-set mim_w 11.5
-set mim_l 11.5
-
 # terminals: gate, then the two diffusion nets
 array set ml_ctrl_net {
-    MP1 {PREB M1 VDDML} MP2 {PREB C1 VDDML} MP3 {PREB C2 VDDML} MP4 {PREB C3 VDDML}
-    MP5 {PREB M2 VDDML} MP6 {PREB ML VDDML} MPI {M1 M1B VDDML} MPR {M2 ML VDDML}
-    MNI {M1 M1B VSS} MN3 {M1B VG VSS} MN4 {M2 ML X} MN5 {M1B X VSS}
+    MP1 {PREB M1 VDDML} MP3 {PREB C2 VDDML} MP4 {PREB C3 VDDML} MP5 {PREB M2 VDDML}
+    MP6 {PREB ML VDDML} MPP {PREB PRE VDDML} MPI {M1 M1B VDDML} MPR {M2 ML VDDML}
+    MNC1 {PRE C1 VSS} MNP {PREB PRE VSS} MNI {M1 M1B VSS} MN3 {M1B VG VSS} MN4 {M2 ML X}
+    MN5 {M1B X VSS}
 }
 array set replica_ctrl_net {
-    MP1 {PREB M1 VDDML} MP2 {PREB C1 VDDML} MP3 {PREB C2 VDDML} MP4 {PREB C3 VDDML}
-    MP5 {PREB M2R VDDML} MP6 {PREB REF VDDML} MPP {PREB PRE VDDML} MNP {PREB PRE VSS}
-    MPI {M1 M1B VDDML} MNI {M1 M1B VSS} MN3 {M1B VG VSS} MN5 {M1B VSS VSS} MNVG {PRE VDDML VG}
-    MPSH1 {PRE SHP VDDML} MPSH2 {M1 SH SHP} MNSH1 {M1 SH VSS} MNSH2 {PRE SH VSS}
-    MNRD {PRE RD VSS} MNSH {SH REF RD}
+    MP1 {PREB M1 VDDML} MP3 {PREB C2 VDDML} MP4 {PREB C3 VDDML} MP5 {PREB M2R VDDML}
+    MPP {PREB PRE VDDML} MPI {M1 M1B VDDML} MNC1 {PRE C1 VSS} MNP {PREB PRE VSS}
+    MNI {M1 M1B VSS} MN3 {M1B VG ST} MN5 {M1B VSS VSS} MNVG {PRE VDDML VG} MNST {M2R ST VSS}
 }
 
 # ---------------------------------------------------------------- frame
@@ -367,7 +362,7 @@ proc ctrl_frame_draw {w} {
 
     # VDDML column, strap and n-tap
     lassign $ctrl_plan(vddml) xa xb
-    rect metal2 $xa 0 $xb $h
+    rect metal2 $xa $ctrl_plan(vddml_y0) $xb $h
     set xs 0
     foreach s $ctrl_strips {
         if {[lindex $s 1] eq "VDDML"} { set xs [expr {max($xs, [lindex $s 0])}] }
@@ -400,7 +395,7 @@ proc ctrl_frame_draw {w} {
     ctrl_spot $pc $ctrl_plan(ppad)
 }
 
-# ML or REF at the left edge, on met1
+# ML at the left edge, on met1
 proc ctrl_left_pin {net index y xs} {
     global ctrl_plan
     ctrl_via $ctrl_plan(xleft) $y
@@ -414,19 +409,25 @@ proc ctrl_right_pin {net index y xs w} {
     port_label $net metal2 [expr {$w - 0.5}] [expr {$y - 0.13}] $w [expr {$y + 0.13}] $index
 }
 
-proc ctrl_ports {w} {
+# PREB first, then VDDML at INDEX and VSS after it
+proc ctrl_ports {w index} {
     global ctrl_plan track_y
     lassign $ctrl_plan(preb) pa pb
     port_label PREB metal2 $pa 0 $pb $ctrl_plan(h) 1 input
     lassign $ctrl_plan(vddml) va vb
-    port_label VDDML metal2 $va 0 $vb $ctrl_plan(h) 9 inout power
+    port_label VDDML metal2 $va $ctrl_plan(vddml_y0) $vb $ctrl_plan(h) $index inout power
     set yv $track_y(VSS)
-    port_label VSS metal2 [expr {$w - 0.6}] [expr {$yv - 0.2}] $w [expr {$yv + 0.2}] 10 inout ground
+    port_label VSS metal2 [expr {$w - 0.6}] [expr {$yv - 0.2}] $w [expr {$yv + 0.2}] [incr index] inout ground
 }
 
 proc ctrl_begin {cell} {
-    global ctrl_strips ctrl_pads ctrl_dev_w ctrl_dev_net ctrl_dry ${cell}_w ${cell}_net
+    global ctrl_strips ctrl_pads ctrl_dev_w ctrl_dev_net ctrl_dry ctrl_plan ${cell}_w ${cell}_net
     ctrl_frame
+
+    # The replica's VDDML column stops short of the bottom edge, so that in the array it stays
+    # apart from word row 15's VDDML.
+    set ctrl_plan(vddml_y0) [expr {$cell eq "replica_ctrl" ? 0.3 : 0}]
+
     if {!$ctrl_dry} { new_cell $cell }
     set ctrl_strips {}
     set ctrl_pads {}
@@ -455,9 +456,12 @@ proc ctrl_width {} {
 proc ml_ctrl_place {} {
     global ctrl_plan ctrl_space
     set x $ctrl_plan(x0)
+    set xp [ctrl_row p $x {MPP PRE}]
+    set xn [ctrl_row n $x {MNP PRE}]
+    set x [expr {max($xp, $xn) + $ctrl_space}]
     set x [ctrl_row p $x {MP6 ML MP5 VDDML}]
     set x [ctrl_row p [expr {$x + $ctrl_space}] {MP4 C3 MP3 VDDML}]
-    set x [ctrl_row p [expr {$x + $ctrl_space}] {MP2 C1 MP1 VDDML}]
+    set x [ctrl_row p [expr {$x + $ctrl_space}] {MP1 VDDML}]
     set xb [expr {$x + $ctrl_space}]
     set xp [ctrl_row p $xb {MPI VDDML}]
     set xn [ctrl_row n $xb {MNI VSS}]
@@ -466,6 +470,9 @@ proc ml_ctrl_place {} {
     set xn [ctrl_row n $x9 {MN4 ML}]
     set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MN5 X}]
     set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MN3 VSS}]
+
+    # MNC1 past the pfets, where its C1 strip can rise to the row's C1 track
+    set xn [ctrl_row n [expr {max($xn, $xp) + $ctrl_space}] {MNC1 C1}]
     return [expr {max($xp, $xn) + $ctrl_space + 0.3}]
 }
 
@@ -477,9 +484,17 @@ proc draw_ml_ctrl {} {
     ctrl_common
     ctrl_frame_draw $w
 
-    # PREB pads, from the PREB column
+    # PREB pads, from the PREB column, and down to MNP
     lassign $ctrl_plan(preb) pa pb
     ctrl_gate_bar p [expr {($pa + $pb) / 2.0}] [lindex [ctrl_gx MP1] end]
+    ctrl_gate_column [lindex [ctrl_gx MNP] 0]
+
+    # PRE: MPP and MNP drains to the MNC1 gate
+    set xc [lindex [ctrl_gx MNC1] 0]
+    set xs [lindex [ctrl_sx MNC1 VSS] 0]
+    ctrl_gate_spot $xc $ctrl_plan(B1) $xs
+    set xa [ctrl_taps MNP PRE $ctrl_plan(B1)]
+    ctrl_track $ctrl_plan(B1) $xa $xs
 
     # M1: MP1 drain to the inverter's gate
     set xi [lindex [ctrl_gx MPI] 0]
@@ -495,12 +510,14 @@ proc draw_ml_ctrl {} {
     ctrl_track $ctrl_plan(B2) $xm $xs
     ctrl_taps MP5 M2 $track_y(M2)
 
-    # M1B: inverter output to the MN5 and MN3 gates
+    # M1B: inverter output to the MN5 and MN3 gates. The spot sits over MN5's VSS strip, clear
+    # of the bar that joins MPR's drains once MPR takes two fingers.
     set x5 [lindex [ctrl_gx MN5] 0]
+    set xs [lindex [ctrl_sx MN5 VSS] 0]
     ctrl_gate_bar n $x5 [lindex [ctrl_gx MN3] end]
-    ctrl_gate_spot $x5 $ctrl_plan(B3) $x5
+    ctrl_gate_spot $x5 $ctrl_plan(B3) $xs
     set xl [ctrl_taps MNI M1B $ctrl_plan(B3)]
-    ctrl_track $ctrl_plan(B3) $xl $x5
+    ctrl_track $ctrl_plan(B3) $xl $xs
 
     # X: MN4 source to MN5 drain
     set xa [lindex [ctrl_sx MN4 X] end]
@@ -513,14 +530,14 @@ proc draw_ml_ctrl {} {
     ctrl_left_pin ML 8 $ctrl_plan(N0) $xr
 
     # row pins
-    foreach {net dev} {M1 MP1 C1 MP2 C2 MP3 C3 MP4 M2 MP5} index {2 3 4 5 6} {
+    foreach {net dev} {M1 MP1 C1 MNC1 C2 MP3 C3 MP4 M2 MP5} index {2 3 4 5 6} {
         set x [ctrl_taps $dev $net $track_y($net)]
         ctrl_right_pin $net $index $track_y($net) $x $w
     }
     set x [ctrl_taps MN3 VG $track_y(VG)]
     ctrl_right_pin VG 7 $track_y(VG) $x $w
 
-    ctrl_ports $w
+    ctrl_ports $w 9
     set_outline $w $ctrl_plan(h)
 }
 
@@ -532,30 +549,23 @@ proc replica_ctrl_place {} {
     set xp [ctrl_row p $x {MPP PRE}]
     set xn [ctrl_row n $x {MNP PRE}]
     set x [expr {max($xp, $xn) + $ctrl_space}]
-
-    # MP6 over MNSH: their REF strips meet
-    set xp [ctrl_row p $x {MP6 VDDML}]
-    set xn [ctrl_row n $x {MNSH RD}]
-    set xp [ctrl_row p [expr {$xp + $ctrl_space}] {MP5 M2R}]
+    set xp [ctrl_row p $x {MP5 M2R}]
     set xp [ctrl_row p [expr {$xp + $ctrl_space}] {MP4 C3 MP3 VDDML}]
-    set xp [ctrl_row p [expr {$xp + $ctrl_space}] {MP2 C1 MP1 VDDML}]
+    set xp [ctrl_row p [expr {$xp + $ctrl_space}] {MP1 VDDML}]
 
-    # MNRD and MNVG under the chain precharge, MNVG's drain on MP1's source
-    set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MNRD RD}]
+    # MNVG under the chain precharge, its drain on MP1's source
     set xv [expr {[lindex [ctrl_sx MP1 VDDML] 0] - 0.585}]
     if {$xv < $xn + $ctrl_space} { error "ctrl: MNVG does not fit under MP1" }
     set xn [ctrl_row n $xv {MNVG VG}]
     set x [expr {max($xp, $xn) + $ctrl_space}]
     set xp [ctrl_row p $x {MPI VDDML}]
     set xn [ctrl_row n $x {MNI VSS}]
-    set x [expr {max($xp, $xn) + $ctrl_space}]
-    set xp [ctrl_row p $x {MPSH2 SH}]
-    set xn [ctrl_row n $x {MNSH1 SH}]
-    set x [expr {max($xp, $xn) + $ctrl_space}]
-    set xp [ctrl_row p $x {MPSH1 SHP}]
-    set xn [ctrl_row n $x {MNSH2 SH}]
-    set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MN3 VSS}]
+
+    # the tail and the stop, then MNC1 as in ml_ctrl
     set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MN5 VSS}]
+    set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MN3 ST}]
+    set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MNST ST}]
+    set xn [ctrl_row n [expr {max($xn, $xp) + $ctrl_space}] {MNC1 C1}]
     return [expr {max($xp, $xn) + $ctrl_space + 0.3}]
 }
 
@@ -572,42 +582,36 @@ proc draw_replica_ctrl {} {
     ctrl_gate_bar p [expr {($pa + $pb) / 2.0}] [lindex [ctrl_gx MP1] end]
     ctrl_gate_column [lindex [ctrl_gx MNP] 0]
 
-    # M1: MP1 drain to the MPI/MNI and MPSH2/MNSH1 gates
+    # M1: MP1 drain to the inverter's gate
     set xi [lindex [ctrl_gx MPI] 0]
-    set xs [lindex [ctrl_gx MPSH2] 0]
     ctrl_gate_column $xi
-    ctrl_gate_column $xs
-    ctrl_strip_to_gate [ctrl_sx MP1 M1] $xs
+    ctrl_strip_to_gate [ctrl_sx MP1 M1] $xi
 
-    # PRE: inverter output to MNRD, MNVG, MPSH1 and MNSH2
-    set xg [lindex [ctrl_gx MNRD] 0]
-    ctrl_gate_bar n $xg [lindex [ctrl_gx MNVG] end]
-    ctrl_gate_spot $xg $ctrl_plan(B2) $xg
-    set xd [lindex [ctrl_gx MPSH1] 0]
-    ctrl_gate_column $xd
-    set xsp [lindex [ctrl_sx MNSH2 VSS] 0]
-    ctrl_gate_spot $xd $ctrl_plan(B2) $xsp
+    # PRE: inverter output to the MNVG and MNC1 gates
+    set xs [lindex [ctrl_sx MNVG VG] 0]
+    ctrl_gate_spot [lindex [ctrl_gx MNVG] 0] $ctrl_plan(B2) $xs
+    set xc [lindex [ctrl_sx MNC1 VSS] 0]
+    ctrl_gate_spot [lindex [ctrl_gx MNC1] 0] $ctrl_plan(B2) $xc
     set xa [ctrl_taps MNP PRE $ctrl_plan(B2)]
-    ctrl_track $ctrl_plan(B2) $xa $xsp
+    ctrl_track $ctrl_plan(B2) $xa $xs $xc
 
-    # SH: NOR output to MNSH's gates
-    set gs [ctrl_gx MNSH]
-    ctrl_gate_bar n [lindex $gs 0] [lindex $gs end]
-    set xg [lindex $gs 2]
-    ctrl_gate_spot $xg $ctrl_plan(B1) $xg
-    set x1 [ctrl_taps MNSH1 SH $ctrl_plan(B1)]
-    set x2 [ctrl_taps MNSH2 SH $ctrl_plan(B1)]
-    ctrl_track $ctrl_plan(B1) $xg $x1 $x2
-
-    # SHP: between the two series pfets
-    ctrl_pbar SHP MPSH2 MPSH1
-
-    # M1B: inverter output to the MN3 and MN5 gates
+    # M1B: inverter output to the MN5 and MN3 gates
     set x5 [lindex [ctrl_gx MN5] 0]
-    ctrl_gate_bar n [lindex [ctrl_gx MN3] 0] $x5
+    ctrl_gate_bar n $x5 [lindex [ctrl_gx MN3] end]
     ctrl_gate_spot $x5 $ctrl_plan(B3) $x5
     set xl [ctrl_taps MNI M1B $ctrl_plan(B3)]
     ctrl_track $ctrl_plan(B3) $xl $x5
+
+    # ST: MN3 sources to the MNST drains
+    set xa [ctrl_taps MN3 ST $ctrl_plan(N1)]
+    set xb [ctrl_taps MNST ST $ctrl_plan(N1)]
+    ctrl_track $ctrl_plan(N1) $xa $xb
+
+    # M2R: the MNST gates straight up to the row's M2 track, which no pfet covers there
+    set gs [ctrl_gx MNST]
+    ctrl_gate_bar n [lindex $gs 0] [lindex $gs end]
+    set xg [lindex $gs 0]
+    ctrl_gate_spot $xg $track_y(M2) $xg
 
     # VDDML to MNVG's drain
     foreach xv [ctrl_sx MNVG VDDML] {
@@ -615,16 +619,8 @@ proc draw_replica_ctrl {} {
         ctrl_m1 $xv $yhi $ctrl_plan(strap0)
     }
 
-    # REF: MP6 and MNSH to the left pin
-    set xr [ctrl_taps MNSH REF $ctrl_plan(N0)]
-    ctrl_left_pin REF 8 $ctrl_plan(N0) $xr
-
-    # RD: MNSH and MNRD to the MIM's top plate
-    set xd [ctrl_taps MNSH RD $ctrl_plan(N1)]
-    set xe [ctrl_taps MNRD RD $ctrl_plan(N1)]
-
     # row pins
-    foreach {net dev} {M1 MP1 C1 MP2 C2 MP3 C3 MP4 M2R MP5} index {2 3 4 5 6} {
+    foreach {net dev} {M1 MP1 C1 MNC1 C2 MP3 C3 MP4 M2R MP5} index {2 3 4 5 6} {
         set y $track_y([expr {$net eq "M2R" ? "M2" : $net}])
         set x [ctrl_taps $dev $net $y]
         ctrl_right_pin $net $index $y $x $w
@@ -635,64 +631,6 @@ proc draw_replica_ctrl {} {
     set x [ctrl_taps MN3 VG $track_y(VG)]
     ctrl_right_pin VG 7 $track_y(VG) $x $w
 
-    ctrl_mim $w [concat $xd $xe] [lindex [lsort -real $xr] end] [lindex [lsort -real [ctrl_sx MNVG VG]] 0]
-
-    ctrl_ports $w
+    ctrl_ports $w 8
     set_outline $w $ctrl_plan(h)
-}
-
-# The MIM sits over the row's cells, right of the outline: met3 bottom plate on VSS through
-# the right-edge strap, met4 top plate to RD through a met3 island inside the outline.
-proc ctrl_mim {w xrd xa xb} {
-    global ctrl_plan mim_w mim_l
-    # a capm taller than the row becomes strips of the row's height, 30 um at most, same area
-    set lmax [expr {floor(($ctrl_plan(h) - 0.7) * 100.0) / 100.0}]
-    if {$mim_l <= $lmax} {
-        lassign [list 1 $mim_w $mim_l] n wu l
-    } else {
-        set area [expr {$mim_w * $mim_l}]
-        set l $lmax
-        set n [expr {int(ceil($area / ($l * 30.0) - 1e-9))}]
-        set wu [expr {round($area / ($n * $l) * 100.0) / 100.0}]
-    }
-    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w [g $wu] l [g $l] nx $n ny 1]]
-    box values 0 0 0 0
-    set inst [magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 $params]
-    set cell [instance list celldef $inst]
-    select cell $inst
-    delete
-    set inst [getcell $cell child 0 0 parent 0 0]
-    select cell $inst
-    lassign [box values] bx1 by1 bx2 by2
-    delete
-    set xm $w
-    set ox [g [expr {$xm - $bx1}]]
-    set oy [g [expr {$ctrl_plan(h) / 2.0 - ($by1 + $by2) / 2.0}]]
-    getcell $cell child 0 0 parent $ox $oy
-    identify CD
-    select clear
-    set ym0 [expr {$oy + $by1}]
-    set ym1 [expr {$oy + $by2}]
-
-    # bottom plate down to the VSS strap
-    rect metal3 [expr {$w - 0.36}] $ym0 $xm $ym1
-    foreach y [list $ctrl_plan(N0) $ctrl_plan(N2)] {
-        set x [expr {$w - 0.15}]
-        crect via2 $x $y 0.28 0.28
-        crect metal2 $x $y 0.3 0.37
-        crect via1 $x $y 0.26 0.26
-        crect metal3 $x $y 0.3 0.4
-    }
-
-    # Top plate: met4 to a met3 island on the RD track, between the last REF via (xa) and the
-    # first VG via (xb) so that the via2's pad clears those tracks, and 1.2 um from the bottom plate.
-    set xi [g [expr {($xa + $xb) / 2.0}]]
-    if {$xb - $xa < 1.0 || $xi > $w - 2.0} { error "ctrl: no room for the RD via" }
-    set y $ctrl_plan(N1)
-    ctrl_track $y $xrd $xi
-    crect via2 $xi $y 0.28 0.28
-    crect metal2 $xi $y 0.37 0.28
-    rect metal3 [expr {$xi - 0.35}] [expr {$y - 0.35}] [expr {$xi + 0.35}] [expr {$y + 0.35}]
-    crect via3 $xi $y 0.32 0.32
-    rect metal4 [expr {$xi - 0.2}] [expr {$y - 0.3}] [expr {$xm + 1.0}] [expr {$y + 0.3}]
 }

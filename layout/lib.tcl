@@ -17,8 +17,9 @@
 #                VSS  5.795 (rail 0.40 wide, over the ptaps)
 #              A controller meets these tracks at its right edge with met2 pins at the same y
 #              (M2 is M2R in the replica row). Its PREB and VDDML run up it on met2, the height
-#              of the row, so that they join from row to row.
-#   li1        local wiring inside the cells only. met3 and above are free (replica_ctrl's MIM).
+#              of the row, so that they join from row to row. The replica's VDDML stops 0.3 um
+#              short of its bottom edge, since it is the array's VDDMLR, apart from the words'.
+#   li1        local wiring inside the cells only. met3 and above are free.
 #   n-well     the cells' n-well (VDD) spans y 0 to 1.6 along the row; the controllers' n-well
 #              (VDDML) must stay apart from it: the row leaves ctrl_sep um between a controller's
 #              right edge and bit 0, so a controller's n-well may reach its own right edge.

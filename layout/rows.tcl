@@ -62,7 +62,7 @@ proc row_ctrl_cell {kind} {
         set w $ctrl_stub_w
         set i 1
         set m2 [expr {$kind eq "word" ? "M2" : "M2R"}]
-        foreach p [list PREB M1 C1 C2 C3 $m2 VG [expr {$kind eq "word" ? "ML" : "REF"}] VDDML VSS] {
+        foreach p [concat PREB M1 C1 C2 C3 $m2 VG [expr {$kind eq "word" ? "ML" : ""}] VDDML VSS] {
             switch -- $p {
                 M1 - C1 - C2 - C3 - VG - VSS { set y $track_y($p); set xa [expr {$w - 0.5}] }
                 M2 - M2R { set y $track_y(M2); set xa [expr {$w - 0.5}] }
@@ -181,7 +181,7 @@ proc draw_row {name kind} {
     if {$kind eq "word"} {
         set plist {PREB ML VDD VDDML VSS}
     } else {
-        set plist {PREB REF M2R VDD VDDML VSS}
+        set plist {PREB M2R VDD VDDML VSS}
     }
     foreach p $plist {
         switch -- $p {
@@ -209,7 +209,8 @@ proc draw_row {name kind} {
 }
 
 # 16 word rows, word 0 at the bottom, and the replica row on top. The columns, the end straps
-# and (by abutment) the controllers' vertical PREB, VDDML and VSS wires run through all rows.
+# and (by abutment) the controllers' vertical PREB and VSS wires run through all rows, VDDML
+# through the word rows only.
 proc draw_array {} {
     global cell_w row_pitch ctrl_sep end_w track_y x_slm x_blm col_w ctrl_info bit0_x
     lassign $ctrl_info(word) wname ww wpins
@@ -225,8 +226,8 @@ proc draw_array {} {
     set xs [expr {$xend + 0.2}]
     set xv [expr {$xend + 0.6}]
     set i 1
-    # supplies and the shared controls, on row 0 (or the replica row for REF and M2R)
-    foreach p {VDD VDDML VSS PREB REF M2R} {
+    # supplies and the shared controls, on row 0 (or the replica row for VDDMLR and M2R)
+    foreach p {VDD VDDML VDDMLR VSS PREB M2R} {
         switch -- $p {
             VDD { port_label VDD metal1 [expr {$xv - 0.13}] 0 [expr {$xv + 0.13}] 0.3 $i inout power }
             VSS { port_label VSS metal1 [expr {$xs - 0.13}] 0 [expr {$xs + 0.13}] 0.3 $i inout ground }
@@ -234,10 +235,10 @@ proc draw_array {} {
                 lassign [dict get $wpins $p] l x1 y1 x2 y2
                 port_label $p $l $x1 $y1 $x2 $y2 $i inout [expr {$p eq "VDDML" ? "power" : "signal"}]
             }
-            REF {
-                lassign [dict get $rpins REF] l x1 y1 x2 y2
+            VDDMLR {
+                lassign [dict get $rpins VDDML] l x1 y1 x2 y2
                 set dy [expr {16 * $row_pitch}]
-                port_label REF $l $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}] $i output
+                port_label VDDMLR $l $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}] $i inout power
             }
             M2R {
                 set y [expr {16 * $row_pitch + $track_y(M2)}]

@@ -76,19 +76,18 @@ The 16 by 16 cell array with its replica row and the 17 row controllers is drawn
 the Magic Tcl scripts in `layout/` (`make layout`), with straight wires and no
 router. The CAM cells are painted as three shared-diffusion strips, since the kit's
 device generators cannot share diffusion between devices; the row controllers use
-the kit's device generators and its MIM generator. The rows and the array pass the
+the kit's device generators. The rows and the array pass the
 KLayout deck and Magic's full rules with no error and match their schematics in
 LVS (`signoff/cam_row.toml`, `signoff/cam_array.toml`).
 
 | Cell | Size (um) | Area (um2) |
 | --- | --- | --- |
 | cam10t, cam_tie1, cam_tie0 | 3.05 x 6.1 | 18.6 |
-| ml_ctrl, replica_ctrl (devices) | 13.56 x 6.1 | 82.7 |
-| cam_row, replica_row | 64.46 x 6.1 | 393.2 |
-| cam_array | 64.46 x 103.7 | 6685 |
+| ml_ctrl, replica_ctrl (devices) | 13.0 x 6.1 | 79.3 |
+| cam_row, replica_row | 63.9 x 6.1 | 389.8 |
+| cam_array | 63.9 x 103.7 | 6626 |
 
-Areas are from `make layout`; the MIM dummy of the replica extends over its tie
-cells in the MIM layers. The row pitch is 6.1 um, and the row's met2 tracks (from the
+Areas are from `make layout`. The row pitch is 6.1 um, and the row's met2 tracks (from the
 bottom: VDD, storage VSS, WL, VG, C1, M2, C2, C3, M1, VSS) are set in
 `layout/lib.tcl`. Pictures: `doc/plots/cam_row.png` and `doc/plots/cam_array.png`
 (`make layout-plots`).
