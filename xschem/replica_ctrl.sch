@@ -77,6 +77,26 @@ T {0.42/0.15 PREB inverse} 365 -85 0 0 0.2 0.2 {}
 VG is precharged to VDD less a threshold, as repeated misses leave a row's VG, so the strobe waits for the slowest race.} -400 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 640 80 0 0 {name=MNST W=4 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 50 0 1 {name=l52 lab=ST}
-C {lab_pin.sym} 620 80 0 0 {name=l53 lab=M2R}
+C {lab_pin.sym} 620 80 0 0 {name=l53 lab=STG}
 C {lab_pin.sym} 660 110 0 1 {name=l54 lab=VSS}
 T {4/0.15 M2R stop, twice N3 so the strobe path loses little} 685 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 80 0 0 {name=MPS1 W=1.68 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 50 0 1 {name=l55 lab=VDDML}
+C {lab_pin.sym} 940 80 0 0 {name=l56 lab=M2R}
+C {lab_pin.sym} 980 110 0 1 {name=l57 lab=STB}
+T {1.68/0.15 stop detector, trips near mid-supply with the strobe's detector, 3 fF on M2R} 1005 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 80 0 0 {name=MNS1 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 50 0 1 {name=l58 lab=STB}
+C {lab_pin.sym} 1260 80 0 0 {name=l59 lab=M2R}
+C {lab_pin.sym} 1300 110 0 1 {name=l60 lab=VSS}
+T {0.42/0.15 stop detector} 1325 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 240 0 0 {name=MPS2 W=0.84 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l61 lab=VDDML}
+C {lab_pin.sym} -20 240 0 0 {name=l62 lab=STB}
+C {lab_pin.sym} 20 270 0 1 {name=l63 lab=STG}
+T {0.84/0.15 holds MNST on until the detector has tripped} 45 235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 320 240 0 0 {name=MNS2 W=0.84 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 210 0 1 {name=l64 lab=STG}
+C {lab_pin.sym} 300 240 0 0 {name=l65 lab=STB}
+C {lab_pin.sym} 340 270 0 1 {name=l66 lab=VSS}
+T {0.84/0.15 turns MNST off} 365 235 0 0 0.2 0.2 {}
