@@ -221,3 +221,46 @@ A co-simulation wrapper with one 44-bit output vector stopped ngspice (no progre
 in 120 s), while a 32-bit port worked. ngspice's ivlng bridge passes at most 32 bits
 per port, so the wrapper has one input vector and two output vectors
 (``dout_search`` and ``dout_write``), each under 32 bits.
+
+REF's share moved with the MIM corner
+-------------------------------------
+
+REF was the share of the supply left on REF once it met an emptied MIM dummy, a
+ratio of MOS to MIM capacitance. At the ss, 1.62 V, -40 C crossing with the passives
+low that ratio moved REF toward a raced matchline (147 mV of margin and one false
+match of 656), and REF swung about 0.42 of the supply on about 0.36 pF every search
+(about 31 fJ a word). REF now comes from ref_gen, which shares REF with two MOS
+dummies in every cycle. H, charged to VDD in the high phase, lifts REF to about
+0.68 VDD in the low phase, and early in the high phase REF shares with D, which
+is the latch input's own device (5/0.24 um fingers) with its gate swept from ground.
+Every level is a ratio of MOS capacitances, so it follows VDD and no MIM is in it.
+
+REF lifted by the latches' kick
+-------------------------------
+
+The first ref_gen joined D to REF through a 2 um transmission gate. At the end of
+the share that gate is nearly off, so as SAE rose the kick of the 16 latches'
+cancel copies lifted REF by about 0.4 V with only REF's own 0.35 pF to absorb it,
+and the race margin at ss_cold fell to 218 mV (hazard bench, schematic rows). The
+PMOS half of the D join is now 16 um, which conducts hard once the kick lifts REF
+above D, and a 200 fF MOS capacitor sits on REF. The same run gives 355 mV.
+
+REF unsettled in the first searches
+-----------------------------------
+
+REF starts at whatever the operating point gives and settles by a factor of about
+two a cycle. The hazard bench, with one idle cycle before its first search, saw REF
+near 0.77 VDD in its first two searches. The short benches (hazard, array) now start
+REF and H at 0.7 VDD, close to where they settle, and the macro bench, which starts
+from the operating point, shows the start-up itself: REF is within 1% of the supply
+of its settled level before the first search (row ref_startup).
+
+Replica stop on the strobe path
+-------------------------------
+
+The first M2R stop was an NMOS in series with the replica's N3, gated by M2R
+itself. It weakened as M2R fell, so M2R reached the detector's mid-supply trip late
+and SAE came 0.12 ns later at ss_cold than before (hazard bench, extracted rows,
+2.249 ns). The stop device now has its own detector beside the replica, which
+trips near mid-supply with the strobe's detector and opens the stop two gates
+later. SAE is then 2.04 ns at ss_cold, and M2R stops at 0.2 to 0.35 V.

@@ -6,7 +6,7 @@ key, and it returns one latched match flag per word. Each word's matchline is a
 hybrid: a 4-bit NAND segment must match before the 12-bit NOR segment may discharge
 its compare node, so in most searches the NOR node never moves. It runs from 1.62
 to 1.98 V and from -40 to 105 C. Every transistor is nfet_01v8 or pfet_01v8, and
-the reference generator uses one of the kit's MIM capacitors.
+every capacitor in the macro is a MOS device.
 
 ```
  KEY[15:0] SE     WADDR[3:0] WE   WDATA[15:0]            CLK
@@ -17,7 +17,7 @@ the reference generator uses one of the kit's MIM capacitors.
      | SL SLB          | WL[15:0]      | BL BLB        |      |
  +---v-----------------v---------------v-------+   +---+----------+       +---------------+
  | cam_array: 16 rows of 16 cam10t             |-->| ml_ctrl x16  |--ML-->| sense_latch   |--> MATCH[15:0]
- | + 1 race-replica row                        |   | replica_ctrl |--REF->| x16 StrongARM |
+ | + 1 race-replica row                        |   | replica_ctrl |       | x16 StrongARM |
  | row: bits 0-3 NAND chain C1 C2 C3 M1,       |   +--------------+       | and SR latch  |
  |      bits 4-15 NOR on M2 with tail VG       |                          +---------------+
  +---------------------------------------------+
@@ -113,8 +113,9 @@ set up before CLK rises and held for the clock buffer's delay after it.
 
 ## How a search works
 
-While CLK is low every row precharges M1, the chain nodes C1 to C3, M2 and ML, both
-lines of each searchline pair are low and the bitlines are precharged. At the rising
+While CLK is low every row precharges M1, the chain nodes C2 and C3, M2 and ML and
+empties C1 (so every search starts alike), both lines of each searchline pair are
+low and the bitlines are precharged. At the rising
 edge PREB goes high and SLEN follows; at the falling edge SLEN drops first and PREB
 follows, so precharge never fights a compare path. The searchline drivers put the key out
 (swapped in the NAND columns, so a NAND cell conducts on a match). A row whose NAND
@@ -124,11 +125,21 @@ and the level-restore PMOS lifts ML again before the strobe.
 
 The replica row always matches its NAND segment and always misses its farthest NOR
 bit, with its VG precharged as repeated misses leave a real row's VG, so its M2
-(M2R) falls no sooner than the slowest race. timing_ctrl raises SAE once M2R is near
-ground. At the replica's NAND match, REF meets an emptied MIM capacitor and settles
-near 0.55 VDD at every corner, and the 16 StrongARM latches compare each ML with REF. Each latch input
-also drives a copy of its input device whose channel is SAE, which cancels the
+(M2R) falls no sooner than the slowest race. timing_ctrl raises SAE once M2R has
+passed mid-supply, and a detector of the replica's own then opens its tail, so M2R
+stops at 0.2 to 0.35 V instead of ground. The 16 StrongARM latches compare each ML with REF. Each latch input also
+drives a copy of its input device whose channel is SAE, which cancels the
 kickback of the latch tail on ML and REF.
+
+REF comes from ref_gen, a charge-sharing reference clocked by PREB. In the low phase
+REF shares with a dummy H that was charged to VDD, which lifts REF to about
+0.68 VDD. Early in the high phase, well before the strobe, REF shares with a dummy D
+that was emptied, which takes it down by 0.09 to 0.13 VDD. D is made of the sense
+latch's own input device, its gate swept from ground with source and drain low as
+the inputs' are in the decision, so REF's share follows the inputs over process and
+temperature, and every level is a ratio of MOS capacitances that follows VDD. REF
+settles within a few cycles of power-up, and the macro bench shows that it has
+settled before its first search.
 
 ## Model and self-test
 
