@@ -12,6 +12,7 @@ array set ml_ctrl_w {
 array set replica_ctrl_w {
     MP1 0.42 MP3 0.42 MP4 0.42 MP5 1.8 MPP 0.42 MPI 1.5
     MNC1 0.42 MNP 0.42 MNI 0.42 MN3 2.0 MN5 1.05 MNVG 0.42 MNST 4.0
+    MPS1 1.68 MNS1 0.42 MPS2 0.84 MNS2 0.84
 }
 set fet_l 0.15
 
@@ -25,7 +26,8 @@ array set ml_ctrl_net {
 array set replica_ctrl_net {
     MP1 {PREB M1 VDDML} MP3 {PREB C2 VDDML} MP4 {PREB C3 VDDML} MP5 {PREB M2R VDDML}
     MPP {PREB PRE VDDML} MPI {M1 M1B VDDML} MNC1 {PRE C1 VSS} MNP {PREB PRE VSS}
-    MNI {M1 M1B VSS} MN3 {M1B VG ST} MN5 {M1B VSS VSS} MNVG {PRE VDDML VG} MNST {M2R ST VSS}
+    MNI {M1 M1B VSS} MN3 {M1B VG ST} MN5 {M1B VSS VSS} MNVG {PRE VDDML VG} MNST {STG ST VSS}
+    MPS1 {M2R STB VDDML} MNS1 {M2R STB VSS} MPS2 {STB STG VDDML} MNS2 {STB STG VSS}
 }
 
 # ---------------------------------------------------------------- frame
@@ -335,6 +337,25 @@ proc ctrl_gate_spot {xg y xs} {
     ctrl_spot $xs $y
 }
 
+# pfet gate li at xg across to xs at the pad level, up or down to y, and up to met2 there
+proc ctrl_pgate_spot {xg y xs} {
+    global ctrl_plan
+    set y0 $ctrl_plan(ppad)
+    ctrl_li [expr {min($xg, $xs) - 0.085}] [expr {$y0 - 0.085}] [expr {max($xg, $xs) + 0.085}] [expr {$y0 + 0.085}]
+    ctrl_li [expr {$xs - 0.085}] [expr {min($y, $y0) - 0.085}] [expr {$xs + 0.085}] [expr {max($y, $y0) + 0.085}]
+    ctrl_spot $xs $y
+}
+
+# A strip's met1 meets an nfet gate pad from above. The contact sits 0.015 um over the pad
+# centre, so that its met1 keeps 0.14 um from the met1 of the strips under the pad.
+proc ctrl_drop_to_gate {x xg} {
+    global ctrl_plan
+    set y [expr {$ctrl_plan(nt) + 0.29}]
+    ctrl_m1 $x [expr {$y - 0.145}] $ctrl_plan(pb)
+    ctrl_mcon $x $y
+    ctrl_li [expr {min($x, $xg) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $xg) + 0.085}] [expr {$y + 0.085}]
+}
+
 # a pfet strip reaches the nfet pad level and joins a gate li there
 proc ctrl_strip_to_gate {x xg} {
     global ctrl_plan
@@ -553,9 +574,12 @@ proc replica_ctrl_place {} {
     set xp [ctrl_row p [expr {$xp + $ctrl_space}] {MP4 C3 MP3 VDDML}]
     set xp [ctrl_row p [expr {$xp + $ctrl_space}] {MP1 VDDML}]
 
+    # the stop detector's nfets under MP5 and MP4, MNS1's gate right under MP5's drain
+    set xn [ctrl_row n $x {MNS1 VSS MNS2 VSS}]
+
     # MNVG under the chain precharge, its drain on MP1's source
     set xv [expr {[lindex [ctrl_sx MP1 VDDML] 0] - 0.585}]
-    if {$xv < $xn + $ctrl_space} { error "ctrl: MNVG does not fit under MP1" }
+    if {$xv < $xn + $ctrl_space - 1e-6} { error "ctrl: MNVG does not fit under MP1" }
     set xn [ctrl_row n $xv {MNVG VG}]
     set x [expr {max($xp, $xn) + $ctrl_space}]
     set xp [ctrl_row p $x {MPI VDDML}]
@@ -565,6 +589,13 @@ proc replica_ctrl_place {} {
     set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MN5 VSS}]
     set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MN3 ST}]
     set xn [ctrl_row n [expr {$xn + $ctrl_space}] {MNST ST}]
+
+    # the detector's pfets over the tail, MPS2's drain right over the first MNST gate
+    set xs [ctrl_row p [expr {$xp + $ctrl_space}] {MPS1 STB}]
+    set x2 [expr {[lindex [ctrl_gx MNST] 0] - 0.145}]
+    if {$x2 < $xs + 0.8} { error "ctrl: MPS2 does not fit over MNST" }
+    set xp [ctrl_row p $x2 {MPS2 STG}]
+
     set xn [ctrl_row n [expr {max($xn, $xp) + $ctrl_space}] {MNC1 C1}]
     return [expr {max($xp, $xn) + $ctrl_space + 0.3}]
 }
@@ -595,23 +626,46 @@ proc draw_replica_ctrl {} {
     set xa [ctrl_taps MNP PRE $ctrl_plan(B2)]
     ctrl_track $ctrl_plan(B2) $xa $xs $xc
 
-    # M1B: inverter output to the MN5 and MN3 gates
+    # M1B: inverter output to the MN5 and MN3 gates, on met1 under the detector's B3
     set x5 [lindex [ctrl_gx MN5] 0]
+    set xl [lindex [ctrl_sx MNI M1B] 0]
+    set y [expr {$ctrl_plan(nt) + 0.29}]
     ctrl_gate_bar n $x5 [lindex [ctrl_gx MN3] end]
-    ctrl_gate_spot $x5 $ctrl_plan(B3) $x5
-    set xl [ctrl_taps MNI M1B $ctrl_plan(B3)]
-    ctrl_track $ctrl_plan(B3) $xl $x5
+    rect metal1 [expr {$xl - 0.115}] [expr {$y - 0.13}] [expr {$x5 + 0.13}] [expr {$y + 0.13}]
+    ctrl_mcon $x5 $y
 
     # ST: MN3 sources to the MNST drains
     set xa [ctrl_taps MN3 ST $ctrl_plan(N1)]
     set xb [ctrl_taps MNST ST $ctrl_plan(N1)]
     ctrl_track $ctrl_plan(N1) $xa $xb
 
-    # M2R: the MNST gates straight up to the row's M2 track, which no pfet covers there
+    # M2R: MP5's drain down to MNS1, and from the M2 track to MPS1 beside its drain
+    ctrl_drop_to_gate [lindex [ctrl_sx MP5 M2R] 0] [lindex [ctrl_gx MNS1] 0]
+    set xc [expr {[lindex [ctrl_sx MPS1 VDDML] 0] + 0.4}]
+    ctrl_pgate_spot [lindex [ctrl_gx MPS1] 0] $track_y(M2) $xc
+
+    # STB: MNS1 drain to the MNS2 gate, and on B3 to MPS1's drain and MPS2's gate. The li to
+    # MNS2 runs between the nfet pads and the PREB bar.
+    set xs [lindex [ctrl_sx MNS1 STB] 0]
+    set x2 [lindex [ctrl_gx MNS2] 0]
+    set y [expr {$ctrl_plan(B2) - 0.025}]
+    ctrl_mcon $xs $y
+    ctrl_li [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+    ctrl_li [expr {$x2 - 0.085}] $ctrl_plan(npad) [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+    ctrl_taps MNS1 STB $ctrl_plan(B3)
+    set xa [ctrl_taps MPS1 STB $ctrl_plan(B3)]
+    set xv [lindex [ctrl_sx MPS2 VDDML] 0]
+    ctrl_pgate_spot [lindex [ctrl_gx MPS2] 0] $ctrl_plan(B3) $xv
+    ctrl_track $ctrl_plan(B3) $xs $xa $xv
+
+    # STG: MPS2 drain down onto the MNST gate bar, and on B1 to the MNS2 drain
     set gs [ctrl_gx MNST]
     ctrl_gate_bar n [lindex $gs 0] [lindex $gs end]
-    set xg [lindex $gs 0]
-    ctrl_gate_spot $xg $track_y(M2) $xg
+    set xd [lindex [ctrl_sx MPS2 STG] 0]
+    ctrl_drop_to_gate $xd $xd
+    ctrl_tap p $xd $ctrl_plan(B1)
+    set xb [ctrl_taps MNS2 STG $ctrl_plan(B1)]
+    ctrl_track $ctrl_plan(B1) $xb $xd
 
     # VDDML to MNVG's drain
     foreach xv [ctrl_sx MNVG VDDML] {
