@@ -76,18 +76,21 @@ proc macro::measure {wave cycles} {
         misses $misses]
 }
 
-# REF's start-up: the clock cycles from power-up until REF's level at every later
-# rising edge stays within 1% of the supply of its level at the last edge
+# REF's start-up: the clock cycles from power-up until REF's shared level (its lowest
+# point in the high phase, after the share with D and before the latches' kick lifts
+# it) stays within 1% of the supply of its level in the last cycle
 proc macro::settle {wave cycles} {
     set vdd [wave::at $wave v(vdd) 0]
+    set half [expr {$vdd / 2}]
     set levels {}
     foreach cycle $cycles {
         lassign [sequence::window $cycle] rise stop
-        set clock [wave::cross $wave v(clk) [expr {$vdd / 2}] rise [expr {$rise - 50e-12}] $stop]
-        if {$clock eq ""} {
-            error "macro: no clock edge in cycle [dict get $cycle index]"
+        set clock [wave::cross $wave v(clk) $half rise [expr {$rise - 50e-12}] $stop]
+        set fall [expr {$clock eq "" ? "" : [wave::cross $wave v(clk) $half fall $clock $stop]}]
+        if {$fall eq ""} {
+            error "macro: no clock high phase in cycle [dict get $cycle index]"
         }
-        lappend levels [wave::at $wave v(xdut.ref) $clock]
+        lappend levels [wave::extreme $wave v(xdut.ref) min $clock $fall]
     }
     if {[llength $levels] < 2} {
         error "macro: REF's start-up needs at least two cycles"

@@ -94,11 +94,11 @@ C {lab_pin.sym} 340 50 0 1 {name=l49 lab=RH}
 C {lab_pin.sym} 300 80 0 0 {name=l50 lab=AB}
 C {lab_pin.sym} 340 110 0 1 {name=l51 lab=VDDML}
 T {2/0.15 charges H to VDD while REF sits on D} 365 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 640 80 0 0 {name=MPHJ W=4 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 80 0 0 {name=MPHJ W=8 L=0.15 nf=2 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 50 0 1 {name=l52 lab=RH}
 C {lab_pin.sym} 620 80 0 0 {name=l53 lab=BB}
 C {lab_pin.sym} 660 110 0 1 {name=l54 lab=REF}
-T {4/0.15 joins H to REF in the low phase, settles REF in 1.2 ns at ss_cold} 685 75 0 0 0.2 0.2 {}
+T {8/0.15 nf=2 joins H to REF in the low phase, done within the shortest low phase at ss_cold} 685 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 960 80 0 0 {name=MPDJ W=16 L=0.15 nf=4 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 50 0 1 {name=l55 lab=REF}
 C {lab_pin.sym} 940 80 0 0 {name=l56 lab=AB}

@@ -164,3 +164,86 @@ f7fe123, extracted rows). The model bench's block sum at tt in the same run is
 185.0 fJ, of which 90.2 fJ is the fixed share (PREB, the replica and REF's
 recharge), 69.3 fJ the row in searches whose NAND segment misses and 25.5 fJ the row
 in searches whose NAND segment matches. The row stays in ``signoff/pending``.
+
+Attempt 4: REF from MOS dummies, C1 emptied, the replica stopped
+-----------------------------------------------------------------
+
+With the whole specification built, the row was worked again with the levers of the
+architecture's Revision 2 (Matchline energy by item):
+
+1. REF comes from ref_gen. H, charged to VDD, lifts REF to about 0.68 VDD in the low
+   phase, and REF then shares with D early in the high phase, so REF swings 0.09 to
+   0.13 of the supply (hazard bench, every corner) instead of about 0.42. The levels
+   are ratios of MOS capacitances and no static current flows.
+2. C1 is emptied in every low phase by an NMOS gated by PRE, in every row and in the
+   replica, and is no longer precharged. Each row makes its own PRE with a minimum
+   inverter on PREB.
+3. The replica's M2R and VG stop at 0.2 to 0.35 V once its own stop detector has
+   tripped, instead of falling to ground.
+
+The power bench now feeds each VDDML branch from a source of its own (the macro's
+core subcircuit keeps the branches apart, and the product subcircuit ties them to its
+one VDDML pin), so its random-key run gives the ledger directly. Run: ``signoff sim
+signoff/bulseg.toml power --corner tt``, 32 measured random searches over 16 random
+words, extracted rows with schematic periphery. Result: 147.7 fJ a word per search
+(164.2 fJ before), macro power 2.377 mW. The four branches are the power bench's
+total by construction, since they are its only VDDML sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Revision 2, now (fJ)
+     - Revision 2, reaches (fJ)
+     - Attempt 4 (fJ)
+   * - REF with its source (ref_gen: the swing, H, D, the 200 fF decoupling and the
+       phase logic)
+     - about 31
+     - 9 to 12
+     - 19.1
+   * - replica row: chain, M2R, VG, M1B, PRE and the stop detector
+     - about 42
+     - about 30
+     - 30.8
+   * - PREB drivers in timing_ctrl, the precharge gates and the rows' PRE inverters
+     - 17.2
+     - about 15
+     - 34.3
+   * - word rows, NAND segment misses (chain nodes C2, C3 and M1, and M2 after it
+       shares with VG)
+     - about 48
+     - about 30
+     - 45.2
+   * - word rows, NAND segment matches (M2, VG, ML, M1B and the restore)
+     - about 25
+     - about 20
+     - 18.4
+   * - total
+     - 164
+     - 95 to 110
+     - 147.7
+
+The rows' branch (63.6 fJ) is split between its two items by the model bench's core
+run at tt (``signoff sim signoff/bulseg.toml model_timing --corner tt``), which feeds
+one extracted word row from a source of its own and searches it once for each kind
+of search. Weighted by the random-key odds of each kind, that run gives 59.6 fJ for the
+misses and 24.3 fJ for the matches, 83.9 fJ in all. Its shares (71% and 29%) are
+applied to the power bench's branch. The core run's own block sum, 156 fJ, is 5.6%
+above the power bench, because it searches each kind once after a full match, which
+leaves VG low. The per-node split inside a row is not measured, since the drawn row
+feeds every precharge device from one VDDML rail.
+
+PREB's 34.3 fJ is twice the 17.2 fJ of the earlier split. That figure came from the
+core run, whose stand-in for the other 15 rows' PREB gates is one PMOS gate without
+the extracted column wire. In the whole macro PREB carries about 170 fF (17 rows of
+seven precharge and inverter gates, the column wire and the driver), charged from
+VDDML once a cycle. It is now the largest shared item.
+
+REF reaches 19.1 fJ rather than 9 to 12, because the 16 um PMOS half of the D join and
+the 200 fF decoupling on REF, which the race margin needs at ss_cold (Design
+failures, REF lifted by the latches' kick), add about 5 fJ of gate and swing charge.
+
+Result: 147.7 fJ against the 75 fJ limit. The row stays in ``signoff/pending`` with
+this figure. No met row was traded for it. What is left is shared by only 16 words
+(PREB, the replica and REF, 84 fJ a word) or is the row's own switching (64 fJ), so
+this architecture does not reach 75 fJ at 16 words.
