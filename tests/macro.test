@@ -78,11 +78,11 @@ proc macro_wave {cycles {flag_delays {}} {ml_delays {}} {vdd 1.8} {ref_levels {0
         # up at the strobe, so its lowest point in the high phase is the cycle's level
         set index [expr {[llength $ref] / 5}]
         set fraction [expr {$index < [llength $ref_levels] ? [lindex $ref_levels $index] : 0.7}]
-        lappend ref [list [expr {$rise + 0.3e-9}] [expr {($fraction + 0.12) * $vdd}]] \
+        lappend ref [list [expr {$rise + 0.3e-9}] [expr {($fraction + 0.3) * $vdd}]] \
             [list [expr {$rise + 0.5e-9}] [expr {$fraction * $vdd}]] \
             [list [expr {$rise + 1.2e-9}] [expr {($fraction + 0.2) * $vdd}]] \
             [list [expr {$rise + 1.4e-9}] [expr {($fraction + 0.03) * $vdd}]] \
-            [list [expr {$rise + 3e-9}] [expr {($fraction + 0.12) * $vdd}]]
+            [list [expr {$rise + 3e-9}] [expr {($fraction + 0.3) * $vdd}]]
     }
     set level [lrepeat 16 0]
     for {set word 0} {$word < 16} {incr word} {
@@ -116,7 +116,7 @@ proc macro_wave {cycles {flag_delays {}} {ml_delays {}} {vdd 1.8} {ref_levels {0
         }
     }
     set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(clk) [edges 0 $clock] \
-        v(xdut.ref) [edges [expr {([lindex $ref_levels 0] + 0.12) * $vdd}] $ref]]
+        v(xdut.ref) [edges [expr {([lindex $ref_levels 0] + 0.3) * $vdd}] $ref]]
     for {set word 0} {$word < 16} {incr word} {
         dict set signals v(match$word) [edges 0 $flag_changes($word)]
         dict set signals v(xdut.ml$word) [edges $vdd $ml_changes($word)]
