@@ -78,7 +78,8 @@ proc macro::measure {wave cycles} {
 
 # REF's start-up: the clock cycles from power-up until REF's shared level (its lowest
 # point in the high phase, after the share with D and before the latches' kick lifts
-# it) stays within 1% of the supply of its level in the last cycle
+# it) stays within 2% of the supply of its level in the last cycle. The shared level
+# moves by about 1.5% with the pattern of searches and writes at ss_cold.
 proc macro::settle {wave cycles} {
     set vdd [wave::at $wave v(vdd) 0]
     set half [expr {$vdd / 2}]
@@ -98,7 +99,7 @@ proc macro::settle {wave cycles} {
     set final [lindex $levels end]
     set settled [llength $levels]
     for {set index [expr {[llength $levels] - 1}]} {$index >= 0} {incr index -1} {
-        if {abs([lindex $levels $index] - $final) > 0.01 * $vdd} {
+        if {abs([lindex $levels $index] - $final) > 0.02 * $vdd} {
             break
         }
         set settled $index

@@ -252,8 +252,9 @@ REF starts at whatever the operating point gives and settles by a factor of abou
 two a cycle. The hazard bench, with one idle cycle before its first search, saw REF
 near 0.77 VDD in its first two searches. The short benches (hazard, array) now start
 REF and H at 0.7 VDD, close to where they settle, and the macro bench, which starts
-from the operating point, shows the start-up itself: REF is within 1% of the supply
-of its settled level before the first search (row ref_startup).
+from the operating point, shows the start-up itself: REF's shared level comes within
+2% of the supply of its settled level in a few cycles (row ref_startup, at most 16),
+and the datasheet asks for 16 clock cycles before the first search.
 
 Replica stop on the strobe path
 -------------------------------

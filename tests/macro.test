@@ -239,8 +239,8 @@ test macro-5.1 {REF settles, known answer} -body {
 } -result 2
 
 test macro-5.2 {a late excursion counts} -body {
-    list [macro::settle [macro_wave $cycles {} {} 1.8 {0.3 0.55 0.695 0.72 0.7}] $cycles] \
-        [macro::settle [macro_wave $cycles {} {} 1.8 {0.3 0.72 0.695 0.7 0.7}] $cycles]
+    list [macro::settle [macro_wave $cycles {} {} 1.8 {0.3 0.55 0.695 0.74 0.7}] $cycles] \
+        [macro::settle [macro_wave $cycles {} {} 1.8 {0.3 0.74 0.695 0.7 0.7}] $cycles]
 } -result {4 2}
 
 test macro-5.3 {lower supply} -body {

@@ -186,3 +186,70 @@ sign-off run's figures are in the README). The price is paid outside them: at th
 ss, 1.62 V, -40 C crossing with passives low the race margin fell from 225 to
 147 mV, and the macro bench there reads one false match (Crossings). That crossing
 stands in ``signoff/pending``.
+
+After REF from MOS dummies, C1 emptied and the replica stop
+-----------------------------------------------------------
+
+The row is met, so this is not an attempt. Three changes of the architecture's
+Revision 2 touch the strobe path, and each was given its time at ss_cold before it
+was kept. Stage times from the hazard bench at ss_cold (CLK at 50% to each node at
+50%, latest over the 20 searches, extracted rows with schematic periphery), runs
+``signoff sim signoff/bulseg.toml hazard --corner ss_cold --samples 0`` on the
+design of the last sign-off (6a1f16c) and on this one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Before (ns)
+     - After (ns)
+     - Change (ps)
+   * - SLEN
+     - 0.346
+     - 0.346
+     - 0
+   * - searchline, far column
+     - 0.547
+     - 0.547
+     - 0
+   * - replica M1
+     - 1.067
+     - 0.976
+     - -91
+   * - replica M1B
+     - 1.244
+     - 1.120
+     - -124
+   * - M2R
+     - 1.580
+     - 1.503
+     - -77
+   * - M2R detector
+     - 1.700
+     - 1.632
+     - -68
+   * - SAE
+     - 2.126
+     - 2.049
+     - -77
+   * - full-match decision
+     - 2.316
+     - 2.215
+     - -101
+
+By change:
+
+- C1 emptied in the low phase (replica and rows): the replica's chain starts with C1
+  at ground, so M1 falls 91 ps sooner and M1B rises 124 ps sooner.
+- The replica stop (MNST in the tail of N3, opened by its own detector): M1B to the
+  M2R detector went from 0.456 to 0.512 ns, 56 ps slower, from the series device.
+  Gated straight from M2R the stop had cost 0.22 ns (Design failures, Replica stop on
+  the strobe path).
+- REF from ref_gen: REF sits at 0.63 to 0.65 of the supply at the decision at ss_cold
+  (0.55 to 0.62 before), so a full match decides 0.166 ns after SAE instead of
+  0.190 ns, 24 ps sooner.
+- The priority encoder's tap is not built yet.
+
+The macro bench at ss_cold (``signoff sim signoff/bulseg.toml macro --corner
+ss_cold``) then gives clock to flag 2.395 ns (2.481 ns before) with every one of its
+656 flags right.

@@ -138,8 +138,8 @@ that was emptied, which takes it down by 0.09 to 0.13 VDD. D is made of the sens
 latch's own input device, its gate swept from ground with source and drain low as
 the inputs' are in the decision, so REF's share follows the inputs over process and
 temperature, and every level is a ratio of MOS capacitances that follows VDD. REF
-settles within a few cycles of power-up, and the macro bench shows that it has
-settled before its first search.
+settles within a few cycles of the clock starting (the macro bench measures it), so
+a system must give the macro 16 clock cycles before its first search.
 
 ## Model and self-test
 
