@@ -210,9 +210,12 @@ commit 3b3fbf3). It is small against the offset sigma. A StrongARM held strobed 
 DC has its input pair in triode, so the whole latch gives no usable figure there
 (Design failures).
 
-The macro has no feedback amplifier and no self-biased block. Every analog node is
-a precharged dynamic node, a clocked latch or a capacitive divider reset in every
-cycle, so no stability or start-up figure applies.
+The macro has no feedback amplifier, so no stability figure applies. Every analog
+node is a precharged dynamic node or a clocked latch, except REF. ref_gen sets REF by
+charge sharing in every cycle, and each cycle carries about half of REF's error into
+the next, so REF has a start-up: its shared level comes within 2% of the supply of
+its settled level in the cycles that the REF start-up row gives. A system must give
+the macro 16 clock cycles after power-up before its first search.
 
 .. image:: plots/clk_to_flag.png
 

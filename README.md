@@ -92,9 +92,11 @@ bottom: VDD, storage VSS, WL, VG, C1, M2, C2, C3, M1, VSS) are set in
 `layout/lib.tcl`. Pictures: `doc/plots/cam_row.png` and `doc/plots/cam_array.png`
 (`make layout-plots`).
 
-The macro has no feedback amplifier and no self-biased block: every analog node
-is a precharged dynamic node, a clocked latch or a capacitive divider reset every
-cycle, so no stability or start-up row applies.
+The macro has no feedback amplifier, so no stability row applies. Every analog node
+is a precharged dynamic node or a clocked latch, except REF, which ref_gen sets by
+charge sharing in every cycle and which carries a little of each cycle into the
+next. REF therefore has a start-up, which the macro bench measures from the
+operating point (row ref_startup, at most 16 cycles).
 
 ## Pins
 
