@@ -110,10 +110,9 @@ proc hazard::sense_lead {wave cycles} {
                     lappend ends $time
                 }
             }
-            if {[llength $ends] == 0} {
-                error "hazard: cycle [dict get $cycle index]: latch $trace never decides"
-            }
-            lappend decided [tcl::mathfunc::min {*}$ends]
+            # a latch that never decides counts as deciding at the end of the cycle,
+            # which puts it after precharge and fails the row with a figure
+            lappend decided [expr {[llength $ends] ? [tcl::mathfunc::min {*}$ends] : $stop}]
         }
         set precharge [wave::cross $wave v(preb) $half fall $open $stop]
         if {$precharge eq ""} {

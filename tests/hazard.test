@@ -238,6 +238,12 @@ test hazard-5.3 {least over searches, late search first} -body {
     list [lead {} 1.8 {} {1 0.25 3 0.1}] [lead {} 1.8 {} {1 0.1 3 0.25}]
 } -result {0.85 0.85}
 
+test hazard-5.7 {a latch that never decides counts at the end of its cycle} -body {
+    set wave [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}]
+    dict set wave split0 [lmap value [dict get $wave split0] {expr {0.0}}]
+    format %.4g [hazard::sense_lead $wave $cycles]
+} -result -2.7
+
 test hazard-5.4 {a search without a strobe is left to the margin rows} -body {
     lead {3} 1.62
 } -result 1
