@@ -60,10 +60,11 @@ then the macro bench with at most four runs at once.
 Results
 -------
 
-Runs: ``make crossings`` at commit 989ed9c, which runs ``signoff sim
+Runs: ``make crossings`` at commit 922ab32, which runs ``signoff sim
 crossings/bulseg.toml hazard --corner C --samples 0`` and the same for ``offset``,
 one per crossing (extracted rows, schematic periphery, no mismatch). The offset is
-the nominal input offset of one latch, with no mismatch drawn.
+the nominal input offset of one latch, with no mismatch drawn. REF is the hazard
+bench's REF at the latch decision, as a fraction of the supply, over its searches.
 
 .. list-table::
    :header-rows: 1
@@ -73,67 +74,71 @@ the nominal input offset of one latch, with no mismatch drawn.
      - Match margin (mV)
      - Decision to precharge (ns)
      - SAE after CLK (ns)
+     - REF at the decision
      - Nominal offset (mV)
    * - x_ss_cold_rclow
-     - 146.7 (missed)
-     - 1031
-     - 1.02
-     - 2.13
+     - 382.6
+     - 1016
+     - 1.07
+     - 2.08
+     - 0.63 to 0.65
      - 1.9
    * - x_ff_hot_lowv
-     - 483.2
-     - 781.8
-     - 1.23
-     - 1.64
+     - 544.1
+     - 901.2
+     - 1.30
+     - 1.58
+     - 0.56 to 0.58
      - 2.0
    * - x_ff_cold_highv
-     - 571.1
-     - 993.5
-     - 1.71
-     - 1.02
+     - 618.9
+     - 1108
+     - 1.74
+     - 1.00
+     - 0.57 to 0.58
      - 3.5
    * - x_ss_hot_highv
-     - 574.2
-     - 979.0
-     - 1.22
-     - 1.65
+     - 668.8
+     - 1091
+     - 1.29
+     - 1.58
+     - 0.56 to 0.58
      - 2.0
    * - x_sf_hot_highv
-     - 647.7
-     - 946.2
-     - 1.46
-     - 1.35
+     - 729.9
+     - 1077
+     - 1.51
+     - 1.31
+     - 0.55 to 0.57
      - 3.6
    * - x_fs_cold_highv
-     - 515.8
-     - 1061
-     - 1.52
-     - 1.24
+     - 608.4
+     - 1131
+     - 1.58
+     - 1.18
+     - 0.58 to 0.59
      - 1.9
    * - x_tt_hot_lowv
-     - 374.4
-     - 878.1
-     - 1.05
-     - 1.91
+     - 523.9
+     - 908.1
+     - 1.09
+     - 1.86
+     - 0.56 to 0.58
      - 1.4
    * - x_tt_cold_highv
-     - 552.8
-     - 1029
-     - 1.58
-     - 1.21
+     - 619.0
+     - 1127
+     - 1.62
+     - 1.15
+     - 0.58 to 0.59
      - 1.9
 
-The hazard margin is missed at slow process, low supply and cold with the passives
-low (147 mV against 250 mV). With cap low the MIM dummy is smaller against REF's
-load, much of which is the latches' gate capacitance, so REF shares to a higher
-fraction of the supply and sits closer to a raced matchline. Since REF is now
-refilled in every low phase and the strobe comes earlier (Clock-to-flag attempts,
-attempt 4), this margin fell from 225 mV, and the macro bench below reads one flag
-wrong there. A larger dummy cannot mend it, because at ss_cold with cap high REF
-would then fall too close to the latch input's threshold (Design failures, A larger
-dummy starves the latch at ss_cold). A dummy built from the same gate capacitance as
-the latch inputs would hold REF's share across the passive corners. The case stands
-in ``signoff/pending``.
+The hazard margin is at least 382 mV at all eight, the least at slow process, low
+supply and cold with the passives low. That crossing missed with the MIM-ratio REF
+(147 mV and one false match), because the MIM corner moved REF's share of the supply.
+REF is now a ratio of MOS capacitances (Design failures, REF's share moved with the
+MIM corner), so the passive corner hardly moves it, and the crossing is a row of its
+own in ``signoff/cam_row.toml`` (crossing_ss_cold_rclow), run by CI.
 
 Macro bench, ``signoff sim crossings/bulseg.toml macro --corner C`` at every
 crossing, from the same ``make crossings`` run:
@@ -146,38 +151,37 @@ crossing, from the same ``make crossings`` run:
      - Clock to flag (ns)
      - Match delay (ns)
    * - x_ss_cold_rclow
-     - 99.85 (missed)
-     - 2.41
-     - 1.38
+     - 100
+     - 2.37
+     - 1.29
    * - x_ff_hot_lowv
      - 100
-     - 1.90
-     - 1.08
+     - 1.82
+     - 1.01
    * - x_ff_cold_highv
      - 100
-     - 1.19
-     - 0.68
+     - 1.16
+     - 0.64
    * - x_ss_hot_highv
      - 100
-     - 1.86
-     - 1.09
+     - 1.80
+     - 1.00
    * - x_sf_hot_highv
      - 100
-     - 1.55
-     - 0.90
+     - 1.50
+     - 0.82
    * - x_fs_cold_highv
      - 100
-     - 1.41
-     - 0.81
+     - 1.38
+     - 0.76
    * - x_tt_hot_lowv
      - 100
-     - 2.18
-     - 1.28
+     - 2.13
+     - 1.18
    * - x_tt_cold_highv
      - 100
-     - 1.39
-     - 0.79
+     - 1.34
+     - 0.73
 
-At x_ss_cold_rclow one flag of 656 is wrong: in cycle 40, word 0 reads a match
-where its word misses. Every other flag at every crossing is right, and clock to
-flag is met at all eight.
+Every one of the 656 flags is right at every crossing, and clock to flag is met at
+all eight.
