@@ -58,12 +58,12 @@ sim: all
 	signoff sim $(CONFIG) macro --corner tt
 
 # datasheet plots (need Debian's gnuplot-nox): the race from the hazard bench at typical,
-# and clock to flag and the energy split from the last signoff run of $(CONFIG)
+# and clock to flag and the power bench's energy ledger from the last signoff run of $(CONFIG)
 plots: all
 	signoff sim $(CONFIG) hazard --corner tt --samples 0
 	gnuplot -c doc/plots/race.gp build/signoff/bulseg.sim.hazard/spec/hazard/tt/hazard.dat doc/plots/race_tt.png
 	tclsh doc/plots/figures.tcl build/signoff/bulseg/spec/values.csv \
-	    build/signoff/bulseg/spec/model/tt/command.log build/plots
+	    build/signoff/bulseg/spec/power/tt/post.log build/plots
 	gnuplot -c doc/plots/clk_to_flag.gp build/plots/clk_to_flag.dat doc/plots/clk_to_flag.png
 	gnuplot -c doc/plots/energy.gp build/plots/energy.dat doc/plots/energy.png
 

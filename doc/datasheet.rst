@@ -48,6 +48,11 @@ low otherwise, and holds through cycles with SE low. WE and SE may both be set i
 cycle, in which case the written word's flag is undefined for that cycle. MATCH is
 undefined until the first search.
 
+REF, the sense latches' reference, is set by charge sharing in every clock cycle and
+settles within a few cycles of the clock starting (the REF start-up row below). A
+system must run the clock for 16 cycles after power-up before the first search.
+Writes may take those cycles.
+
 Characteristics
 ---------------
 
@@ -222,23 +227,31 @@ the macro 16 clock cycles after power-up before its first search.
 Energy by item
 --------------
 
-The model bench runs the critical row, the replica and timing_ctrl with a VDDML
-source each, and prices every kind of search. A word's share in a random search at tt
-is 185.0 fJ by that sum, against 164.2 fJ from the power bench on the whole macro,
-which is the figure the specification's row judges. Run: the model bench at tt of the
-run above. Source: extracted.
+The power bench feeds each VDDML branch of the macro's core from a source of its own,
+so its random-key run at tt splits the matchline energy by branch. The branches are
+the whole VDDML current. Run: the power bench at tt of the run above. Source:
+extracted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Item
-     - fJ per word
-   * - PREB, the replica and REF's recharge (e_fixed, 1443 fJ a search)
-     - 90.2
-   * - row, searches whose NAND segment misses
-     - 69.3
-   * - row, searches whose NAND segment matches
-     - 25.5
+   * - Branch
+     - fJ per word per search
+   * - word rows (precharge of M1, C2, C3, M2 and ML, the row's PRE inverter, M1B
+       and the restore)
+     - 63.6
+   * - PREB drivers in timing_ctrl, with the precharge gates they drive
+     - 34.3
+   * - replica row
+     - 30.8
+   * - REF generator (ref_gen)
+     - 19.1
+   * - total
+     - 147.7
+
+The shares of PREB, the replica and REF are paid once a search and split over 16
+words, so they alone are 84 fJ a word against the 75 fJ limit. The matchline energy
+attempts give the split of the rows' branch by kind of search.
 
 .. image:: plots/energy.png
 

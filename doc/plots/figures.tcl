@@ -1,12 +1,11 @@
 # Data for the datasheet's bar plots from a sign-off run:
-# tclsh doc/plots/figures.tcl VALUES_CSV MODEL_TT_LOG OUTPUT_FOLDER
+# tclsh doc/plots/figures.tcl VALUES_CSV POWER_TT_LOG OUTPUT_FOLDER
 
 package require csv
-source [file join [file dirname [file normalize [info script]]] .. .. bench model.tcl]
 
-lassign $argv values_csv model_log output
+lassign $argv values_csv power_log output
 if {$output eq ""} {
-    puts stderr "usage: tclsh doc/plots/figures.tcl VALUES_CSV MODEL_TT_LOG OUTPUT_FOLDER"
+    puts stderr "usage: tclsh doc/plots/figures.tcl VALUES_CSV POWER_TT_LOG OUTPUT_FOLDER"
     exit 2
 }
 file mkdir $output
@@ -41,23 +40,20 @@ set fh [open [file join $output clk_to_flag.dat] w]
 puts -nonewline $fh $text
 close $fh
 
-# a word's share of the matchline energy in a random search, from the model bench at tt
+# the power bench's ledger: a word's share of a random search by VDDML branch at tt
 set figures [dict create]
-foreach line [split [slurp $model_log] \n] {
-    if {[regexp {^(e_[a-z0-9]+_fj) = ([-0-9.eE+]+)$} $line -> name value]} {
+foreach line [split [slurp $power_log] \n] {
+    if {[regexp {^(ml_[a-z]+_fj) = ([-0-9.eE+]+)$} $line -> name value]} {
         dict set figures $name $value
     }
 }
-foreach name {e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj e_race_fj e_match_fj} {
+set fh [open [file join $output energy.dat] w]
+puts $fh "# branch fJ, from $power_log"
+foreach {name label} {ml_preb_fj "PREB drivers" ml_replica_fj "replica row" ml_ref_fj "REF generator" ml_rows_fj "word rows"} {
     if {![dict exists $figures $name]} {
-        puts stderr "figures: $model_log has no $name"
+        puts stderr "figures: $power_log has no $name"
         exit 1
     }
+    puts $fh [format "\"%s\" %.1f" $label [dict get $figures $name]]
 }
-set shares [model::random_word_shares $figures]
-set fh [open [file join $output energy.dat] w]
-puts $fh "# item fJ, from $model_log"
-puts $fh [format "\"PREB, replica, REF\" %.1f" [dict get $shares fixed]]
-puts $fh [format "\"row, NAND miss\" %.1f" [dict get $shares miss]]
-puts $fh [format "\"row, NAND match\" %.1f" [dict get $shares match]]
 close $fh
