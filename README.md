@@ -19,7 +19,7 @@ every capacitor in the macro is a MOS device.
  | cam_array: 16 rows of 16 cam10t             |-->| ml_ctrl x16  |--ML-->| sense_latch   |--> MATCH[15:0]
  | + 1 race-replica row                        |   | replica_ctrl |       | x16 StrongARM |
  | row: bits 0-3 NAND chain C1 C2 C3 M1,       |   +--------------+       | and SR latch  |
- |      bits 4-15 NOR on M2 with tail VG       |                          +---------------+
+ |      bits 4-15 NOR on M2 with tail VG       |     PREB --> ref_gen --REF-->+---------------+
  +---------------------------------------------+
 ```
 
@@ -107,7 +107,7 @@ operating point (row ref_startup, at most 16 cycles).
 | SE, KEY[15:0] | in | search enable and key. KEY[3:0] is the NAND segment, KEY[0] at its ground end |
 | MATCH[15:0] | out | latched flag per word, held until the next search. Undefined until the first search, and for a word written in the same cycle as a search |
 | VDD | supply | cells and periphery, 1.62 to 1.98 V |
-| VDDML | supply | row controllers, replica controller and the last PREB driver, at the VDD voltage. Kept apart so that matchline energy can be measured |
+| VDDML | supply | row controllers, replica controller, REF generator and the last PREB driver, at the VDD voltage. Kept apart so that matchline energy can be measured |
 | VSS | ground | |
 
 Inputs pass through latches that are transparent while CLK is low, so they must be
