@@ -91,12 +91,14 @@ unit: setup
 	tclsh tests/all.tcl
 
 # Every configuration in signoff/; exit 1 on FAIL and 2 on ERROR stops make. The
-# short cam_row run goes beside the others, and its log follows theirs.
+# short cam_row run goes beside the others on one core, and its log follows theirs.
+# One core, because each of its hazard runs holds about 1 GB while the five
+# whole-macro runs at the start of the bulseg run hold about 17.5 GB.
 BESIDE := signoff/cam_row.toml
 
 signoff: all
 	@rm -f build/beside.log build/beside.status
-	@( signoff run $(BESIDE) > build/beside.log 2>&1; echo $$? > build/beside.status ) & \
+	@( signoff run $(BESIDE) -j 1 > build/beside.log 2>&1; echo $$? > build/beside.status ) & \
 	status=0; \
 	for config in $(filter-out %.limits.toml $(BESIDE),$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || { status=1; break; }; \

@@ -265,3 +265,12 @@ and SAE came 0.12 ns later at ss_cold than before (hazard bench, extracted rows,
 2.249 ns). The stop device now has its own detector beside the replica, which
 trips near mid-supply with the strobe's detector and opens the stop two gates
 later. SAE is then 2.04 ns at ss_cold, and M2R stops at 0.2 to 0.35 V.
+
+Whole-macro run stopped for memory in CI
+----------------------------------------
+
+In the first CI run after the hazard bench's 14 shared sense latches became 14
+instances, the kernel stopped the macro bench's run at ff_hot (out of memory). Each
+hazard run now holds about 1 GB, and cam_row's configuration, run beside the bulseg
+one on every core, started its six hazard runs while the five whole-macro runs held
+about 17.5 GB. cam_row now runs beside on one core.
