@@ -56,9 +56,10 @@ Writes may take those cycles.
 Characteristics
 ---------------
 
-Run: ``.ci/run`` on a clean clone of commit f7fe123, which runs ``signoff run
+Run: ``.ci/run`` on a clean clone of commit 10d4a5d, which runs ``signoff run
 signoff/bulseg.toml`` at the five sign-off corners. Source: extracted, except where
-the row says model.
+the row says model. The REF rows and the full-match decision come from the hazard
+bench, and the REF start-up from the macro bench.
 
 .. list-table::
    :header-rows: 1
@@ -78,32 +79,32 @@ the row says model.
      - 100
      - 100
    * - Clock to flag (ns)
-     - 1.76
-     - 2.48
-     - 1.39
-     - 2.06
-     - 2.29
-     - 2.5
-   * - Clock to flag, model (ns)
      - 1.69
      - 2.37
-     - 1.35
+     - 1.34
      - 1.97
+     - 2.25
+     - 2.5
+   * - Clock to flag, model (ns)
+     - 1.65
+     - 2.30
+     - 1.32
+     - 1.93
      - 2.20
      - 2.5 (own row)
    * - Clock to matching ML at 50% (ns)
-     - 0.99
-     - 1.38
-     - 0.80
-     - 1.14
-     - 1.37
+     - 0.92
+     - 1.29
+     - 0.75
+     - 1.09
+     - 1.26
      - 1.2 at tt (stretch)
    * - Match delay, model against transistors (%)
-     - 3.2
-     - 4.9
-     - 2.0
      - 2.9
-     - 4.8
+     - 4.2
+     - 3.0
+     - 5.8
+     - 4.4
      - 15
    * - Input set-up, model bench (ns)
      - -0.15
@@ -111,56 +112,98 @@ the row says model.
      - -0.14
      - -0.20
      - -0.15
-     -
+     - -
    * - Input hold, model bench (ns)
      - 0.29
      - 0.39
      - 0.24
      - 0.37
      - 0.32
-     -
+     - -
    * - Shortest high phase, model (ns)
-     - 0.83
-     - 1.12
-     - 0.64
-     - 0.82
+     - 0.79
+     - 1.03
+     - 0.62
+     - 0.78
      - 1.21
      - 2.25 (pin table)
    * - Shortest low phase, model (ns)
-     - 1.53
-     - 1.21
-     - 1.24
+     - 1.52
+     - 1.20
+     - 1.20
      - 1.00
-     - 1.75
+     - 1.71
      - 2.25 (pin table)
    * - Hazard margin, nominal (mV)
-     - 460
-     - 312
-     - 475
-     - 385
-     - 321
+     - 588
+     - 383
+     - 700
+     - 402
+     - 504
      - 250
    * - Hazard margin, least of 30 samples (mV)
-     - 441
-     - 304
-     - 464
-     - 353
-     - 272
+     - 553
+     - 359
+     - 682
+     - 384
+     - 497
      - 250
+   * - Match margin, nominal (mV)
+     - 1018
+     - 1016
+     - 1070
+     - 1005
+     - 918
+     - -
    * - Latch decision to PREB falling, nominal (ns)
-     - 1.34
-     - 1.02
-     - 1.54
-     - 1.31
-     - 0.91
+     - 1.39
+     - 1.07
+     - 1.58
+     - 1.37
+     - 0.94
      - 0.1 (own row)
    * - Latch decision to PREB falling, least of 30 samples (ns)
-     - 1.31
-     - 0.95
-     - 1.52
-     - 1.27
-     - 0.86
+     - 1.38
+     - 1.03
+     - 1.56
+     - 1.32
+     - 0.91
      - 0.1 (own row)
+   * - REF at the decision, fraction of VDD
+     - 0.571 to 0.587
+     - 0.630 to 0.648
+     - 0.551 to 0.567
+     - 0.625 to 0.638
+     - 0.569 to 0.589
+     - -
+   * - REF swing in a search, fraction of VDD
+     - 0.120
+     - 0.087
+     - 0.128
+     - 0.089
+     - 0.124
+     - 0.15
+   * - Raced ML at the decision, least of 30 samples, fraction of VDD
+     - 0.946
+     - 0.943
+     - 0.959
+     - 0.939
+     - 0.970
+     - 0.85 at fs_hot
+   * - Full-match decision after CLK (ns)
+     - 1.59
+     - 2.24
+     - 1.28
+     - 1.83
+     - 2.18
+     - -
+   * - REF start-up (cycles)
+     - 4
+     - 3
+     - 4
+     - 3
+     - 4
+     - 16 (own row)
    * - Sense-latch offset sigma, 30 samples (mV)
      - 8.4
      - 7.4
@@ -176,14 +219,14 @@ the row says model.
      - 587
      -
    * - Matchline and controller energy per word per search (fJ)
-     - 164.2
+     - 148.5
      -
      -
      -
      -
      - 75 at tt (missed)
    * - Macro power at 200 MHz, random keys (mW)
-     - 2.47
+     - 2.38
      -
      -
      -
@@ -191,13 +234,12 @@ the row says model.
      - 3 at tt
 
 Energy and power are simulated at tt only. Clock to flag is met at every corner, at
-ss_cold by about 20 ps (Clock-to-flag attempts, attempt 4). M2 and REF are refilled
-in every low phase since that attempt, so ML no longer gets help from the level
-restore device while it precharges, and the shortest low phase grew to 1.2 to
-1.75 ns, still inside the pin table's 2.25 ns. Outside the five corners, at ss,
-1.62 V and -40 C with the passives low, the hazard margin is 147 mV and the macro
-bench reads one false match (Crossings). That case is listed in
-``signoff/pending``.
+ss_cold with 0.13 ns to spare (Clock-to-flag attempts, the part after attempt 4). REF
+sits highest at the slow and cold corners, where its dummy D, whose gate charge
+starts at the input device's threshold, takes the least charge. There the full match
+decides sooner, and the race still keeps at least 359 mV in every sample. At the
+eight crossings of the specification's ranges every flag is right and the hazard
+margin is at least 382 mV (Crossings).
 
 Set-up and hold come from the model bench: hold is CLK rising to GN rising (the input
 latches close), and set-up is the input latch's delay from pin to output, less that
@@ -256,10 +298,11 @@ attempts give the split of the rows' branch by kind of search.
 .. image:: plots/energy.png
 
 ``make model-sweep`` ran 10,000 random searches of 16 random words through the model
-with the parameters of that tt run: 184.8 fJ a word on average, sigma 13.9 fJ, from
-162.6 to 207.3 fJ. The energy depends almost only on KEY[3:0], so it takes few values.
-The whole self-test through the model takes 1157 cycles (5.79 us at 200 MHz) and
-5.35 nJ from VDDML.
+with the parameters of the model bench at tt of the run above: 156.5 fJ a word on
+average, sigma 13.5 fJ, from 135.7 to 177.6 fJ. The model prices each kind of search
+from the core run, so its mean is 5% above the power bench's. The energy depends
+almost only on KEY[3:0], so it takes few values. The whole self-test through the
+model takes 1157 cycles (5.79 us at 200 MHz) and 4.85 nJ from VDDML.
 
 Timed model
 -----------
@@ -334,13 +377,14 @@ after CLK rises, and MATCH arriving 1.0 to 2.5 ns after CLK rises.
 Area
 ----
 
-From ``make layout`` (Magic, the drawn core): cam10t 3.05 x 6.1 um (18.6 um2),
-cam_row 63.9 x 6.1 um (389.8 um2), cam_array 63.9 x 103.7 um (6626 um2). The
-periphery (input latches, timing, searchline and write drivers, decoder, sense
-latches) and the self-test controller are not drawn. As an estimate, the periphery
-holds 1,422 transistors, and at about 4 um2 each with their wiring (twice the cell
-array's 1.9 um2 a transistor, since its devices are wider) it takes about 5,700 um2,
-which puts the macro near 12,400 um2. The self-test controller adds about
+From ``make layout`` (Magic, the drawn core): cam10t 3.05 x 6.1 um (18.6 um2,
+against the architecture's budget of 12 um2), cam_row 63.9 x 6.1 um (389.8 um2),
+cam_array 63.9 x 103.7 um (6626 um2). Area is not bound. The periphery (input
+latches, timing, searchline and write drivers, decoder, sense latches, ref_gen) and
+the self-test controller are not drawn. As an estimate, the periphery holds 1,446
+transistors, and at about 4 um2 each with their wiring (twice the cell array's
+1.9 um2 a transistor, since its devices are wider) it takes about 5,800 um2, plus
+about 120 um2 of MOS capacitance in ref_gen, which puts the macro near 12,500 um2. The self-test controller adds about
 13,900 um2 of standard cells in the flow's own layout.
 
 .. image:: plots/cam_row.png

@@ -193,9 +193,10 @@ After REF from MOS dummies, C1 emptied and the replica stop
 The row is met, so this is not an attempt. Three changes of the architecture's
 Revision 2 touch the strobe path, and each was given its time at ss_cold before it
 was kept. Stage times from the hazard bench at ss_cold (CLK at 50% to each node at
-50%, latest over the 20 searches, extracted rows with schematic periphery), runs
-``signoff sim signoff/bulseg.toml hazard --corner ss_cold --samples 0`` on the
-design of the last sign-off (6a1f16c) and on this one:
+50%, latest over the 20 searches, extracted rows with schematic periphery): before,
+``signoff sim signoff/bulseg.toml hazard --corner ss_cold --samples 0`` on the design
+of the last sign-off (6a1f16c); after, the same bench in ``.ci/run`` on a clean clone
+of commit 10d4a5d.
 
 .. list-table::
    :header-rows: 1
@@ -214,42 +215,41 @@ design of the last sign-off (6a1f16c) and on this one:
      - 0
    * - replica M1
      - 1.067
-     - 0.976
-     - -91
+     - 0.975
+     - -92
    * - replica M1B
      - 1.244
-     - 1.120
-     - -124
+     - 1.121
+     - -123
    * - M2R
      - 1.580
-     - 1.503
-     - -77
+     - 1.505
+     - -75
    * - M2R detector
      - 1.700
-     - 1.632
-     - -68
+     - 1.648
+     - -52
    * - SAE
      - 2.126
-     - 2.049
-     - -77
+     - 2.076
+     - -50
    * - full-match decision
      - 2.316
-     - 2.215
-     - -101
+     - 2.239
+     - -77
 
 By change:
 
 - C1 emptied in the low phase (replica and rows): the replica's chain starts with C1
-  at ground, so M1 falls 91 ps sooner and M1B rises 124 ps sooner.
+  at ground, so M1 falls 92 ps sooner and M1B rises 123 ps sooner.
 - The replica stop (MNST in the tail of N3, opened by its own detector): M1B to the
-  M2R detector went from 0.456 to 0.512 ns, 56 ps slower, from the series device.
-  Gated straight from M2R the stop had cost 0.22 ns (Design failures, Replica stop on
-  the strobe path).
+  M2R detector went from 0.456 to 0.527 ns, 71 ps slower, from the series device and
+  the stop detector's gate on M2R. Gated straight from M2R the stop had cost about
+  0.2 ns (Design failures, Replica stop on the strobe path).
 - REF from ref_gen: REF sits at 0.63 to 0.65 of the supply at the decision at ss_cold
-  (0.55 to 0.62 before), so a full match decides 0.166 ns after SAE instead of
-  0.190 ns, 24 ps sooner.
+  (0.55 to 0.62 before), so a full match decides 0.163 ns after SAE instead of
+  0.190 ns, 27 ps sooner.
 - The priority encoder's tap is not built yet.
 
-The macro bench at ss_cold (``signoff sim signoff/bulseg.toml macro --corner
-ss_cold``) then gives clock to flag 2.395 ns (2.481 ns before) with every one of its
-656 flags right.
+The macro bench at ss_cold in the same CI run gives clock to flag 2.370 ns (2.481 ns
+before) with every one of its 656 flags right.

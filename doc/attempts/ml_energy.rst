@@ -184,9 +184,10 @@ architecture's Revision 2 (Matchline energy by item):
 The power bench now feeds each VDDML branch from a source of its own (the macro's
 core subcircuit keeps the branches apart, and the product subcircuit ties them to its
 one VDDML pin), so its random-key run gives the ledger directly. Run: ``signoff sim
-signoff/bulseg.toml power --corner tt``, 32 measured random searches over 16 random
-words, extracted rows with schematic periphery. Result: 147.7 fJ a word per search
-(164.2 fJ before), macro power 2.377 mW. The four branches are the power bench's
+signoff/bulseg.toml power --corner tt`` inside ``.ci/run`` on a clean clone of commit
+10d4a5d, 32 measured random searches over 16 random words, extracted rows with
+schematic periphery. Result: 148.5 fJ a word per search (164.2 fJ before), macro
+power 2.381 mW. The four branches are the power bench's
 total by construction, since they are its only VDDML sources.
 
 .. list-table::
@@ -200,15 +201,15 @@ total by construction, since they are its only VDDML sources.
        phase logic)
      - about 31
      - 9 to 12
-     - 19.1
+     - 19.8
    * - replica row: chain, M2R, VG, M1B, PRE and the stop detector
      - about 42
      - about 30
-     - 30.8
+     - 31.0
    * - PREB drivers in timing_ctrl, the precharge gates and the rows' PRE inverters
      - 17.2
      - about 15
-     - 34.3
+     - 34.2
    * - word rows, NAND segment misses (chain nodes C2, C3 and M1, and M2 after it
        shares with VG)
      - about 48
@@ -221,29 +222,31 @@ total by construction, since they are its only VDDML sources.
    * - total
      - 164
      - 95 to 110
-     - 147.7
+     - 148.5
 
 The rows' branch (63.6 fJ) is split between its two items by the model bench's core
-run at tt (``signoff sim signoff/bulseg.toml model_timing --corner tt``), which feeds
+run at tt (the model bench of the same CI run), which feeds
 one extracted word row from a source of its own and searches it once for each kind
 of search. Weighted by the random-key odds of each kind, that run gives 59.6 fJ for the
 misses and 24.3 fJ for the matches, 83.9 fJ in all. Its shares (71% and 29%) are
-applied to the power bench's branch. The core run's own block sum, 156 fJ, is 5.6%
+applied to the power bench's branch. The core run's own block sum, 156.6 fJ, is 5.5%
 above the power bench, because it searches each kind once after a full match, which
 leaves VG low. The per-node split inside a row is not measured, since the drawn row
 feeds every precharge device from one VDDML rail.
 
-PREB's 34.3 fJ is twice the 17.2 fJ of the earlier split. That figure came from the
+PREB's 34.2 fJ is twice the 17.2 fJ of the earlier split. That figure came from the
 core run, whose stand-in for the other 15 rows' PREB gates is one PMOS gate without
 the extracted column wire. In the whole macro PREB carries about 170 fF (17 rows of
 seven precharge and inverter gates, the column wire and the driver), charged from
 VDDML once a cycle. It is now the largest shared item.
 
-REF reaches 19.1 fJ rather than 9 to 12, because the 16 um PMOS half of the D join and
+REF reaches 19.8 fJ rather than 9 to 12, because the 16 um PMOS half of the D join and
 the 200 fF decoupling on REF, which the race margin needs at ss_cold (Design
-failures, REF lifted by the latches' kick), add about 5 fJ of gate and swing charge.
+failures, REF lifted by the latches' kick), add about 5 fJ of gate and swing charge,
+and the 8 um H join, which completes the share in the shortest low phase at ss_cold,
+adds about 0.7 fJ.
 
-Result: 147.7 fJ against the 75 fJ limit. The row stays in ``signoff/pending`` with
+Result: 148.5 fJ against the 75 fJ limit. The row stays in ``signoff/pending`` with
 this figure. No met row was traded for it. What is left is shared by only 16 words
-(PREB, the replica and REF, 84 fJ a word) or is the row's own switching (64 fJ), so
+(PREB, the replica and REF, 85 fJ a word) or is the row's own switching (64 fJ), so
 this architecture does not reach 75 fJ at 16 words.

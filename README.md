@@ -25,50 +25,53 @@ every capacitor in the macro is a MOS device.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit e649a03 with an empty HOME (230
-passed, 0 failed, exit 0, 27.0 minutes on 8 cores), which runs `signoff run` on every
-configuration and gave the same figures as the run on f7fe123 that the datasheet
-cites, on transistors with the drawn rows extracted: every bench simulates
-cam_row and replica_row from their extracted layout, and the periphery (timing,
-searchline drivers, sense latches, write path) from its schematic.
-`signoff/bulseg.toml` ended SIGNOFF OPEN, `signoff/cam_row.toml` and
-`signoff/cam_array.toml` SIGNOFF PASS. The unmet rows are in `signoff/pending`.
+Figures from `.ci/run` on a clean clone of commit 10d4a5d with `../shared` beside it
+and an empty HOME (241 passed, 0 failed, exit 0, 29.7 minutes on 8 cores), which runs
+`signoff run` on every configuration, on transistors with the drawn rows extracted:
+every bench simulates cam_row and replica_row from their extracted layout, and the
+periphery (timing, ref_gen, searchline drivers, sense latches, write path) from its
+schematic. `signoff/bulseg.toml` ended SIGNOFF OPEN, `signoff/cam_row.toml` and
+`signoff/cam_array.toml` SIGNOFF PASS. The unmet row and the listed fault are in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | every flag correct at 200 MHz, typical | 100% | 100% (656 flags) | tt | extracted rows | met |
 | every flag correct at 200 MHz | 100% | 100% (656 flags) | all five corners | extracted rows | met |
-| search clock to latched flag | at most 2.5 ns | 2.481 ns | ss_cold (1.757 ns at tt, 2.286 at fs_hot) | extracted rows | met |
-| hazard margin, race and charge sharing | at least 250 mV | 312.2 mV | ss_cold | extracted rows | met |
-| hazard margin, 30 mismatch samples | at least 250 mV | 272.2 mV | fs_hot, sample 14 | extracted rows | met |
+| search clock to latched flag | at most 2.5 ns | 2.370 ns | ss_cold (1.688 ns at tt, 2.248 at fs_hot) | extracted rows | met |
+| hazard margin, race and charge sharing | at least 250 mV | 382.6 mV | ss_cold | extracted rows | met |
+| hazard margin, 30 mismatch samples | at least 250 mV | 358.9 mV | ss_cold, sample 6 | extracted rows | met |
 | sense-latch offset sigma, 30 samples | at most 12 mV | 9.4 mV | ff_hot | schematic | met |
-| matchline energy per word per search | at most 75 fJ | 164.2 fJ | tt | extracted rows | missed |
-| macro power at 200 MHz | at most 3 mW | 2.47 mW | tt | extracted rows | met |
-| model against transistors, match delay | at most 15% | 4.9% | ss_cold | model and extracted rows | met |
-| match delay (stretch) | at most 1.2 ns | 0.99 ns | tt | extracted rows | met, gates nothing |
+| matchline energy per word per search | at most 75 fJ | 148.5 fJ | tt | extracted rows | missed |
+| macro power at 200 MHz | at most 3 mW | 2.38 mW | tt | extracted rows | met |
+| model against transistors, match delay | at most 15% | 5.8% | sf_cold | model and extracted rows | met |
+| match delay (stretch) | at most 1.2 ns | 0.92 ns | tt | extracted rows | met, gates nothing |
 | self-test bench around the model, failures | 0 | 0 | 17 runs | model | met |
 | self-test reset test, unknown outputs | 0 | 0 | | logic | met |
 | self-test setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.191 and 0.214 ns | | routed layout | met |
 | self-test routing violations | 0 | 0 | | routed layout | met |
 | one-word self-test on the transistor macro | 1 | 1 | tt | extracted rows | met |
-| clock to flag from the model (own row) | at most 2.5 ns | 2.372 ns | ss_cold | model | met |
-| decision to precharge (own row) | at least 0.1 ns | 0.91 ns | fs_hot | extracted rows | met |
-| decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.86 ns | fs_hot, sample 28 | extracted rows | met |
-| cam_array: M2 fall spread of the 16 word rows (own row) | at most 2% | 0.35% | ss_cold | extracted array | met |
-| cam_array: replica M2R after the slowest M2 (own row) | at least 0 ps | 288 ps | ss_cold | extracted array | met |
-| cam_row: hazard margin of the extracted row (own row) | at least 250 mV | 312 mV | ss_cold | extracted rows | met |
+| clock to flag from the model (own row) | at most 2.5 ns | 2.298 ns | ss_cold | model | met |
+| decision to precharge (own row) | at least 0.1 ns | 0.94 ns | fs_hot | extracted rows | met |
+| decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.91 ns | fs_hot, sample 25 | extracted rows | met |
+| REF start-up from the operating point (own row) | at most 16 cycles | 4 cycles | tt, ff_hot, fs_hot | extracted rows | met |
+| cam_array: M2 fall spread of the 16 word rows (own row) | at most 2% | 0.12% | ff_hot | extracted array | met |
+| cam_array: replica M2R after the slowest M2 (own row) | at least 0 ps | 232 ps | ss_cold | extracted array | met |
+| cam_row: hazard margin of the extracted row (own row) | at least 250 mV | 382.6 mV | ss_cold | extracted rows | met |
+| cam_row: the ss, 1.62 V, -40 C, passives-low crossing (own row) | at least 250 mV | 382.6 mV | x_ss_cold_rclow | extracted rows | met |
 
-The five planted faults (kickback copies grounded, the REF-side kickback copy at
-twice its width, a NOR drain left off M2 in cam_row's layout, the sense latch's tail
-at the minimum width, the self-test keeping the last failing word) were each caught
-in that run. The datasheet
-(`doc/datasheet.rst`) gives every figure at every corner.
+Five of the six planted faults were caught in that run: the kickback copies
+grounded, the REF dummy's discharge gated from the wrong phase, a NOR drain left off
+M2 in cam_row's layout, the sense latch's tail at the minimum width and the self-test
+keeping the last failing word. The sixth, the REF-side kickback copy at twice its
+width, no longer takes the hazard margin below 250 mV (297 mV at worst), because
+ref_gen keeps its dummy and 200 fF of decoupling on REF through the latches' kick. It
+stays in as a listed miss in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
+gives every figure at every corner.
 
 "Extracted rows" means cam_row and replica_row from their extracted layout with the
-periphery from its schematic. The crossings beyond the five corners are in
-doc/crossings.rst. At slow process, cold and low supply with the passives low the
-hazard margin is 147 mV and the macro bench reads one false match of 656 flags;
-that case is in `signoff/pending`.
+periphery from its schematic. All eight crossings beyond the five corners read every
+flag right with at least 382 mV of hazard margin (doc/crossings.rst).
 
 ## Drawn core
 
@@ -82,7 +85,7 @@ LVS (`signoff/cam_row.toml`, `signoff/cam_array.toml`).
 
 | Cell | Size (um) | Area (um2) |
 | --- | --- | --- |
-| cam10t, cam_tie1, cam_tie0 | 3.05 x 6.1 | 18.6 |
+| cam10t, cam_tie1, cam_tie0 | 3.05 x 6.1 | 18.6 (the architecture budgeted 12) |
 | ml_ctrl, replica_ctrl (devices) | 13.0 x 6.1 | 79.3 |
 | cam_row, replica_row | 63.9 x 6.1 | 389.8 |
 | cam_array | 63.9 x 103.7 | 6626 |
@@ -182,26 +185,34 @@ On a fresh machine two commands do all the set-up:
 - `make test` builds everything, runs the unit tests (`tclsh tests/all.tcl`) and runs
   `signoff run` on each configuration in `signoff/`. This is what `.ci/run` runs.
 
-One run of each bench takes about this much CPU time on this machine (the macro
-and power figures are from before the rows were drawn, and runs beside seven others
-take about half as long again):
+Each bench is a plain ngspice deck or a command in `bench/`, run by signoff at the
+corners its rows name. The times below are the wall time of one single-threaded run
+inside the `.ci/run` of commit 10d4a5d, where eight runs share the eight cores, so a
+run alone is somewhat faster.
 
-| Bench | What one run holds | CPU time |
-| --- | --- | --- |
-| macro | whole macro, 43 cycles | 5.7 min at tt, 11 min at sf_cold |
-| power | whole macro, 37 cycles | 4.3 min |
-| hazard | one extracted row, the replica, 16 latches (14 of them as one instance), timing, 21 cycles | 18 to 25 s |
-| array | the extracted array, timing, 16 latches, 3 cycles | about 4 min |
-| offset | one sense latch, 161 strobes | 5 s |
-| model | core path, latches, then the whole macro for 7 cycles, and the model | 2.5 to 9 min |
-| model_timing | the same without the whole macro | 40 s |
-| cosim | whole macro with the self-test logic, 25 cycles | about 10 min |
-| bist, bist_reset | Icarus, 17 runs of the whole self-test around the model | 5 s |
-| bist_flow | OpenROAD flow of the self-test controller | about 2 min (4 threads) |
+| Bench | Deck or command | What one run holds | Figures | Runs in CI | One run at tt | Slowest corner |
+| --- | --- | --- | --- | --- | --- | --- |
+| macro | `bench/macro.spice` | whole macro, 43 cycles | flags, clock to flag, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
+| hazard | `bench/hazard.spice` | one extracted row, the replica, ref_gen, 16 latches, timing, 21 cycles | hazard and match margin, decision to precharge, REF's window, strobe stages | 5 corners and 150 mismatch samples (bulseg), 6 corners (cam_row) | 32 s | 39 s (ff_hot), samples 29 s on average |
+| power | `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch | matchline energy and its ledger, macro power | tt | 7.3 min | |
+| offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 4 s | |
+| model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 2.1 min | 4.8 min (sf_cold) |
+| model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 16 s | 19 s (sf_cold) |
+| cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles | one-word self-test pass | tt | 7.7 min | |
+| array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 56 s | 3.1 min (sf_cold) |
+| bist, bist_reset | `bench/bist.tcl`, `bench/bist_reset.tcl` | Icarus, 17 runs of the whole self-test around the model | failures, unknown outputs | once | 4 s | |
+| bist_flow | `flow/bist_flow.tcl` | OpenROAD flow of the self-test controller | slack, route violations | once | 1.7 min (4 threads) | |
 
-`.ci/run` took 27.0 minutes on 8 cores at commit e649a03: the unit tests, 24.0
-minutes for bulseg's rows and its four faults, 3.1 minutes for cam_array, and cam_row
-beside bulseg. `make crossings` runs the crossings outside CI, `make model-sweep
+That `.ci/run` took 29.7 minutes on 8 cores: the build and the unit tests, 23.9
+minutes for bulseg's rows and 2.5 minutes for its faults, 3.4 minutes for cam_array,
+and cam_row beside bulseg on one core. The hazard bench's 16 sense latches are 16
+instances (the earlier single instance of 14 shared one mismatch draw), which makes a
+hazard run about a third longer (29 s against 18 to 25 s) and is most of the rise
+from the 27 minutes of the run before. In that run the
+whole-macro power, model and co-simulation runs started after the mismatch runs and
+ended it.
+
+`make crossings` runs the crossings outside CI, `make model-sweep
 MODEL_PARAMS=FILE` runs 10,000 random searches and the whole self-test through the
 model, and `make plots` remakes the datasheet's plots from the last sign-off run.
 
@@ -210,6 +221,10 @@ signoff's hsa mode, which keeps only the bins in use) and holds about 3.4 GB. Th
 rest is the operating point and the transient. At sf_cold the operating point needs
 dynamic gmin stepping and takes about 290 s of a macro run, which is why the sf_cold
 runs are the longest (rusage of the macro deck at tt and sf_cold, run by hand).
+Initial conditions on both storage nodes of every cell were tried, outside CI, to
+shorten that operating point, and made it slower: ngspice clears the matrix row of
+each held node in every iteration, at about 1 ms a node for the macro's 23,437
+equations, so 256 more held nodes cost more than the iterations they save.
 
 ## Files
 
