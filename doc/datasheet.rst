@@ -283,16 +283,16 @@ extracted.
        and the restore)
      - 63.6
    * - PREB drivers in timing_ctrl, with the precharge gates they drive
-     - 34.3
+     - 34.2
    * - replica row
-     - 30.8
+     - 30.9
    * - REF generator (ref_gen)
-     - 19.1
+     - 19.8
    * - total
-     - 147.7
+     - 148.5
 
 The shares of PREB, the replica and REF are paid once a search and split over 16
-words, so they alone are 84 fJ a word against the 75 fJ limit. The matchline energy
+words, so they alone are 85 fJ a word against the 75 fJ limit. The matchline energy
 attempts give the split of the rows' branch by kind of search.
 
 .. image:: plots/energy.png
@@ -393,7 +393,9 @@ about 120 um2 of MOS capacitance in ref_gen, which puts the macro near 12,500 um
 
 .. image:: plots/race_tt.png
 
-The race plot (``make plots``, hazard bench at tt, extracted) shows word 15. A search
-that misses the NAND segment and all 12 NOR bits leaves VG near 1.1 V, and the race
-on bit 15 that follows dips ML to about 0.5 V, which the restore device lifts
-before SAE, so MATCH15 stays low.
+The race plot (the hazard bench at tt in the CI run of 10d4a5d, extracted, drawn by
+``make plots``) shows word 15. A search that misses the NAND segment and all 12 NOR
+bits leaves VG near 1.1 V, and the race on bit 15 that follows dips ML to about
+0.3 V, which the restore device lifts before SAE, so MATCH15 stays low. REF rises to
+about 1.2 V in each low phase and shares down to about 1.02 V early in each high
+phase, and the latches' kick lifts it briefly as SAE rises.

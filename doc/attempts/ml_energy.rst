@@ -205,7 +205,7 @@ total by construction, since they are its only VDDML sources.
    * - replica row: chain, M2R, VG, M1B, PRE and the stop detector
      - about 42
      - about 30
-     - 31.0
+     - 30.9
    * - PREB drivers in timing_ctrl, the precharge gates and the rows' PRE inverters
      - 17.2
      - about 15
