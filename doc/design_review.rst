@@ -258,7 +258,8 @@ work, so five of these findings have their fix in the plan only.
      - hazard bench at every corner, which prints REF at the decision as a
        fraction of the supply, the race ML at the decision and the full-match
        decision time. hazard_margin_mismatch at fs_hot and the match margin at
-       ss_cold.
+       ss_cold. The restore PMOS stays 2.0 um, since the least raced ML of the 30
+       samples at fs_hot is 0.97 of the supply at the decision.
    * - 19
      - The first draft of the ternary rows held the hazard margin in mismatch at
        tt only, where the binary macro has 191 mV in hand, and not at fs_hot,
@@ -292,7 +293,9 @@ work, so five of these findings have their fix in the plan only.
        power bench's random-key run splits the VDDML current by branch (word
        rows, replica row, REF generator, PREB drivers), and the ledger is the
        fourth of the matchline energy attempts.
-     - power bench at tt, whose ledger branches add up to its total within 2%.
+     - power bench at tt, whose four VDDML sources are its whole VDDML current, so
+       the ledger's branches are its total; the rows' branch is split by kind of
+       search from the model bench's core run.
    * - 22
      - Words 2 and 7 hold K, and one cycle writes word 2 and searches K. MATCH[2]
        is undefined, so ADDR can be 2 or 7, and if only word 2 held K, HIT is
