@@ -31,8 +31,8 @@ xrow 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd v
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 preb ml vdd vddml_row 0 cam_row
 xreplica sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 preb m2r vdd vddml_replica 0 replica_row
 
-* REF for the 16 latches. REF and its charge dummy H start at their settled level, as
-* after the ten or so cycles that REF takes from power-up (the macro bench shows those).
+* REF for the 16 latches. REF and its charge dummy H start near their settled level, as
+* after the few cycles that REF takes from power-up (the macro bench measures those).
 xref preb ref vddml_ref 0 ref_gen
 .ic v(ref)={0.7*vdd} v(xref.rh)={0.7*vdd}
 
