@@ -46,22 +46,22 @@ xref preb ref vddml 0 ref_gen
 .ic v(ref)={0.7*vdd} v(xref.rh)={0.7*vdd}
 
 * the sense latches and their flag loads
-xsa0 ref ml0 sae match0 vdd 0 sense_latch
-xsa1 ref ml1 sae match1 vdd 0 sense_latch
-xsa2 ref ml2 sae match2 vdd 0 sense_latch
-xsa3 ref ml3 sae match3 vdd 0 sense_latch
-xsa4 ref ml4 sae match4 vdd 0 sense_latch
-xsa5 ref ml5 sae match5 vdd 0 sense_latch
-xsa6 ref ml6 sae match6 vdd 0 sense_latch
-xsa7 ref ml7 sae match7 vdd 0 sense_latch
-xsa8 ref ml8 sae match8 vdd 0 sense_latch
-xsa9 ref ml9 sae match9 vdd 0 sense_latch
-xsa10 ref ml10 sae match10 vdd 0 sense_latch
-xsa11 ref ml11 sae match11 vdd 0 sense_latch
-xsa12 ref ml12 sae match12 vdd 0 sense_latch
-xsa13 ref ml13 sae match13 vdd 0 sense_latch
-xsa14 ref ml14 sae match14 vdd 0 sense_latch
-xsa15 ref ml15 sae match15 vdd 0 sense_latch
+xsa0 ref ml0 sae match0 matchb0 vdd 0 sense_latch
+xsa1 ref ml1 sae match1 matchb1 vdd 0 sense_latch
+xsa2 ref ml2 sae match2 matchb2 vdd 0 sense_latch
+xsa3 ref ml3 sae match3 matchb3 vdd 0 sense_latch
+xsa4 ref ml4 sae match4 matchb4 vdd 0 sense_latch
+xsa5 ref ml5 sae match5 matchb5 vdd 0 sense_latch
+xsa6 ref ml6 sae match6 matchb6 vdd 0 sense_latch
+xsa7 ref ml7 sae match7 matchb7 vdd 0 sense_latch
+xsa8 ref ml8 sae match8 matchb8 vdd 0 sense_latch
+xsa9 ref ml9 sae match9 matchb9 vdd 0 sense_latch
+xsa10 ref ml10 sae match10 matchb10 vdd 0 sense_latch
+xsa11 ref ml11 sae match11 matchb11 vdd 0 sense_latch
+xsa12 ref ml12 sae match12 matchb12 vdd 0 sense_latch
+xsa13 ref ml13 sae match13 matchb13 vdd 0 sense_latch
+xsa14 ref ml14 sae match14 matchb14 vdd 0 sense_latch
+xsa15 ref ml15 sae match15 matchb15 vdd 0 sense_latch
 cmatch0 match0 0 10f
 cmatch1 match1 0 10f
 cmatch2 match2 0 10f

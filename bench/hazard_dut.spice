@@ -37,22 +37,22 @@ xref preb ref vddml_ref 0 ref_gen
 .ic v(ref)={0.7*vdd} v(xref.rh)={0.7*vdd}
 
 * all 16 sense latches load REF; the other 15 see a held matchline
-xsa15 ref ml sae match15 vdd 0 sense_latch
-xsa0 ref vdd sae match0 vdd 0 sense_latch
-xsa1 ref vdd sae match1 vdd 0 sense_latch
-xsa2 ref vdd sae match2 vdd 0 sense_latch
-xsa3 ref vdd sae match3 vdd 0 sense_latch
-xsa4 ref vdd sae match4 vdd 0 sense_latch
-xsa5 ref vdd sae match5 vdd 0 sense_latch
-xsa6 ref vdd sae match6 vdd 0 sense_latch
-xsa7 ref vdd sae match7 vdd 0 sense_latch
-xsa8 ref vdd sae match8 vdd 0 sense_latch
-xsa9 ref vdd sae match9 vdd 0 sense_latch
-xsa10 ref vdd sae match10 vdd 0 sense_latch
-xsa11 ref vdd sae match11 vdd 0 sense_latch
-xsa12 ref vdd sae match12 vdd 0 sense_latch
-xsa13 ref vdd sae match13 vdd 0 sense_latch
-xsa14 ref vdd sae match14 vdd 0 sense_latch
+xsa15 ref ml sae match15 matchb15 vdd 0 sense_latch
+xsa0 ref vdd sae match0 matchb0 vdd 0 sense_latch
+xsa1 ref vdd sae match1 matchb1 vdd 0 sense_latch
+xsa2 ref vdd sae match2 matchb2 vdd 0 sense_latch
+xsa3 ref vdd sae match3 matchb3 vdd 0 sense_latch
+xsa4 ref vdd sae match4 matchb4 vdd 0 sense_latch
+xsa5 ref vdd sae match5 matchb5 vdd 0 sense_latch
+xsa6 ref vdd sae match6 matchb6 vdd 0 sense_latch
+xsa7 ref vdd sae match7 matchb7 vdd 0 sense_latch
+xsa8 ref vdd sae match8 matchb8 vdd 0 sense_latch
+xsa9 ref vdd sae match9 matchb9 vdd 0 sense_latch
+xsa10 ref vdd sae match10 matchb10 vdd 0 sense_latch
+xsa11 ref vdd sae match11 matchb11 vdd 0 sense_latch
+xsa12 ref vdd sae match12 matchb12 vdd 0 sense_latch
+xsa13 ref vdd sae match13 matchb13 vdd 0 sense_latch
+xsa14 ref vdd sae match14 matchb14 vdd 0 sense_latch
 cmatch15 match15 0 10f
 cmatch0 match0 0 10f
 cmatch1 match1 0 10f

@@ -99,7 +99,7 @@ proc model::CellsDeck {directory header netlist levels} {
     append text "vref ref_source 0 {ref_level}\nrref ref_source ref 2k\ncref ref 0 250f\n"
     append text "vml ml_source 0 pwl(0 {vdd} 5n {vdd} 5.1n {ml_level})\nrml ml_source ml 2k\ncml ml 0 30f\n"
     append text "vsae sae 0 pwl(0 0 2n 0 {2e-9+sae_edge} {vdd} 3.5n {vdd} {3.5e-9+sae_edge} 0 7n 0 {7e-9+sae_edge} {vdd})\n"
-    append text "xsa ref ml sae q vdd 0 sense_latch\ncq q 0 10f\n\n"
+    append text "xsa ref ml sae q qn vdd 0 sense_latch\ncq q 0 10f\n\n"
     append text "* input latch, transparent, into a searchline driver's data input\n"
     append text "vd d_source 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)\nrd d_source d 2k\n"
     append text "xin d 0 latched vdd 0 in_latch\nxsl latched 0 sl slb vdd 0 sl_driver\n\n"

@@ -21,7 +21,7 @@ rinn inn_src inn 2k
 vsae sae_src 0 pulse(0 {vdd} {tfirst - 50p} 100p 100p {period/2 - 100p} {period})
 rsae sae_src sae 2k
 
-x1 inp inn sae q vdd 0 sense_latch
+x1 inp inn sae q qn vdd 0 sense_latch
 cq q 0 10f
 
 .option interp

@@ -110,22 +110,22 @@ xarray VDD VDDML_ROW VDDML_REPLICA VSS PREB M2R
 xref PREB REF VDDML_REF VSS ref_gen
 
 * sense latches, a match when ML is below REF
-xsa0 REF ML0 SAE MATCH0 VDD VSS sense_latch
-xsa1 REF ML1 SAE MATCH1 VDD VSS sense_latch
-xsa2 REF ML2 SAE MATCH2 VDD VSS sense_latch
-xsa3 REF ML3 SAE MATCH3 VDD VSS sense_latch
-xsa4 REF ML4 SAE MATCH4 VDD VSS sense_latch
-xsa5 REF ML5 SAE MATCH5 VDD VSS sense_latch
-xsa6 REF ML6 SAE MATCH6 VDD VSS sense_latch
-xsa7 REF ML7 SAE MATCH7 VDD VSS sense_latch
-xsa8 REF ML8 SAE MATCH8 VDD VSS sense_latch
-xsa9 REF ML9 SAE MATCH9 VDD VSS sense_latch
-xsa10 REF ML10 SAE MATCH10 VDD VSS sense_latch
-xsa11 REF ML11 SAE MATCH11 VDD VSS sense_latch
-xsa12 REF ML12 SAE MATCH12 VDD VSS sense_latch
-xsa13 REF ML13 SAE MATCH13 VDD VSS sense_latch
-xsa14 REF ML14 SAE MATCH14 VDD VSS sense_latch
-xsa15 REF ML15 SAE MATCH15 VDD VSS sense_latch
+xsa0 REF ML0 SAE MATCH0 MATCHB0 VDD VSS sense_latch
+xsa1 REF ML1 SAE MATCH1 MATCHB1 VDD VSS sense_latch
+xsa2 REF ML2 SAE MATCH2 MATCHB2 VDD VSS sense_latch
+xsa3 REF ML3 SAE MATCH3 MATCHB3 VDD VSS sense_latch
+xsa4 REF ML4 SAE MATCH4 MATCHB4 VDD VSS sense_latch
+xsa5 REF ML5 SAE MATCH5 MATCHB5 VDD VSS sense_latch
+xsa6 REF ML6 SAE MATCH6 MATCHB6 VDD VSS sense_latch
+xsa7 REF ML7 SAE MATCH7 MATCHB7 VDD VSS sense_latch
+xsa8 REF ML8 SAE MATCH8 MATCHB8 VDD VSS sense_latch
+xsa9 REF ML9 SAE MATCH9 MATCHB9 VDD VSS sense_latch
+xsa10 REF ML10 SAE MATCH10 MATCHB10 VDD VSS sense_latch
+xsa11 REF ML11 SAE MATCH11 MATCHB11 VDD VSS sense_latch
+xsa12 REF ML12 SAE MATCH12 MATCHB12 VDD VSS sense_latch
+xsa13 REF ML13 SAE MATCH13 MATCHB13 VDD VSS sense_latch
+xsa14 REF ML14 SAE MATCH14 MATCHB14 VDD VSS sense_latch
+xsa15 REF ML15 SAE MATCH15 MATCHB15 VDD VSS sense_latch
 
 * wire estimates at 0.2 fF/um: 51 um columns, 70 um rows, 40 um across the periphery
 cw_ref REF VSS 10f
