@@ -52,7 +52,8 @@ proc bist::figure {output name} {
 }
 
 # Model parameters at the pin table's limits. Stages add up to a flag 2.5 ns after CLK
-# rises, with sense done and matchlines recovered within the shortest phase (2.25 ns).
+# rises and ADDR 3.3 ns after, with sense done and matchlines recovered within the
+# shortest phase (2.25 ns).
 # Set-up and hold are not characterised, so we take windows that leave every input
 # 0.25 ns either side of the falling edge, where the controller launches it.
 proc bist::write_params {path} {
@@ -68,6 +69,7 @@ proc bist::write_params {path} {
         t_strobe_ns       0.35
         t_latch_ns        0.50
         t_flag_ns         0.25
+        t_encode_ns       0.80
         t_preb_ns         0.25
         t_precharge_ns    2.00
         t_setup_ns        2.25
@@ -95,7 +97,7 @@ proc bist::main {arguments} {
     set params [file join $folder bulseg_params.txt]
     bist::write_params $params
 
-    set output [bist::simulate $folder bist {tb/bist_tb.sv rtl/bist.sv model/bulseg.sv} \
+    set output [bist::simulate $folder bist {tb/bist_tb.sv rtl/bist.sv model/bulseg_model.sv model/bulseg.sv} \
         [list +bulseg_params=$params]]
     set figure [bist::figure $output failures]
 

@@ -19,10 +19,18 @@ namespace eval model {
     # parameter file order, as the model reads it
     variable names {
         t_slen_ns t_searchline_ns t_chain_ns t_m1b_ns t_ml_ns t_m2_ns t_strobe_ns
-        t_latch_ns t_flag_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns
+        t_latch_ns t_flag_ns t_encode_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns
         hazard_margin_mv e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj
         e_race_fj e_match_fj e_idle_fj
     }
+
+    # Flag states that the encoder run steps through, one hex word of MATCH each. Every
+    # step moves the lowest match: from none to the top word and back down the whole
+    # priority chain, across the middle where every ADDR bit flips, and with most
+    # flags changing at once as in a real search.
+    variable encoder_flags {0000 8000 8001 8000 0180 0100 0000 0001 0002 fffc ffff 0000}
+    variable encoder_step_ns 2.0
+    variable encoder_edge_ns 0.05
 }
 
 proc model::Environment {name} {
@@ -107,6 +115,164 @@ proc model::CellsDeck {directory header netlist levels} {
     append text [Control "model_cells.dat v(vdd) v(sae) v(q) split v(d) v(latched)" \
         "let split = v(xsa.dp) - v(xsa.dn)"]
     Write [file join $directory model_cells.spice] $text
+}
+
+# Ports of a subcircuit in the netlist or in a file it includes
+proc model::Ports {netlist cell} {
+    set fh [open $netlist r]
+    set text [read $fh]
+    close $fh
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            return [lmap port [lrange $words 2 end] {
+                if {[string match *=* $port]} break
+                string tolower $port
+            }]
+        }
+        if {$keyword eq ".include"} {
+            set path [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join [file dirname $netlist] $path]
+            }
+            if {[file readable $path] && ![catch {Ports $path $cell} ports]} {
+                return $ports
+            }
+        }
+    }
+    error "model: no subcircuit $cell in $netlist"
+}
+
+# Lowest flag set and whether any is, from a hex word of flags
+proc model::Encoded {flags} {
+    set value [expr {"0x$flags"}]
+    for {set word 0} {$word < 16} {incr word} {
+        if {($value >> $word) & 1} {
+            return [list 1 $word]
+        }
+    }
+    return {0 0}
+}
+
+# Priority encoder alone, each MATCHB input from an ideal ramp and each output into 10 fF.
+# The inputs come from the sense latches' encoder taps, so the run times the encoder
+# from its own inputs and leaves the tap to clock to flag.
+proc model::EncoderDeck {directory header netlist} {
+    variable encoder_flags
+    variable encoder_step_ns
+    variable encoder_edge_ns
+    set ports [Ports $netlist priority_encoder]
+    set wanted {hit addr0 addr1 addr2 addr3 vdd vss}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend wanted matchb$word
+    }
+    if {[lsort $ports] ne [lsort $wanted]} {
+        error "model: priority_encoder has ports {$ports}, expected {$wanted} in any order"
+    }
+
+    set text "Bulseg model bench: priority encoder\n"
+    append text [Includes $header $netlist]
+    append text "\nvvdd vdd 0 {vdd}\n\n* MATCHB is low for a set flag\n"
+    for {set word 0} {$word < 16} {incr word} {
+        set points {}
+        set previous 0
+        set step 0
+        foreach flags $encoder_flags {
+            set flag [expr {("0x$flags" >> $word) & 1}]
+            set start [expr {$step * $encoder_step_ns}]
+            if {$step == 0} {
+                lappend points 0 [expr {$flag ? 0 : "{vdd}"}]
+            } elseif {$flag != $previous} {
+                lappend points ${start}n [expr {$previous ? 0 : "{vdd}"}] \
+                    [expr {$start + $encoder_edge_ns}]n [expr {$flag ? 0 : "{vdd}"}]
+            }
+            set previous $flag
+            incr step
+        }
+        append text "vmatchb$word matchb$word 0 pwl([join $points])\n"
+    }
+    set nodes [lmap port $ports {expr {$port eq "vss" ? 0 : $port}}]
+    append text "\nxencoder [join $nodes] priority_encoder\n"
+    foreach output {hit addr0 addr1 addr2 addr3} {
+        append text "c$output $output 0 10f\n"
+    }
+    set stop [expr {[llength $encoder_flags] * $encoder_step_ns}]
+    append text "\n.tran 2p ${stop}n\n"
+    set vectors {v(vdd) v(hit) v(addr0) v(addr1) v(addr2) v(addr3)}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend vectors v(matchb$word)
+    }
+    append text ".save [join $vectors]\n\n"
+    append text [Control "model_encoder.dat [join $vectors]" ""]
+    Write [file join $directory model_encoder.spice] $text
+}
+
+# Every crossing of level by one signal in [t0, t1], in time order
+proc model::Crossings {wave name level t0 t1} {
+    set times {}
+    set from $t0
+    while 1 {
+        set next {}
+        foreach direction {rise fall} {
+            set time [wave::cross $wave $name $level $direction $from $t1]
+            if {$time ne "" && $time > $from && ($next eq "" || $time < $next)} {
+                set next $time
+            }
+        }
+        if {$next eq ""} {
+            return $times
+        }
+        lappend times $next
+        set from $next
+    }
+}
+
+# Worst delay over the steps from the inputs at 50% to the last output crossing at 50%,
+# glitches included. Each step's outputs must settle to the lowest match's index.
+proc model::Encoder {wave} {
+    variable encoder_flags
+    variable encoder_step_ns
+    set vdd [wave::at $wave v(vdd) 0]
+    set half [expr {$vdd / 2}]
+    set outputs {v(hit) v(addr0) v(addr1) v(addr2) v(addr3)}
+    set worst 0.0
+    set previous [lindex $encoder_flags 0]
+    for {set step 1} {$step < [llength $encoder_flags]} {incr step} {
+        set flags [lindex $encoder_flags $step]
+        set start [expr {$step * $encoder_step_ns * 1e-9}]
+        set stop [expr {$start + $encoder_step_ns * 1e-9}]
+
+        set changed [expr {"0x$flags" ^ "0x$previous"}]
+        set word 0
+        while {!(($changed >> $word) & 1)} {
+            incr word
+        }
+        set direction [expr {("0x$flags" >> $word) & 1 ? "fall" : "rise"}]
+        set input [Cross $wave v(matchb$word) $direction $start $stop "encoder input"]
+
+        set last {}
+        foreach output $outputs {
+            set times [Crossings $wave $output $half $start $stop]
+            if {[llength $times] > 0 && ($last eq "" || [lindex $times end] > $last)} {
+                set last [lindex $times end]
+            }
+        }
+        if {$last eq ""} {
+            error "model: encoder step to $flags moved no output"
+        }
+        set worst [expr {max($worst, $last - $input)}]
+
+        lassign [Encoded $flags] hit address
+        set levels [lmap output $outputs {expr {[wave::at $wave $output $stop] > $half}}]
+        set expected [list $hit {*}[lmap position {0 1 2 3} {expr {($address >> $position) & 1}}]]
+        if {$levels ne $expected} {
+            error "model: encoder gives HIT ADDR0-3 {$levels} for flags $flags, expected {$expected}"
+        }
+        set previous $flags
+    }
+    return [dict create t_encode_ns [expr {$worst * 1e9}]]
 }
 
 # The whole macro from its own netlists on the short sequence
@@ -308,12 +474,12 @@ proc model::Simulation {text cycles} {
     foreach line [split $text \n] {
         if {[regexp {^flags (\d+) ([0-9A-Fa-fxXzZ]{4})$} $line -> index value]} {
             lappend flags $index $value
-        } elseif {[regexp {^(match_delay_ns|clk_to_flag_ns|min_high_ns|min_low_ns) = ([-0-9.eE+]+)$} \
+        } elseif {[regexp {^(match_delay_ns|clk_to_flag_ns|clk_to_addr_ns|min_high_ns|min_low_ns) = ([-0-9.eE+]+)$} \
                 $line -> name value]} {
             dict set figures $name $value
         }
     }
-    foreach name {match_delay_ns clk_to_flag_ns min_high_ns min_low_ns} {
+    foreach name {match_delay_ns clk_to_flag_ns clk_to_addr_ns min_high_ns min_low_ns} {
         if {![dict exists $figures $name]} {
             error "model: the model run printed no $name"
         }
@@ -362,6 +528,9 @@ proc model::main {directory {view full}} {
     CellsDeck $directory $header $netlist [dict get $figures levels]
     Spice $directory model_cells.spice model_cells.dat
     set figures [dict merge $figures [Cells [wave::load [file join $directory model_cells.dat]]]]
+    EncoderDeck $directory $header $netlist
+    Spice $directory model_encoder.spice model_encoder.dat
+    set figures [dict merge $figures [Encoder [wave::load [file join $directory model_encoder.dat]]]]
 
     # input windows from the clock buffer and the latch: data must be through the latch
     # before GN closes it, and held until it has
@@ -373,7 +542,7 @@ proc model::main {directory {view full}} {
     # the model on the short sequence
     set cycles [sequence::load [file join $root tests cases model_sequence.txt]]
     Vectors [file join $directory model_vectors.txt] $cycles
-    exec iverilog -g2012 -o [file join $directory model.vvp] \
+    exec iverilog -g2012 -o [file join $directory model.vvp] [file join $root model bulseg_model.sv] \
         [file join $root model bulseg.sv] [file join $root tb model_bench_tb.sv] 2>@1
     set output [exec vvp -n [file join $directory model.vvp] +bulseg_params=$params \
         +vectors=[file join $directory model_vectors.txt] 2>@1]
@@ -382,14 +551,15 @@ proc model::main {directory {view full}} {
 
     dict set figures match_delay_model_ns [dict get $model match_delay_ns]
     dict set figures clk_to_flag_ns [dict get $model clk_to_flag_ns]
+    dict set figures clk_to_addr_ns [dict get $model clk_to_addr_ns]
     dict set figures model_flags_correct_pct [dict get $model flags_correct_pct]
     dict set figures ml_energy_fj [random_word_energy $figures]
     dict set figures min_high_ns [dict get $model min_high_ns]
     dict set figures min_low_ns [dict get $model min_low_ns]
     set names {
-        match_delay_model_ns clk_to_flag_ns model_flags_correct_pct
+        match_delay_model_ns clk_to_flag_ns clk_to_addr_ns model_flags_correct_pct
         t_slen_ns t_searchline_ns t_chain_ns t_m1b_ns t_ml_ns t_m2_ns t_strobe_ns t_latch_ns
-        t_flag_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns hazard_margin_mv
+        t_flag_ns t_encode_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns hazard_margin_mv
         e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj e_race_fj e_match_fj e_idle_fj
         ml_energy_fj min_high_ns min_low_ns
     }

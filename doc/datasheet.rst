@@ -307,9 +307,10 @@ model takes 1157 cycles (5.79 us at 200 MHz) and 4.85 nJ from VDDML.
 Timed model
 -----------
 
-``model/bulseg.sv`` has the macro's pins and runs in Icarus (``-g2012``). It reads one
-parameter file per corner (plusarg ``+bulseg_params``), written by the model bench
-from block runs at that corner, and adds named stage delays:
+``model/bulseg.sv`` has the macro's pins, HIT and ADDR included, and runs in Icarus
+(``-g2012``) together with ``model/bulseg_model.sv``, which holds the model itself. It
+reads one parameter file per corner (plusarg ``+bulseg_params``), written by the model
+bench from block runs at that corner, and adds named stage delays:
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +319,8 @@ from block runs at that corner, and adds named stage delays:
      - Sum
    * - clock to flag
      - t_slen + t_searchline + t_chain + t_m1b + t_m2 + t_strobe + t_latch + t_flag
+   * - clock to ADDR and HIT
+     - clock to flag + t_encode
    * - match delay
      - t_slen + t_searchline + t_chain + t_m1b + t_ml
    * - ML recovery, from CLK falling
@@ -328,7 +331,25 @@ from block runs at that corner, and adds named stage delays:
 A flag becomes unknown on a set-up or hold violation, a high phase too short for
 the latches to decide before PREB falls, a low phase too short for ML to recover, or
 a hazard margin at or below zero. The model bench checks it against a short run of
-the transistor macro at every corner.
+the transistor macro at every corner. t_encode is the priority encoder's worst delay
+in a block run of its own, from its MATCHB inputs at 50% to the last output crossing
+at 50%, over steps that move the lowest match.
+
+HIT and ADDR follow the flags after t_encode, and an unknown flag makes them unknown
+only where it matters. HIT is 1 when any flag is a known 1 and 0 when all are known 0.
+ADDR is known when the lowest known 1 has only known 0s below it, or when every flag is
+a known 0. For example, when one cycle writes word 4 and searches a key that words 4,
+5 and 6 hold, the model gives MATCH[4] unknown, HIT 1 and ADDR unknown, while with the
+write to word 6 instead it gives ADDR 5.
+
+``model/bulseg_ternary.sv`` is the ternary macro's model, on the same
+``model/bulseg_model.sv``, with WMASK and KMASK and its own parameter file (plusarg
+``+bulseg_ternary_params``). Every cell of either model is held as the two bits X and Y
+of the ternary cell, and a binary word is stored as X = not D, Y = D. A ternary word
+starts never written (X = Y = 1 in the NOR bits, X = Y = 0 in the NAND bits), so it
+misses every key until it is written, while a binary word starts unknown. The
+ternary model prices a search with the binary model's energy classes, its NAND
+segment matching by the ternary rule.
 
 Self-test controller
 --------------------

@@ -1,12 +1,17 @@
-# Bulseg real-number model: function test and energy sweep
+# Bulseg real-number models, binary and ternary: function tests and energy sweep
 
 MODEL_BUILD := build/model
-MODEL_SOURCE := model/bulseg.sv
+MODEL_SOURCE := model/bulseg_model.sv model/bulseg.sv
+MODEL_TERNARY_SOURCE := model/bulseg_model.sv model/bulseg_ternary.sv
 MODEL_IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: model-test model-sweep
 
 $(MODEL_BUILD)/model_function.vvp: tb/model_function_tb.sv $(MODEL_SOURCE)
+	@mkdir -p $(MODEL_BUILD)
+	$(MODEL_IVERILOG) -o $@ $^
+
+$(MODEL_BUILD)/model_ternary_function.vvp: tb/model_ternary_function_tb.sv tb/model_function_tb.sv $(MODEL_TERNARY_SOURCE)
 	@mkdir -p $(MODEL_BUILD)
 	$(MODEL_IVERILOG) -o $@ $^
 
@@ -19,9 +24,13 @@ $(MODEL_BUILD)/bist_model.vvp: tb/bist_model_tb.sv rtl/bist.sv $(MODEL_SOURCE)
 	$(MODEL_IVERILOG) -o $@ $^
 
 # vvp exits 1 on the bench's $fatal
-model-test: $(MODEL_BUILD)/model_function.vvp
-	vvp -N $< +bulseg_params=tests/cases/model_params.txt +table=tests/cases/model_function.txt \
+model-test: $(MODEL_BUILD)/model_function.vvp $(MODEL_BUILD)/model_ternary_function.vvp
+	vvp -N $(MODEL_BUILD)/model_function.vvp +bulseg_params=tests/cases/model_params.txt \
+	    +table=tests/cases/model_function.txt \
 	    > $(MODEL_BUILD)/model_function.log 2>&1; status=$$?; cat $(MODEL_BUILD)/model_function.log; exit $$status
+	vvp -N $(MODEL_BUILD)/model_ternary_function.vvp +bulseg_ternary_params=tests/cases/model_ternary_params.txt \
+	    +table=tests/cases/model_ternary_function.txt \
+	    > $(MODEL_BUILD)/model_ternary_function.log 2>&1; status=$$?; cat $(MODEL_BUILD)/model_ternary_function.log; exit $$status
 
 # outside CI; SEED and SEARCHES are optional
 model-sweep: $(MODEL_BUILD)/model_sweep.vvp $(MODEL_BUILD)/bist_model.vvp

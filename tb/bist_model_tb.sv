@@ -35,8 +35,8 @@ module bist_model_tb;
     @(posedge clk);
     #0.5 test_en = 1'b1;
     start = $realtime;
-    energy = macro.energy_total_fj;
-    searches = macro.searches;
+    energy = macro.core.energy_total_fj;
+    searches = macro.core.searches;
     cycles = 0;
     while (done !== 1'b1) begin
       @(posedge clk);
@@ -47,8 +47,8 @@ module bist_model_tb;
     $display("self-test: pass %0b fail_word %0d", pass, fail_word);
     $display("self_test_cycles = %0d", cycles);
     $display("self_test_us = %0.3f", ($realtime - start) / 1000.0);
-    $display("self_test_searches = %0d", macro.searches - searches);
-    $display("self_test_energy_pj = %0.2f", (macro.energy_total_fj - energy) / 1000.0);
+    $display("self_test_searches = %0d", macro.core.searches - searches);
+    $display("self_test_energy_pj = %0.2f", (macro.core.energy_total_fj - energy) / 1000.0);
     if (pass !== 1'b1)
       $fatal(1, "bist_model_tb: the self-test failed on the model");
     $finish;

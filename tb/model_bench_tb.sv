@@ -13,9 +13,11 @@ module model_bench_tb;
     reg [15:0] WDATA = 0;
     reg [15:0] KEY = 0;
     wire [15:0] MATCH;
+    wire HIT;
+    wire [3:0] ADDR;
 
     bulseg dut (.CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .SE(SE), .KEY(KEY),
-                .MATCH(MATCH));
+                .MATCH(MATCH), .HIT(HIT), .ADDR(ADDR));
 
     // the sequence, preloads first as writes at a relaxed clock
     integer cycles;
@@ -101,9 +103,11 @@ module model_bench_tb;
     // ML and MATCH over each cycle of the sequence
     real match_delay = -1.0;
     real clk_to_flag = -1.0;
+    real clk_to_addr = -1.0;
     real precharged [0:15];
     reg seen [0:15];
     reg [15:0] previous;
+    reg [4:0] previous_encoded;
     reg known = 0;
     reg searched = 0;
 
@@ -118,13 +122,13 @@ module model_bench_tb;
         for (n = first; n < cycles; n = n + 1) begin
             #(rise[n] - $realtime);
             for (w = 0; w < 16; w = w + 1) begin
-                precharged[w] = dut.ml_v[w];
+                precharged[w] = dut.core.ml_v[w];
                 seen[w] = 0;
             end
             while ($realtime < rise[n] + period[n] - 0.05) begin
                 #(STEP);
                 for (w = 0; w < 16; w = w + 1) begin
-                    if (is_search[n] && !seen[w] && dut.ml_v[w] <= precharged[w] / 2.0) begin
+                    if (is_search[n] && !seen[w] && dut.core.ml_v[w] <= precharged[w] / 2.0) begin
                         seen[w] = 1;
                         if ($realtime - rise[n] > match_delay)
                             match_delay = $realtime - rise[n];
@@ -135,21 +139,30 @@ module model_bench_tb;
                         previous[w] = MATCH[w];
                     end
                 end
+                if (known && {HIT, ADDR} !== previous_encoded && !$isunknown({HIT, ADDR})) begin
+                    if ($realtime - rise[n] > clk_to_addr)
+                        clk_to_addr = $realtime - rise[n];
+                    previous_encoded = {HIT, ADDR};
+                end
             end
             searched = searched || is_search[n];
             if (searched)
                 $display("flags %0d %h", n - first, MATCH);
             if (is_search[n]) begin
                 previous = MATCH;
-                known = !$isunknown(MATCH);
+                previous_encoded = {HIT, ADDR};
+                // Icarus 13 returned 1 for $isunknown({MATCH, HIT, ADDR}) here with every bit
+                // known, so MATCH and the encoder outputs are tested apart
+                known = !$isunknown(MATCH) && !$isunknown({HIT, ADDR});
             end
         end
-        if (match_delay < 0.0 || clk_to_flag < 0.0)
-            $fatal(1, "model_bench_tb: the sequence showed no match or no flag change");
+        if (match_delay < 0.0 || clk_to_flag < 0.0 || clk_to_addr < 0.0)
+            $fatal(1, "model_bench_tb: the sequence showed no match, no flag change or no HIT and ADDR change");
         $display("match_delay_ns = %0.4f", match_delay);
         $display("clk_to_flag_ns = %0.4f", clk_to_flag);
-        $display("min_high_ns = %0.4f", dut.min_high_ns);
-        $display("min_low_ns = %0.4f", dut.ml_recovery_ns);
+        $display("clk_to_addr_ns = %0.4f", clk_to_addr);
+        $display("min_high_ns = %0.4f", dut.core.min_high_ns);
+        $display("min_low_ns = %0.4f", dut.core.ml_recovery_ns);
         $finish;
     end
 endmodule

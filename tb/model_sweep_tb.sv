@@ -97,12 +97,12 @@ module model_sweep_tb;
         for (int search = 0; search < searches; search++) begin
             KEY = $urandom(seed);
             cycle();
-            energies[search] = dut.search_energy_fj / WORDS;
+            energies[search] = dut.core.search_energy_fj / WORDS;
         end
         SE = 0;
 
-        if (dut.searches != searches)
-            $fatal(1, "model_sweep: model counted %0d searches, bench issued %0d", dut.searches, searches);
+        if (dut.core.searches != searches)
+            $fatal(1, "model_sweep: model counted %0d searches, bench issued %0d", dut.core.searches, searches);
 
         // statistics
         sum = 0.0;
@@ -117,7 +117,7 @@ module model_sweep_tb;
         low = energies[0];
         high = energies[searches - 1];
 
-        $display("model_sweep: corner %s, seed %0d, VDDML energy per word per search in fJ", dut.corner, first_seed);
+        $display("model_sweep: corner %s, seed %0d, VDDML energy per word per search in fJ", dut.core.corner, first_seed);
         $display("mean %0.3f", mean);
         $display("sigma %0.3f", sigma);
         $display("min %0.3f", low);

@@ -122,20 +122,108 @@ test model-parameters-1 {every name is written, and a missing one fails} -body {
     set written [llength [lsearch -all -regexp $lines {^[a-z_0-9]+ }]]
     dict unset figures e_idle_fj
     list $written [catch {model::Parameters $path tt 1.8 $figures}]
-} -result {24 1}
+} -result {25 1}
+
+# The encoder run's inputs ramp over 50 ps from each step's start, and its outputs cross
+# 50% the given delay after the inputs do. A glitch puts a second pair of ADDR0
+# crossings later in the step, 10 ps either side of the time given.
+proc encoder_wave {delay {glitch_step 0} {glitch_at 0} {vdd 1.8}} {
+    set step [expr {$model::encoder_step_ns * 1e-9}]
+    set signals [dict create v(vdd) [list [list 0 $vdd]]]
+    set outputs {v(hit) v(addr0) v(addr1) v(addr2) v(addr3)}
+    set previous {}
+    set index 0
+    foreach flags $model::encoder_flags {
+        lassign [model::Encoded $flags] hit address
+        set levels [list $hit {*}[lmap position {0 1 2 3} {expr {($address >> $position) & 1}}]]
+        set start [expr {$index * $step}]
+        set middle [expr {$start + 25e-12}]
+        for {set word 0} {$word < 16} {incr word} {
+            set level [expr {(("0x$flags" >> $word) & 1) ? 0.0 : $vdd}]
+            if {$index == 0} {
+                dict set signals v(matchb$word) [list [list 0 $level]]
+            } elseif {[lindex [dict get $signals v(matchb$word)] end 1] != $level} {
+                dict lappend signals v(matchb$word) [list $start [lindex [dict get $signals v(matchb$word)] end 1]] \
+                    [list [expr {$start + 50e-12}] $level]
+            }
+        }
+        foreach output $outputs level $levels {
+            set level [expr {$level * $vdd}]
+            if {$index == 0} {
+                dict set signals $output [list [list 0 $level]]
+            } elseif {[lindex [dict get $signals $output] end 1] != $level} {
+                set cross [expr {$middle + $delay}]
+                dict lappend signals $output [list [expr {$cross - 20e-12}] [lindex [dict get $signals $output] end 1]] \
+                    [list [expr {$cross + 20e-12}] $level]
+            }
+        }
+        if {$index == $glitch_step && $index > 0} {
+            set level [lindex [dict get $signals v(addr0)] end 1]
+            set at [expr {$middle + $glitch_at}]
+            dict lappend signals v(addr0) [list [expr {$at - 20e-12}] $level] [list $at [expr {$vdd - $level}]] \
+                [list [expr {$at + 20e-12}] $level]
+        }
+        incr index
+    }
+    return [build $signals [expr {$index * $step}]]
+}
+
+test model-encoder-1 {the encoder's delay from the inputs at 50% to the outputs} -body {
+    set path [write_wave [file join $cases encoder1.dat] [encoder_wave 0.42e-9]]
+    near [dict get [model::Encoder [wave::load $path]] t_encode_ns] 0.42
+} -result 1
+
+test model-encoder-2 {a late glitch counts as the last crossing} -body {
+    set path [write_wave [file join $cases encoder2.dat] [encoder_wave 0.42e-9 3 0.7e-9]]
+    near [dict get [model::Encoder [wave::load $path]] t_encode_ns] 0.71
+} -result 1
+
+test model-encoder-3 {a wrong address fails} -body {
+    set wave [encoder_wave 0.42e-9]
+    dict set wave v(addr3) [lrepeat [llength [dict get $wave time]] 0.0]
+    model::Encoder [wave::load [write_wave [file join $cases encoder3.dat] $wave]]
+} -returnCodes error -match glob -result {*encoder gives HIT ADDR0-3 {1 1 1 1 0} for flags 8000*}
+
+test model-encoder-4 {an encoder that never moves fails} -body {
+    set wave [encoder_wave 0.42e-9]
+    foreach output {v(hit) v(addr0) v(addr1) v(addr2) v(addr3)} {
+        dict set wave $output [lrepeat [llength [dict get $wave time]] 0.0]
+    }
+    model::Encoder [wave::load [write_wave [file join $cases encoder4.dat] $wave]]
+} -returnCodes error -match glob -result {*step to 8000 moved no output}
+
+test model-encoder-5 {the deck connects the encoder by port name, from an included netlist} -body {
+    set ports "MATCHB0 MATCHB1 MATCHB2 MATCHB3 MATCHB4 MATCHB5 MATCHB6 MATCHB7 MATCHB8\n+ MATCHB9 MATCHB10 MATCHB11 MATCHB12 MATCHB13 MATCHB14 MATCHB15 VSS HIT ADDR3 ADDR2 ADDR1 ADDR0 VDD"
+    write_text [file join $cases encoder_cell.spice] ".subckt priority_encoder $ports\n.ends\n"
+    set netlist [write_text [file join $cases encoder_netlist.spice] "* cells\n.include encoder_cell.spice\n"]
+    model::EncoderDeck $cases header.spice $netlist
+    set fh [open [file join $cases model_encoder.spice] r]
+    set text [read $fh]
+    close $fh
+    list [regexp -line -inline {^xencoder .*$} $text] [regexp -line -inline {^vmatchb15 .*$} $text]
+} -result {{{xencoder matchb0 matchb1 matchb2 matchb3 matchb4 matchb5 matchb6 matchb7 matchb8 matchb9 matchb10 matchb11 matchb12 matchb13 matchb14 matchb15 0 hit addr3 addr2 addr1 addr0 vdd priority_encoder}} {{vmatchb15 matchb15 0 pwl(0 {vdd} 2.0n {vdd} 2.05n 0 8.0n 0 8.05n {vdd} 18.0n {vdd} 18.05n 0 22.0n 0 22.05n {vdd})}}}
+
+test model-encoder-6 {a netlist without the encoder, or with other ports, fails} -body {
+    set netlist [write_text [file join $cases encoder_missing.spice] ".subckt other a b\n.ends\n"]
+    set wrong [write_text [file join $cases encoder_wrong.spice] ".subckt priority_encoder MATCHB0 HIT VDD VSS\n.ends\n"]
+    list [catch {model::EncoderDeck $cases header.spice $netlist} message] \
+        [string match {model: no subcircuit priority_encoder in *encoder_missing.spice} $message] \
+        [catch {model::EncoderDeck $cases header.spice $wrong} message] [string match {*has ports*} $message]
+} -result {1 1 1 1}
 
 # A three-cycle sequence: write, a search that matches word 2, a search that matches none
 set sequence [write_text [file join $cases sequence.txt] "period 5.0\nhigh 2.25\n[join [lmap word {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format {preload %d %04X} $word [expr {$word * 4369}]}] \n]\nwrite 2 1234\nsearch 1234\nsearch 0001\n"]
 
 test model-simulation-1 {flags and delays from the testbench's lines} -body {
     set cycles [sequence::load $sequence]
-    set figures [model::Simulation "flags 1 0004\nflags 2 0000\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" $cycles]
-    list [dict get $figures match_delay_ns] [dict get $figures clk_to_flag_ns] [dict get $figures flags_correct_pct]
-} -result {0.99 1.93 100.0}
+    set figures [model::Simulation "flags 1 0004\nflags 2 0000\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nclk_to_addr_ns = 2.33\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" $cycles]
+    list [dict get $figures match_delay_ns] [dict get $figures clk_to_flag_ns] [dict get $figures clk_to_addr_ns] \
+        [dict get $figures flags_correct_pct]
+} -result {0.99 1.93 2.33 100.0}
 
 test model-simulation-2 {a wrong flag counts against the model} -body {
     set cycles [sequence::load $sequence]
-    dict get [model::Simulation "flags 1 0004\nflags 2 0040\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" $cycles] flags_correct_pct
+    dict get [model::Simulation "flags 1 0004\nflags 2 0040\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nclk_to_addr_ns = 2.33\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" $cycles] flags_correct_pct
 } -result 50.0
 
 test model-simulation-3 {a missing delay fails} -body {
@@ -143,32 +231,42 @@ test model-simulation-3 {a missing delay fails} -body {
 } -returnCodes error -match glob -result {*no clk_to_flag_ns*}
 
 test model-simulation-4 {a missing cycle fails} -body {
-    model::Simulation "flags 1 0004\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" [sequence::load $sequence]
+    model::Simulation "flags 1 0004\nmatch_delay_ns = 0.99\nclk_to_flag_ns = 1.93\nclk_to_addr_ns = 2.33\nmin_high_ns = 1.63\nmin_low_ns = 1.0\n" [sequence::load $sequence]
 } -returnCodes error -match glob -result {*no flags for cycle 2*}
 
 # The model and the model bench's testbench on the same sequence, with the test figures:
-# match delay 0.99 ns, clock to flag 1.93 ns, shortest high phase 1.78 - 0.15 ns and
-# shortest low phase 0.15 + 0.85 ns by their sums
+# match delay 0.99 ns, clock to flag 1.93 ns, clock to ADDR 1.93 + 0.40 ns, shortest high
+# phase 1.78 - 0.15 ns and shortest low phase 0.15 + 0.85 ns by their sums
 test model-testbench-1 {the testbench sees the model's summed delays} -body {
     set cycles [sequence::load $sequence]
     set vectors [file join $cases vectors.txt]
     model::Vectors $vectors $cycles
-    exec iverilog -g2012 -o [file join $cases bench.vvp] [file join $root model bulseg.sv] \
-        [file join $root tb model_bench_tb.sv]
+    exec iverilog -g2012 -o [file join $cases bench.vvp] [file join $root model bulseg_model.sv] \
+        [file join $root model bulseg.sv] [file join $root tb model_bench_tb.sv]
     set output [exec vvp -n [file join $cases bench.vvp] \
         +bulseg_params=[file join $root tests cases model_params.txt] +vectors=$vectors 2>@1]
     set figures [model::Simulation $output $cycles]
     list [near [dict get $figures match_delay_ns] 0.99 0.002] [near [dict get $figures clk_to_flag_ns] 1.93 0.002] \
-        [dict get $figures flags_correct_pct] [near [dict get $figures min_high_ns] 1.63 1e-6] \
-        [near [dict get $figures min_low_ns] 1.0 1e-6]
-} -result {1 1 100.0 1 1}
+        [near [dict get $figures clk_to_addr_ns] 2.33 0.002] [dict get $figures flags_correct_pct] \
+        [near [dict get $figures min_high_ns] 1.63 1e-6] [near [dict get $figures min_low_ns] 1.0 1e-6]
+} -result {1 1 1 100.0 1 1}
 
 test model-function-1 {the model's own table of writes and searches} -body {
     exec iverilog -g2012 -o [file join $cases function.vvp] [file join $root tb model_function_tb.sv] \
-        [file join $root model bulseg.sv]
+        [file join $root model bulseg_model.sv] [file join $root model bulseg.sv]
     set output [exec vvp -N [file join $cases function.vvp] \
         +bulseg_params=[file join $root tests cases model_params.txt] \
         +table=[file join $root tests cases model_function.txt] 2>@1]
+    regexp -line {model_function: \d+ checks, 0 failed} $output
+} -result 1
+
+test model-function-2 {the ternary model's own table, with masks} -body {
+    exec iverilog -g2012 -o [file join $cases ternary_function.vvp] \
+        [file join $root tb model_ternary_function_tb.sv] [file join $root tb model_function_tb.sv] \
+        [file join $root model bulseg_model.sv] [file join $root model bulseg_ternary.sv]
+    set output [exec vvp -N [file join $cases ternary_function.vvp] \
+        +bulseg_ternary_params=[file join $root tests cases model_ternary_params.txt] \
+        +table=[file join $root tests cases model_ternary_function.txt] 2>@1]
     regexp -line {model_function: \d+ checks, 0 failed} $output
 } -result 1
 

@@ -149,12 +149,16 @@ a system must give the macro 16 clock cycles before its first search.
 ## Model and self-test
 
 `model/bulseg.sv` is a timed real-number model of the macro for the chip's own
-simulations. Its delays, energies and hazard margin come from one parameter file per
+simulations, and `model/bulseg_ternary.sv` is that of the ternary variant. Both are
+thin shells around `model/bulseg_model.sv`, which must be compiled with them. The
+binary model's delays, energies and hazard margin come from one parameter file per
 corner, which the model bench (`bench/model.tcl`) writes from block runs at that
-corner: the critical row with the replica, timing and searchline drivers, and the
-sense and input latches. The same bench runs a short sequence on the model and on
-the transistor macro and compares the match delay. The model's equations are in the
-datasheet.
+corner: the critical row with the replica, timing and searchline drivers, the sense
+and input latches, and the priority encoder. The same bench runs a short sequence on
+the model and on the transistor macro and compares the match delay. The ternary
+model reads a parameter file of the same names. The ternary benches will write it,
+and until they do there is only the function test's file. The models' equations are
+in the datasheet.
 
 `rtl/bist.sv` is the self-test controller that the production tester drives with
 TEST_EN. It writes the checkerboard, its inverse, walking one and walking zero, and
@@ -237,7 +241,7 @@ equations, so 256 more held nodes cost more than the iterations they save.
 | bench | ngspice decks, their Tcl post-processors and the stimulus writer |
 | signoff | the configurations (macro, drawn rows, drawn array), the copy of the locked limits and the pending list |
 | doc | datasheet, design review, design failures, attempts, crossings |
-| model | the timed SystemVerilog model |
+| model | the timed SystemVerilog models of the binary and ternary macros |
 | rtl | the self-test controller |
 | tb | Icarus testbenches of the model and the self-test controller, and the co-simulation wrapper |
 | flow | the OpenROAD flow script of the self-test controller |
