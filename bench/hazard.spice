@@ -30,7 +30,9 @@ let margin = v(ml) - v(ref)
 let split = v(xsa15.dp) - v(xsa15.dn)
 let split0 = v(xsa0.dp) - v(xsa0.dn)
 let sline = v(sl15) + v(slb15)
+let replica_m1 = v(xreplica.m1)
+let replica_m1b = v(xreplica.xctrl_m1b)
 wrdata hazard.dat v(clk) v(sae) margin split v(match15) v(vdd) v(ml) v(ref) v(xrow.m2) v(xrow.vg) v(m2r)
-+ split0 v(preb) v(slen) sline v(xreplica.m1) v(xreplica.xctrl_m1b) v(xtiming.det)
++ split0 v(preb) v(slen) sline replica_m1 replica_m1b v(xtiming.det)
 .endc
 .end

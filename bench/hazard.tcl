@@ -12,8 +12,8 @@ namespace eval hazard {
     variable stages {
         slen_ns v(slen) rise
         searchline_ns sline rise
-        replica_m1_ns v(xreplica.m1) fall
-        replica_m1b_ns v(xreplica.xctrl_m1b) rise
+        replica_m1_ns replica_m1 fall
+        replica_m1b_ns replica_m1b rise
         m2r_ns v(m2r) fall
         detector_ns v(xtiming.det) rise
         sae_ns v(sae) rise
@@ -222,6 +222,15 @@ proc hazard::main {directory sequence_file} {
         {*}[dict keys $stage_times]]
 }
 
+# the ternary bench gives its own sequence
 if {[post::invoked [info script]]} {
-    post::run hazard hazard::main [file join $here .. tests cases hazard_sequence.txt]
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh hazard.tcl ?sequence?"
+        exit 2
+    }
+    set sequence_file [file join $here .. tests cases hazard_sequence.txt]
+    if {[llength $argv] == 1} {
+        set sequence_file [lindex $argv 0]
+    }
+    post::run hazard hazard::main $sequence_file
 }

@@ -129,7 +129,7 @@ proc hazard_wave {cycles peaks {strobes {}} {vdd 1.8} {late {}} {slow0 {}} {refs
     }
     set signals [dict create v(vdd) [list [list 0.0 $vdd]] v(sae) $sae split $split margin $margin v(ref) $ref \
         split0 $split0 v(clk) $clk v(preb) $preb v(slen) [dict get $path slen] sline [dict get $path sline] \
-        v(xreplica.m1) [dict get $path m1] v(xreplica.xctrl_m1b) [dict get $path m1b] \
+        replica_m1 [dict get $path m1] replica_m1b [dict get $path m1b] \
         v(m2r) [dict get $path m2r] v(xtiming.det) [dict get $path det]]
     return [build $signals [expr {[sequence::stop_ns $cycles] * 1e-9}]]
 }
