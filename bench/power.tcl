@@ -79,6 +79,15 @@ proc power::main {directory sequence_file} {
     post::print $figures {searches flags_correct_pct ml_energy_fj power_mw ml_rows_fj ml_replica_fj ml_ref_fj ml_preb_fj}
 }
 
+# the ternary bench gives its own sequence
 if {[post::invoked [info script]]} {
-    post::run power power::main [file join $here .. tests cases power_sequence.txt]
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh power.tcl ?sequence?"
+        exit 2
+    }
+    set sequence_file [file join $here .. tests cases power_sequence.txt]
+    if {[llength $argv] == 1} {
+        set sequence_file [lindex $argv 0]
+    }
+    post::run power power::main $sequence_file
 }
