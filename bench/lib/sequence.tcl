@@ -21,7 +21,8 @@ proc sequence::Word {text line} {
 }
 
 # Parse a sequence file into a list of cycle dicts
-# (index, rise_ns, high_ns, period_ns, op, word, data, label)
+# (index, rise_ns, high_ns, period_ns, op, word, data, key, label). key is the search
+# key, and data the written value, or the key in a search alone.
 proc sequence::load {path} {
     variable first_rise_ns
     if {![file readable $path]} {
@@ -67,6 +68,7 @@ proc sequence::load {path} {
                 }
                 set word [Word [lindex $fields 1] $number]
                 set data [Hex [lindex $fields 2] $number]
+                set key {}
                 set label [lrange $fields 3 end]
             }
             search {
@@ -74,12 +76,23 @@ proc sequence::load {path} {
                     error "sequence: line $number: search takes a hex key"
                 }
                 set word {}
-                set data [Hex [lindex $fields 1] $number]
+                set key [Hex [lindex $fields 1] $number]
+                set data $key
                 set label [lrange $fields 2 end]
+            }
+            both {
+                if {[llength $fields] < 4} {
+                    error "sequence: line $number: both takes a word, a hex value and a hex key"
+                }
+                set word [Word [lindex $fields 1] $number]
+                set data [Hex [lindex $fields 2] $number]
+                set key [Hex [lindex $fields 3] $number]
+                set label [lrange $fields 4 end]
             }
             idle {
                 set word {}
                 set data {}
+                set key {}
                 set label [lrange $fields 1 end]
             }
             default {
@@ -93,7 +106,7 @@ proc sequence::load {path} {
             error "sequence: line $number: high phase $high ns is not shorter than the period"
         }
         lappend cycles [dict create index [llength $cycles] rise_ns $rise high_ns $high \
-            period_ns $period op [lindex $fields 0] word $word data $data label [join $label] \
+            period_ns $period op [lindex $fields 0] word $word data $data key $key label [join $label] \
             preload $preload]
         set rise [expr {$rise + $period}]
     }
@@ -142,7 +155,7 @@ proc sequence::initial {cycles} {
         lset contents $word $value
     }
     foreach cycle $cycles {
-        if {[dict get $cycle op] eq "write"} {
+        if {[dict get $cycle op] in {write both}} {
             set word [dict get $cycle word]
             if {[lindex $contents $word] eq ""} {
                 lset contents $word [expr {~[dict get $cycle data] & 0xFFFF}]
@@ -160,27 +173,68 @@ proc sequence::initial {cycles} {
 }
 
 # Expected MATCH[15:0] after each cycle: a list, one entry a cycle, each entry 16 flags
-# or empty while no search has run yet
+# or empty while no search has run yet. The word written in a cycle that also searches
+# compares its old or its new value, so its flag is x until the next search.
 proc sequence::expected {cycles} {
     set contents [initial $cycles]
     set flags {}
     set result {}
     foreach cycle $cycles {
-        switch -- [dict get $cycle op] {
-            write {
-                lset contents [dict get $cycle word] [dict get $cycle data]
+        set op [dict get $cycle op]
+        if {$op in {search both}} {
+            set key [dict get $cycle key]
+            set flags {}
+            foreach value $contents {
+                lappend flags [expr {$value == $key}]
             }
-            search {
-                set key [dict get $cycle data]
-                set flags {}
-                foreach value $contents {
-                    lappend flags [expr {$value == $key}]
-                }
-            }
+        }
+        if {$op in {write both}} {
+            lset contents [dict get $cycle word] [dict get $cycle data]
+        }
+        if {$op eq "both"} {
+            lset flags [dict get $cycle word] x
         }
         lappend result $flags
     }
     return $result
+}
+
+# Expected HIT, ADDR0, ADDR1, ADDR2 and ADDR3 from 16 flags (0, 1 or x): the lowest
+# matching word, and HIT 0 with ADDR 0 when none matches. An output is x when the
+# undefined flags leave it open, for example flags x at word 2 and 1 at word 7 give
+# HIT 1 and ADDR 2 or 7.
+proc sequence::priority {flags} {
+    if {[llength $flags] != 16} {
+        error "sequence: priority takes 16 flags, not [llength $flags]"
+    }
+    set candidates {}
+    set word 0
+    foreach flag $flags {
+        if {$flag ni {0 1 x}} {
+            error "sequence: flag $flag of word $word is not 0, 1 or x"
+        }
+        if {$flag ne "0"} {
+            lappend candidates [list 1 $word]
+        }
+        if {$flag eq "1"} {
+            break
+        }
+        incr word
+    }
+    if {$word == 16} {
+        lappend candidates {0 0}
+    }
+    set outputs {}
+    foreach bit {hit 0 1 2 3} {
+        set values {}
+        foreach candidate $candidates {
+            lassign $candidate hit address
+            lappend values [expr {$bit eq "hit" ? $hit : ($address >> $bit) & 1}]
+        }
+        set values [lsort -unique $values]
+        lappend outputs [expr {[llength $values] == 1 ? $values : "x"}]
+    }
+    return $outputs
 }
 
 package provide sequence 1.0

@@ -1,7 +1,7 @@
 # Waveform access for ngspice wrdata tables (wr_singlescale, wr_vecnames)
 
 namespace eval wave {
-    namespace export load at cross extreme integral names
+    namespace export load at cross last_cross extreme integral names
 }
 
 proc wave::load {path} {
@@ -144,6 +144,39 @@ proc wave::cross {wave name level direction t0 {t1 {}}} {
         set tprevious $t
     }
     return {}
+}
+
+# Last time in [t0, t1] at which the signal passes level either way; empty when it
+# never does
+proc wave::last_cross {wave name level t0 t1} {
+    set times [Column $wave time]
+    set values [Column $wave $name]
+    set i [Index $times $t0]
+    set previous [at $wave $name $t0]
+    set tprevious $t0
+    set last {}
+    set n [llength $times]
+    for {incr i} {$i < $n} {incr i} {
+        set t [lindex $times $i]
+        if {$t <= $tprevious} {
+            continue
+        }
+        if {$t > $t1} {
+            set t $t1
+            set v [at $wave $name $t1]
+        } else {
+            set v [lindex $values $i]
+        }
+        if {($previous < $level && $v >= $level) || ($previous > $level && $v <= $level)} {
+            set last [expr {$tprevious + ($level - $previous) * ($t - $tprevious) / ($v - $previous)}]
+        }
+        if {$t >= $t1} {
+            break
+        }
+        set previous $v
+        set tprevious $t
+    }
+    return $last
 }
 
 # Least or greatest value over [t0, t1], window ends interpolated
