@@ -10,9 +10,10 @@ xdut clk we waddr0 waddr1 waddr2 waddr3
 + key8 key9 key10 key11 key12 key13 key14 key15
 + match0 match1 match2 match3 match4 match5 match6 match7
 + match8 match9 match10 match11 match12 match13 match14 match15
++ hit addr0 addr1 addr2 addr3
 + vdd vddml 0 bulseg
 
-* next-stage load on every flag
+* next-stage load on every flag and encoder output
 cmatch0 match0 0 10f
 cmatch1 match1 0 10f
 cmatch2 match2 0 10f
@@ -29,6 +30,11 @@ cmatch12 match12 0 10f
 cmatch13 match13 0 10f
 cmatch14 match14 0 10f
 cmatch15 match15 0 10f
+chit hit 0 10f
+caddr0 addr0 0 10f
+caddr1 addr1 0 10f
+caddr2 addr2 0 10f
+caddr3 addr3 0 10f
 
 * logic inputs
 aclk [clk] [dclk] sense

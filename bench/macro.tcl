@@ -1,4 +1,5 @@
-# Macro bench figures: flag check against the sequence, clock to flag, match delay
+# Macro bench figures: flag, HIT and ADDR checks against the sequence, clock to flag
+# and to ADDR, match delay
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
@@ -20,18 +21,27 @@ proc macro::level {wave node t vdd} {
 }
 
 # Figures from one run: every flag at the end of each cycle once a search has run,
-# clock (50%) to flag (50%) for every flag that must change, clock to a matching ML at 50%
+# clock (50%) to flag (50%) for every flag that must change, clock to a matching ML at
+# 50%, and after each search HIT and ADDR against the lowest matching word, with clock
+# to their last crossing. A flag left x by a write in the searching cycle is not judged,
+# nor are HIT and ADDR in that cycle.
 proc macro::measure {wave cycles} {
     set vdd [wave::at $wave v(vdd) 0]
     set half [expr {$vdd / 2}]
     set expected [sequence::expected $cycles]
+    set outputs {v(hit) v(addr0) v(addr1) v(addr2) v(addr3)}
 
     set checked 0
     set correct 0
     set clk_to_flag {}
     set match_delay {}
     set misses {}
+    set output_checked 0
+    set output_correct 0
+    set clk_to_addr {}
+    set output_misses {}
     set previous {}
+    set previous_outputs {}
     foreach cycle $cycles flags $expected {
         lassign [sequence::window $cycle] rise stop
         set sample [expr {$stop - 50e-12}]
@@ -42,18 +52,25 @@ proc macro::measure {wave cycles} {
         if {$flags eq ""} {
             continue
         }
-        set search [expr {[dict get $cycle op] eq "search"}]
+        set index [dict get $cycle index]
+        set op [dict get $cycle op]
+        set search [expr {$op in {search both}}]
         set word 0
         foreach flag $flags {
             set node v(match$word)
+            if {$flag eq "x"} {
+                incr word
+                continue
+            }
             set seen [level $wave $node $sample $vdd]
             incr checked
             if {$seen eq $flag} {
                 incr correct
             } else {
-                lappend misses "cycle [dict get $cycle index] word $word: $seen, not $flag"
+                lappend misses "cycle $index word $word: $seen, not $flag"
             }
-            if {$search && $previous ne "" && [lindex $previous $word] ne $flag} {
+            set before [lindex $previous $word]
+            if {$search && $before ne "" && $before ne "x" && $before ne $flag} {
                 set edge [expr {$flag ? "rise" : "fall"}]
                 set time [wave::cross $wave $node $half $edge $clock $stop]
                 lappend clk_to_flag [expr {$time eq "" ? $stop - $clock : $time - $clock}]
@@ -65,15 +82,56 @@ proc macro::measure {wave cycles} {
             incr word
         }
         set previous $flags
+
+        if {!$search} {
+            continue
+        }
+        set wanted [sequence::priority $flags]
+        if {$op eq "search"} {
+            set change 0
+            set last {}
+            foreach node $outputs value $wanted before $previous_outputs {
+                set seen [level $wave $node $sample $vdd]
+                incr output_checked
+                if {$seen eq $value} {
+                    incr output_correct
+                } else {
+                    set name [string toupper [string range $node 2 end-1]]
+                    lappend output_misses "cycle $index $name: $seen, not $value"
+                }
+                set time [wave::last_cross $wave $node $half $clock $stop]
+                if {$before ne "" && $before ne "x" && $before ne $value} {
+                    set change 1
+                    # an output that must change and never crosses counts as the whole cycle
+                    if {$time eq ""} {
+                        set time $stop
+                    }
+                }
+                if {$time ne "" && ($last eq "" || $time > $last)} {
+                    set last $time
+                }
+            }
+            if {$change} {
+                lappend clk_to_addr [expr {$last - $clock}]
+            }
+        }
+        set previous_outputs $wanted
     }
     if {$checked == 0 || [llength $clk_to_flag] == 0 || [llength $match_delay] == 0} {
         error "macro: the sequence checks no flag, changes no flag or holds no match"
+    }
+    if {$output_checked == 0 || [llength $clk_to_addr] == 0} {
+        error "macro: the sequence checks no HIT and ADDR or never changes them"
     }
     return [dict create flags_checked $checked \
         flags_correct_pct [expr {100.0 * $correct / $checked}] \
         clk_to_flag_ns [expr {[tcl::mathfunc::max {*}$clk_to_flag] * 1e9}] \
         match_delay_ns [expr {[tcl::mathfunc::max {*}$match_delay] * 1e9}] \
-        misses $misses]
+        misses $misses \
+        hit_addr_checked $output_checked \
+        hit_addr_correct_pct [expr {100.0 * $output_correct / $output_checked}] \
+        clk_to_addr_ns [expr {[tcl::mathfunc::max {*}$clk_to_addr] * 1e9}] \
+        hit_addr_misses $output_misses]
 }
 
 # REF's start-up: the clock cycles from power-up until REF's shared level (its lowest
@@ -115,7 +173,11 @@ proc macro::main {directory sequence_file} {
     foreach miss [lrange [dict get $figures misses] 0 19] {
         puts "miss: $miss"
     }
-    post::print $figures {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns ref_settle_cycles}
+    foreach miss [lrange [dict get $figures hit_addr_misses] 0 19] {
+        puts "miss: $miss"
+    }
+    post::print $figures {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns ref_settle_cycles
+        hit_addr_checked hit_addr_correct_pct clk_to_addr_ns}
 }
 
 if {[post::invoked [info script]]} {

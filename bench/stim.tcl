@@ -63,8 +63,8 @@ foreach cycle $cycles {
     set fall [expr {$rise + [dict get $cycle high_ns]}]
     lappend level(clk) [list $rise 1] [list $fall 0]
 
-    set we [expr {[dict get $cycle op] eq "write"}]
-    set se [expr {[dict get $cycle op] eq "search"}]
+    set we [expr {[dict get $cycle op] in {write both}}]
+    set se [expr {[dict get $cycle op] in {search both}}]
     lappend level(we) [list $ready $we]
     lappend level(se) [list $ready $se]
     if {$we} {
@@ -79,7 +79,7 @@ foreach cycle $cycles {
     }
     if {$se} {
         set i 0
-        foreach bit [bits [dict get $cycle data] 16] {
+        foreach bit [bits [dict get $cycle key] 16] {
             lappend level(key$i) [list $ready $bit]
             incr i
         }

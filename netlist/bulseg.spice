@@ -2,16 +2,16 @@
 
 .subckt bulseg CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15
 + SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
-+ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 HIT ADDR0 ADDR1 ADDR2 ADDR3
 + VDD VDDML VSS
-xcore CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 VDD VDDML VDDML VDDML VDDML VSS bulseg_core
+xcore CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 HIT ADDR0 ADDR1 ADDR2 ADDR3 VDD VDDML VDDML VDDML VDDML VSS bulseg_core
 .ends bulseg
 
 * The core keeps the four VDDML branches apart (word rows, replica row, REF generator,
 * PREB drivers), so that the power bench can split the matchline energy by branch.
 .subckt bulseg_core CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15
 + SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
-+ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 HIT ADDR0 ADDR1 ADDR2 ADDR3
 + VDD VDDML_ROW VDDML_REPLICA VDDML_REF VDDML_PREB VSS
 
 * input latches, transparent while CLK is low
@@ -127,6 +127,11 @@ xsa13 REF ML13 SAE MATCH13 MATCHB13 VDD VSS sense_latch
 xsa14 REF ML14 SAE MATCH14 MATCHB14 VDD VSS sense_latch
 xsa15 REF ML15 SAE MATCH15 MATCHB15 VDD VSS sense_latch
 
+* priority encoder on the latches' taps
+xencoder MATCHB0 MATCHB1 MATCHB2 MATCHB3 MATCHB4 MATCHB5 MATCHB6 MATCHB7
++ MATCHB8 MATCHB9 MATCHB10 MATCHB11 MATCHB12 MATCHB13 MATCHB14 MATCHB15
++ HIT ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS priority_encoder
+
 * wire estimates at 0.2 fF/um: 51 um columns, 70 um rows, 40 um across the periphery
 cw_ref REF VSS 10f
 cw_sae SAE VSS 10f
@@ -136,4 +141,30 @@ cw_slen SLEN VSS 16f
 cw_wlen WLEN VSS 16f
 cw_blpreb BLPREB VSS 16f
 cw_gn GN VSS 16f
+
+* The encoder sits at the middle of the 104 um latch column, so the farthest tap runs
+* 52 um along it and 10 um across; every tap takes that 12 fF.
+cw_matchb0 MATCHB0 VSS 12f
+cw_matchb1 MATCHB1 VSS 12f
+cw_matchb2 MATCHB2 VSS 12f
+cw_matchb3 MATCHB3 VSS 12f
+cw_matchb4 MATCHB4 VSS 12f
+cw_matchb5 MATCHB5 VSS 12f
+cw_matchb6 MATCHB6 VSS 12f
+cw_matchb7 MATCHB7 VSS 12f
+cw_matchb8 MATCHB8 VSS 12f
+cw_matchb9 MATCHB9 VSS 12f
+cw_matchb10 MATCHB10 VSS 12f
+cw_matchb11 MATCHB11 VSS 12f
+cw_matchb12 MATCHB12 VSS 12f
+cw_matchb13 MATCHB13 VSS 12f
+cw_matchb14 MATCHB14 VSS 12f
+cw_matchb15 MATCHB15 VSS 12f
+
+* encoder outputs, 40 um across the periphery
+cw_hit HIT VSS 8f
+cw_addr0 ADDR0 VSS 8f
+cw_addr1 ADDR1 VSS 8f
+cw_addr2 ADDR2 VSS 8f
+cw_addr3 ADDR3 VSS 8f
 .ends bulseg_core

@@ -139,6 +139,25 @@ test sequence-1.17 {preload with a label} -body {
     sequence::load [write_case long_preload.txt "period 5\nhigh 2\npreload 1 0000 extra\nidle\n"]
 } -returnCodes error -match glob -result {*preload takes a word and a hex value*}
 
+test sequence-1.18 {write with a search} -body {
+    set cycles [sequence::load [write_case both.txt \
+        "period 5\nhigh 2\n[preload_all 0000]search 00ff\nboth 3 1234 00FF at once\n"]]
+    list [cycle_field $cycles op] [cycle_field $cycles word] [cycle_field $cycles data] \
+        [cycle_field $cycles key] [cycle_field $cycles label]
+} -result {{search both} {{} 3} {255 4660} {255 255} {{} {at once}}}
+
+test sequence-1.19 {write with a search but no key} -body {
+    sequence::load [write_case both_short.txt "period 5\nhigh 2\nboth 3 1234\n"]
+} -returnCodes error -match glob -result {*line 3: both takes a word, a hex value and a hex key*}
+
+test sequence-1.20 {write with a search, bad key} -body {
+    sequence::load [write_case both_key.txt "period 5\nhigh 2\nboth 3 1234 12X4\n"]
+} -returnCodes error -match glob -result {*line 3: 12X4 is not a 16-bit hex word*}
+
+test sequence-1.21 {write with a search to word 16} -body {
+    sequence::load [write_case both_word.txt "period 5\nhigh 2\nboth 16 1234 1234\n"]
+} -returnCodes error -match glob -result {*line 3: 16 is not a word address*}
+
 # Initial contents
 test sequence-2.1 {complement of the first write only} -body {
     set cycles [sequence::load [write_case first_write.txt [string cat \
@@ -156,6 +175,12 @@ test sequence-2.2 {preload wins over a write} -body {
     set cycles [sequence::load [write_case preload_wins.txt $text]]
     lmap value [lrange [sequence::initial $cycles] 4 6] {format %04X $value}
 } -result {BBBB 0F0F 9999}
+
+test sequence-2.4 {a write with a search counts as a first write} -body {
+    set cycles [sequence::load [write_case both_first.txt [string cat \
+        "period 5\nhigh 2\n" [preload_all 8000 6] "both 6 00F0 8000\nwrite 6 FFFF\n"]]]
+    format %04X [lindex [sequence::initial $cycles] 6]
+} -result FF0F
 
 test sequence-2.3 {word neither preloaded nor written} -body {
     set text "period 5\nhigh 2\n[preload_all 0000 9]search 0\n"
@@ -179,6 +204,65 @@ test sequence-3.3 {duplicate words both match} -body {
     show [sequence::expected $cycles]
 } -result {- - 4004 4004 4004 0000}
 
+# The written word's flag is x in its own cycle, and the next search sees the new value
+test sequence-3.4 {write with a search} -body {
+    set cycles [sequence::load [write_case both_flags.txt [string cat \
+        "period 5\nhigh 2\n" [preload_all 0000] \
+        "write 2 BEEF\nwrite 7 BEEF\nsearch BEEF\nboth 2 1234 BEEF\nidle\nsearch BEEF\nsearch 1234\n"]]]
+    set expected [sequence::expected $cycles]
+    list [show [lrange $expected 0 2]] [lindex $expected 3] [lindex $expected 4] \
+        [show [lrange $expected 5 end]]
+} -result {{- - 0084} {0 0 x 0 0 0 0 1 0 0 0 0 0 0 0 0} {0 0 x 0 0 0 0 1 0 0 0 0 0 0 0 0} {0080 0004}}
+
+# Expected HIT and ADDR: HIT first, then ADDR0 to ADDR3
+proc flags_of {value args} {
+    set flags {}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend flags [expr {($value >> $word) & 1}]
+    }
+    foreach word $args {
+        lset flags $word x
+    }
+    return $flags
+}
+
+test sequence-5.1 {no flag set} -body {
+    sequence::priority [flags_of 0]
+} -result {0 0 0 0 0}
+
+test sequence-5.2 {one flag, word 13} -body {
+    sequence::priority [flags_of 0x2000]
+} -result {1 1 0 1 1}
+
+test sequence-5.3 {several flags, the lowest wins in either order of the rest} -body {
+    list [sequence::priority [flags_of 0x8A40]] [sequence::priority [flags_of 0x0244]] \
+        [sequence::priority [flags_of 0xFFFF]] [sequence::priority [flags_of 0x8001]]
+} -result {{1 0 1 1 0} {1 0 1 0 0} {1 0 0 0 0} {1 0 0 0 0}}
+
+test sequence-5.4 {an x below the lowest match leaves the differing bits open} -body {
+    list [sequence::priority [flags_of 0x0080 2]] [sequence::priority [flags_of 0x1000 3]]
+} -result {{1 x 1 x 0} {1 x x x x}}
+
+test sequence-5.5 {an x above the lowest match changes nothing} -body {
+    sequence::priority [flags_of 0x0002 2 9]
+} -result {1 1 0 0 0}
+
+test sequence-5.6 {x alone leaves HIT open} -body {
+    list [sequence::priority [flags_of 0 5]] [sequence::priority [flags_of 0 0]]
+} -result {{x x 0 x 0} {x 0 0 0 0}}
+
+test sequence-5.7 {two x words and no match} -body {
+    sequence::priority [flags_of 0 1 3]
+} -result {x x x 0 0}
+
+test sequence-5.8 {fifteen flags} -body {
+    sequence::priority [lrange [flags_of 0] 1 end]
+} -returnCodes error -match glob -result {*16 flags, not 15*}
+
+test sequence-5.9 {a flag that is not 0, 1 or x} -body {
+    sequence::priority [lreplace [flags_of 0] 4 4 z]
+} -returnCodes error -match glob -result {*flag z of word 4*}
+
 # Real bench sequences
 test sequence-4.1 {macro sequence} -body {
     set cycles [sequence::load [file join $root tests cases macro_sequence.txt]]
@@ -189,9 +273,12 @@ test sequence-4.1 {macro sequence} -body {
                 {word 15 after its races}}} {
             lappend found [flag_bits $flags]
         }
+        if {[dict get $cycle op] eq "both"} {
+            lappend found [dict get $cycle word] [sequence::priority $flags]
+        }
     }
     list [llength $cycles] [sequence::stop_ns $cycles] $found
-} -result {43 217.0 {1008 0000 8000}}
+} -result {44 222.0 {1008 3 {1 x x x x} 0000 8000}}
 
 test sequence-4.2 {hazard sequence} -body {
     set cycles [sequence::load [file join $root tests cases hazard_sequence.txt]]

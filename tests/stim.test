@@ -93,6 +93,14 @@ test stim-1.5 {eight points a line} -body {
     set longest
 } -result 8
 
+test stim-1.6 {a write with a search drives both ports} -body {
+    set both [write_text [file join $cases both.txt] [string map \
+        [list "write 1 8000 second\nsearch 0001\nidle\n" "both 1 8000 0003\n"] $text]]
+    set deck [generate $both]
+    list [pwl_points $deck we] [pwl_points $deck se] [pwl_points $deck wdata15] \
+        [pwl_points $deck waddr0] [pwl_points $deck key0] [pwl_points $deck key1] [pwl_points $deck key2]
+} -result {{0 0 0.5000n 0 0.6000n {vdd} 9.1000n {vdd} 9.2000n 0} {0 0 4.1000n 0 4.2000n {vdd} 9.1000n {vdd} 9.2000n 0} {0 0 4.1000n 0 4.2000n {vdd}} {0 0 4.1000n 0 4.2000n {vdd}} {0 0 4.1000n 0 4.2000n {vdd}} {0 0 4.1000n 0 4.2000n {vdd}} {0 0}}
+
 # Pins and run
 test stim-2.1 {every pin through 2k} -body {
     set deck [generate $sequence]

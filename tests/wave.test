@@ -140,6 +140,37 @@ test wave-3.11 {t0 before the run} -body {
     wave::cross $triangle v(a) 0.5 rise -1e-9
 } -returnCodes error -match glob -result {*outside the run*}
 
+# Last crossing either way
+test wave-6.1 {last of four crossings} -body {
+    format %.4g [wave::last_cross $triangle v(a) 0.5 0 4e-9]
+} -result 3.75e-09
+
+test wave-6.2 {last crossing a rise when the window ends on the second peak} -body {
+    format %.4g [wave::last_cross $triangle v(a) 0.5 0 3e-9]
+} -result 2.25e-09
+
+test wave-6.3 {higher level, crossings of the second peak only} -body {
+    list [format %.4g [wave::last_cross $triangle v(a) 1.5 0 3e-9]] \
+        [format %.4g [wave::last_cross $triangle v(a) 1.5 0 4e-9]]
+} -result {2.75e-09 3.25e-09}
+
+test wave-6.4 {window inside a segment} -body {
+    list [wave::last_cross $triangle v(a) 0.5 2.3e-9 2.7e-9] \
+        [format %.4g [wave::last_cross $triangle v(b) 5.0 1.5e-9 2.5e-9]]
+} -result {{} 2e-09}
+
+test wave-6.5 {level never reached} -body {
+    wave::last_cross $triangle v(a) 2.5 0 4e-9
+} -result {}
+
+test wave-6.6 {unknown signal} -body {
+    wave::last_cross $triangle v(c) 0.5 0 4e-9
+} -returnCodes error -match glob -result {*no signal*}
+
+test wave-6.7 {window before the run} -body {
+    wave::last_cross $triangle v(a) 0.5 -1e-9 1e-9
+} -returnCodes error -match glob -result {*outside the run*}
+
 # Extremes
 test wave-4.1 {larger peak second} -body {
     list [wave::extreme $triangle v(a) max 0 4e-9] [wave::extreme $triangle v(a) min 0.5e-9 3.5e-9]
