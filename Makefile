@@ -9,7 +9,7 @@ CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl ref_gen sense_latch sl_dr
          write_driver wl_decoder timing_ctrl in_latch cam16t ternary_sl_driver ternary_write_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/array.spice \
-           build/stim/compare.spice
+           build/stim/compare.spice build/stim/ternary_macro.spice
 
 .PHONY: all setup netlists stimuli sim test unit signoff plots layout-plots crossings clean
 
@@ -47,6 +47,11 @@ build/stim/hazard.spice: tests/cases/hazard_sequence.txt bench/stim.tcl bench/li
 build/stim/array.spice: tests/cases/array_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
 	@mkdir -p build/stim
 	tclsh bench/stim.tcl $< $@ xarray.xw%d_
+
+# the ternary macro holds the X and Y cells of its schematic rows and drives the mask pins
+build/stim/ternary_macro.spice: tests/cases/ternary_macro_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
+	@mkdir -p build/stim
+	tclsh bench/stim.tcl -ternary $< $@
 
 # the hazard bench's stand-in rows follow the cell's compare width
 build/stim/compare.spice: build/xschem/cam10t.spice bench/compare.tcl

@@ -1,7 +1,8 @@
 # Writes the PWL sources, initial cell states and run length of a bench from its
-# sequence file: tclsh bench/stim.tcl SEQUENCE OUTPUT ?ROW WORD?
+# sequence file: tclsh bench/stim.tcl ?-ternary? SEQUENCE OUTPUT ?ROW WORD?
 # ROW is the prefix of a word's cell nodes with %d for the word (default the macro's);
-# with WORD, only that word's cells are in the bench
+# with WORD, only that word's cells are in the bench. -ternary adds the WMASK and KMASK
+# pins and holds the X and Y cells of cam16t
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib sequence.tcl]
@@ -39,19 +40,34 @@ proc pwl {name levels} {
     return "$text)\nr${name} ${name}_source $name 2k"
 }
 
+set ternary [expr {[lindex $argv 0] eq "-ternary"}]
+if {$ternary} {
+    set argv [lrange $argv 1 end]
+}
 lassign $argv input output row only
 if {$input eq "" || $output eq ""} {
-    puts stderr "usage: tclsh bench/stim.tcl SEQUENCE OUTPUT ?ROW WORD?"
+    puts stderr "usage: tclsh bench/stim.tcl ?-ternary? SEQUENCE OUTPUT ?ROW WORD?"
     exit 2
 }
 if {$row eq ""} {
     set row xdut.xarray.xw%d.
 }
 set cycles [sequence::load $input]
+if {!$ternary} {
+    foreach cycle $cycles {
+        if {[dict get $cycle mask] != 0} {
+            puts stderr "stim: cycle [dict get $cycle index] has a don't care, which needs -ternary"
+            exit 1
+        }
+    }
+}
 
 set pins [list clk we se]
 for {set i 0} {$i < 4} {incr i} { lappend pins waddr$i }
 for {set i 0} {$i < 16} {incr i} { lappend pins wdata$i key$i }
+if {$ternary} {
+    for {set i 0} {$i < 16} {incr i} { lappend pins wmask$i kmask$i }
+}
 foreach pin $pins {
     set level($pin) [list [list 0 0]]
 }
@@ -76,12 +92,26 @@ foreach cycle $cycles {
             lappend level(wdata$i) [list $ready $bit]
             incr i
         }
+        if {$ternary} {
+            set i 0
+            foreach bit [bits [dict get $cycle mask] 16] {
+                lappend level(wmask$i) [list $ready $bit]
+                incr i
+            }
+        }
     }
     if {$se} {
         set i 0
         foreach bit [bits [dict get $cycle data] 16] {
             lappend level(key$i) [list $ready $bit]
             incr i
+        }
+        if {$ternary} {
+            set i 0
+            foreach bit [bits [dict get $cycle mask] 16] {
+                lappend level(kmask$i) [list $ready $bit]
+                incr i
+            }
         }
     }
     set ready [expr {$fall + $sequence::input_delay_ns}]
@@ -107,8 +137,15 @@ foreach value [sequence::initial $cycles] {
         set line ".ic"
         set bit 0
         foreach stored [bits $value 16] {
-            set node [expr {$stored ? "db" : "d"}]
-            append line " v([format $row $word]xb${bit}_$node)=0"
+            if {$ternary} {
+                # cam16t is a schematic: a stored 0 is X=1 Y=0, a stored 1 is X=0 Y=1
+                set cell [format $row $word]xb$bit
+                set low [expr {$stored ? {x yb} : {xb y}}]
+                append line " v($cell.[lindex $low 0])=0 v($cell.[lindex $low 1])=0"
+            } else {
+                set node [expr {$stored ? "db" : "d"}]
+                append line " v([format $row $word]xb${bit}_$node)=0"
+            }
             incr bit
         }
         puts $fh $line

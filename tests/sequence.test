@@ -259,4 +259,26 @@ test sequence-10.2 {a search with no clock edge fails} -body {
     sequence::search_edges [load_edge_wave [edge_wave $cycles 3]] $cycles test
 } -returnCodes error -result {test: cycle 3 has no clock edge}
 
+test sequence-11.1 {ternary words and keys: value and mask, MSB first} -body {
+    set cycles [sequence::load [write_case ternary.txt "period 5\nhigh 2.25\nwrite 3 1X0X_0000_1111_000x\nsearch 0000_0000_0000_0001\nsearch 00FF\n"]]
+    lmap cycle $cycles {format "%04X/%04X" [dict get $cycle data] [dict get $cycle mask]}
+} -result {80F0/5001 0001/0000 00FF/0000}
+
+test sequence-11.2 {ternary rule: a bit masked in the word or in the key always matches} -body {
+    set text "period 5\nhigh 2.25\n"
+    append text "[preload_all 0000]"
+    append text "write 0 XXXX_XXXX_XXXX_XXXX\n"
+    append text "write 1 0000_0000_1111_XXXX\n"
+    append text "write 2 1111_0000_0000_0000\n"
+    append text "search 00F5\n"
+    append text "search X111_0000_0000_0000\n"
+    append text "search 0000_0000_1111_XX01\n"
+    append text "search 8000\n"
+    show [sequence::expected [sequence::load [write_case ternary.txt $text]]]
+} -result {- - - 0003 0005 0003 0001}
+
+test sequence-11.3 {a short or bad ternary word fails} -body {
+    sequence::load [write_case ternary.txt "period 5\nhigh 2.25\nsearch 0000_XXXX_0000_000\n"]
+} -returnCodes error -match glob -result {*not a 16-bit hex word}
+
 cleanupTests

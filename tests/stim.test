@@ -31,6 +31,13 @@ proc generate {sequence args} {
     return [string map [list "\n+" ""] [read_text $output]]
 }
 
+proc generate_ternary {sequence args} {
+    set output [file join $::cases [file rootname [file tail $sequence]].spice]
+    file delete $output
+    exec tclsh $::stim -ternary $sequence $output {*}$args
+    return [string map [list "\n+" ""] [read_text $output]]
+}
+
 proc pwl_points {deck pin} {
     if {![regexp -line "^v$pin ${pin}_source 0 pwl\\((.*)\\)\$" $deck -> points]} {
         error "no source for $pin"
@@ -129,11 +136,40 @@ test stim-3.4 {hazard bench} -body {
     list [ic_words $deck] [regexp -all -line -inline {^\.tran .*$} $deck]
 } -result {A5A5 {{.tran 0.1n 107.000n}}}
 
+# Ternary macro
+set text "period 5.0\nhigh 2.25\n"
+for {set word 2} {$word < 16} {incr word} {
+    append text "preload $word 0F0F\n"
+}
+set ternary [write_text [file join $cases ternary.txt] [string cat $text \
+    "write 0 0000_0000_0000_0X1X\n" \
+    "write 1 FFFF\n" \
+    "search XXXX_XXXX_XXXX_XX10\n"]]
+
+test stim-5.1 {X and Y cells held low by the complement of each first write} -body {
+    set deck [generate_ternary $ternary]
+    list [regexp -inline {v\(xdut\.xarray\.xw0\.xb0\.x\)=0 v\(xdut\.xarray\.xw0\.xb0\.yb\)=0} $deck] \
+        [regexp -inline {v\(xdut\.xarray\.xw1\.xb15\.xb\)=0 v\(xdut\.xarray\.xw1\.xb15\.y\)=0} $deck] \
+        [regexp -all {\.xb\d+\.(x|xb|y|yb)\)=0} $deck]
+} -result {{{v(xdut.xarray.xw0.xb0.x)=0 v(xdut.xarray.xw0.xb0.yb)=0}} {{v(xdut.xarray.xw1.xb15.xb)=0 v(xdut.xarray.xw1.xb15.y)=0}} 512}
+
+test stim-5.2 {masks on their own pins, written and searched} -body {
+    set deck [generate_ternary $ternary]
+    list [pwl_points $deck wmask1] [pwl_points $deck wmask2] [pwl_points $deck wmask0] \
+        [pwl_points $deck kmask15] [pwl_points $deck kmask0]
+} -result {{0 0} {0 0 0.5000n 0 0.6000n {vdd} 4.3500n {vdd} 4.4500n 0}\
+    {0 0 0.5000n 0 0.6000n {vdd} 4.3500n {vdd} 4.4500n 0} {0 0 9.3500n 0 9.4500n {vdd}} {0 0}}
+
+test stim-5.3 {a don't care without -ternary fails} -body {
+    catch {exec tclsh $stim $ternary [file join $cases ternary.spice]} message options
+    list [dict get $options -code] [string match {*needs -ternary*} $message]
+} -result {1 1}
+
 # Bad use
 test stim-4.1 {no arguments} -body {
     catch {exec tclsh $stim} message options
     list [lindex [dict get $options -errorcode] 2] $message
-} -result {2 {usage: tclsh bench/stim.tcl SEQUENCE OUTPUT ?ROW WORD?}}
+} -result {2 {usage: tclsh bench/stim.tcl ?-ternary? SEQUENCE OUTPUT ?ROW WORD?}}
 
 test stim-4.2 {word never written} -body {
     set bad [write_text [file join $cases unwritten.txt] "period 5\nhigh 2\nwrite 0 1234\nsearch 1234\n"]

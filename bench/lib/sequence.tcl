@@ -13,6 +13,23 @@ proc sequence::Hex {text line} {
     return [expr {"0x$text" + 0}]
 }
 
+# A word or key: 1 to 4 hex digits, or 16 characters of 0, 1 and X, MSB first, with
+# underscores allowed (0101_XXXX_0000_1X1X). Returns the value and its mask, X bits
+# masked and read as 0 in the value.
+proc sequence::Value {text line} {
+    set bits [string map {_ {}} $text]
+    if {![regexp {^[01Xx]{16}$} $bits]} {
+        return [list [Hex $text $line] 0]
+    }
+    set value 0
+    set mask 0
+    foreach char [split [string toupper $bits] {}] {
+        set value [expr {($value << 1) | ($char eq "1")}]
+        set mask [expr {($mask << 1) | ($char eq "X")}]
+    }
+    return [list $value $mask]
+}
+
 proc sequence::Word {text line} {
     if {![regexp {^[0-9]{1,2}$} $text] || [scan $text %d] > 15} {
         error "sequence: line $line: $text is not a word address"
@@ -21,7 +38,7 @@ proc sequence::Word {text line} {
 }
 
 # Parse a sequence file into a list of cycle dicts
-# (index, rise_ns, high_ns, period_ns, op, word, data, label)
+# (index, rise_ns, high_ns, period_ns, op, word, data, mask, label)
 proc sequence::load {path} {
     variable first_rise_ns
     if {![file readable $path]} {
@@ -66,7 +83,7 @@ proc sequence::load {path} {
                     error "sequence: line $number: write takes a word and a hex value"
                 }
                 set word [Word [lindex $fields 1] $number]
-                set data [Hex [lindex $fields 2] $number]
+                lassign [Value [lindex $fields 2] $number] data mask
                 set label [lrange $fields 3 end]
             }
             search {
@@ -74,12 +91,13 @@ proc sequence::load {path} {
                     error "sequence: line $number: search takes a hex key"
                 }
                 set word {}
-                set data [Hex [lindex $fields 1] $number]
+                lassign [Value [lindex $fields 1] $number] data mask
                 set label [lrange $fields 2 end]
             }
             idle {
                 set word {}
                 set data {}
+                set mask 0
                 set label [lrange $fields 1 end]
             }
             default {
@@ -93,7 +111,7 @@ proc sequence::load {path} {
             error "sequence: line $number: high phase $high ns is not shorter than the period"
         }
         lappend cycles [dict create index [llength $cycles] rise_ns $rise high_ns $high \
-            period_ns $period op [lindex $fields 0] word $word data $data label [join $label] \
+            period_ns $period op [lindex $fields 0] word $word data $data mask $mask label [join $label] \
             preload $preload]
         set rise [expr {$rise + $period}]
     }
@@ -160,21 +178,25 @@ proc sequence::initial {cycles} {
 }
 
 # Expected MATCH[15:0] after each cycle: a list, one entry a cycle, each entry 16 flags
-# or empty while no search has run yet
+# or empty while no search has run yet. A bit masked in the word or in the key always
+# matches; without masks this is equality.
 proc sequence::expected {cycles} {
     set contents [initial $cycles]
+    set masks [lrepeat 16 0]
     set flags {}
     set result {}
     foreach cycle $cycles {
         switch -- [dict get $cycle op] {
             write {
                 lset contents [dict get $cycle word] [dict get $cycle data]
+                lset masks [dict get $cycle word] [dict get $cycle mask]
             }
             search {
                 set key [dict get $cycle data]
+                set care [expr {~[dict get $cycle mask] & 0xFFFF}]
                 set flags {}
-                foreach value $contents {
-                    lappend flags [expr {$value == $key}]
+                foreach value $contents mask $masks {
+                    lappend flags [expr {(($value ^ $key) & $care & ~$mask) == 0}]
                 }
             }
         }
