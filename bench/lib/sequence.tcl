@@ -13,6 +13,23 @@ proc sequence::Hex {text line} {
     return [expr {"0x$text" + 0}]
 }
 
+# A word or key: 1 to 4 hex digits, or 16 characters of 0, 1 and X, MSB first, with
+# underscores allowed (0101_XXXX_0000_1X1X). Returns the value and its mask, X bits
+# masked and read as 0 in the value.
+proc sequence::Value {text line} {
+    set bits [string map {_ {}} $text]
+    if {![regexp {^[01Xx]{16}$} $bits]} {
+        return [list [Hex $text $line] 0]
+    }
+    set value 0
+    set mask 0
+    foreach char [split [string toupper $bits] {}] {
+        set value [expr {($value << 1) | ($char eq "1")}]
+        set mask [expr {($mask << 1) | ($char eq "X")}]
+    }
+    return [list $value $mask]
+}
+
 proc sequence::Word {text line} {
     if {![regexp {^[0-9]{1,2}$} $text] || [scan $text %d] > 15} {
         error "sequence: line $line: $text is not a word address"
@@ -21,8 +38,9 @@ proc sequence::Word {text line} {
 }
 
 # Parse a sequence file into a list of cycle dicts
-# (index, rise_ns, high_ns, period_ns, op, word, data, key, label). key is the search
-# key, and data the written value, or the key in a search alone.
+# (index, rise_ns, high_ns, period_ns, op, word, data, mask, key, kmask, label). data
+# and mask are the written value and its don't cares, key and kmask the search key and
+# its masked bits; a search alone also gives its key as data and kmask as mask.
 proc sequence::load {path} {
     variable first_rise_ns
     if {![file readable $path]} {
@@ -37,6 +55,7 @@ proc sequence::load {path} {
     set rise $first_rise_ns
     set cycles {}
     set preload {}
+    set preload_masks {}
     set number 0
     foreach raw [split $text \n] {
         incr number
@@ -59,7 +78,10 @@ proc sequence::load {path} {
                 if {[llength $fields] != 3} {
                     error "sequence: line $number: preload takes a word and a hex value"
                 }
-                dict set preload [Word [lindex $fields 1] $number] [Hex [lindex $fields 2] $number]
+                set word [Word [lindex $fields 1] $number]
+                lassign [Value [lindex $fields 2] $number] value mask
+                dict set preload $word $value
+                dict set preload_masks $word $mask
                 continue
             }
             write {
@@ -67,8 +89,9 @@ proc sequence::load {path} {
                     error "sequence: line $number: write takes a word and a hex value"
                 }
                 set word [Word [lindex $fields 1] $number]
-                set data [Hex [lindex $fields 2] $number]
+                lassign [Value [lindex $fields 2] $number] data mask
                 set key {}
+                set kmask 0
                 set label [lrange $fields 3 end]
             }
             search {
@@ -76,8 +99,9 @@ proc sequence::load {path} {
                     error "sequence: line $number: search takes a hex key"
                 }
                 set word {}
-                set key [Hex [lindex $fields 1] $number]
+                lassign [Value [lindex $fields 1] $number] key kmask
                 set data $key
+                set mask $kmask
                 set label [lrange $fields 2 end]
             }
             both {
@@ -85,14 +109,16 @@ proc sequence::load {path} {
                     error "sequence: line $number: both takes a word, a hex value and a hex key"
                 }
                 set word [Word [lindex $fields 1] $number]
-                set data [Hex [lindex $fields 2] $number]
-                set key [Hex [lindex $fields 3] $number]
+                lassign [Value [lindex $fields 2] $number] data mask
+                lassign [Value [lindex $fields 3] $number] key kmask
                 set label [lrange $fields 4 end]
             }
             idle {
                 set word {}
                 set data {}
+                set mask 0
                 set key {}
+                set kmask 0
                 set label [lrange $fields 1 end]
             }
             default {
@@ -106,8 +132,9 @@ proc sequence::load {path} {
             error "sequence: line $number: high phase $high ns is not shorter than the period"
         }
         lappend cycles [dict create index [llength $cycles] rise_ns $rise high_ns $high \
-            period_ns $period op [lindex $fields 0] word $word data $data key $key label [join $label] \
-            preload $preload]
+            period_ns $period op [lindex $fields 0] word $word data $data mask $mask \
+            key $key kmask $kmask label [join $label] \
+            preload $preload preload_masks $preload_masks]
         set rise [expr {$rise + $period}]
     }
     if {[llength $cycles] == 0} {
@@ -172,24 +199,38 @@ proc sequence::initial {cycles} {
     return $contents
 }
 
+# Initial don't cares of each word, as a mask: a preloaded word's X bits, none for a
+# word that is first written
+proc sequence::initial_masks {cycles} {
+    set masks [lrepeat 16 0]
+    dict for {word mask} [dict get [lindex $cycles end] preload_masks] {
+        lset masks $word $mask
+    }
+    return $masks
+}
+
 # Expected MATCH[15:0] after each cycle: a list, one entry a cycle, each entry 16 flags
-# or empty while no search has run yet. The word written in a cycle that also searches
-# compares its old or its new value, so its flag is x until the next search.
+# or empty while no search has run yet. A bit masked in the word or in the key always
+# matches; without masks this is equality. The word written in a cycle that also
+# searches compares its old or its new value, so its flag is x until the next search.
 proc sequence::expected {cycles} {
     set contents [initial $cycles]
+    set masks [initial_masks $cycles]
     set flags {}
     set result {}
     foreach cycle $cycles {
         set op [dict get $cycle op]
         if {$op in {search both}} {
             set key [dict get $cycle key]
+            set care [expr {~[dict get $cycle kmask] & 0xFFFF}]
             set flags {}
-            foreach value $contents {
-                lappend flags [expr {$value == $key}]
+            foreach value $contents mask $masks {
+                lappend flags [expr {(($value ^ $key) & $care & ~$mask) == 0}]
             }
         }
         if {$op in {write both}} {
             lset contents [dict get $cycle word] [dict get $cycle data]
+            lset masks [dict get $cycle word] [dict get $cycle mask]
         }
         if {$op eq "both"} {
             lset flags [dict get $cycle word] x
