@@ -368,4 +368,19 @@ test sequence-11.3 {a short or bad ternary word fails} -body {
     sequence::load [write_case ternary.txt "period 5\nhigh 2.25\nsearch 0000_XXXX_0000_000\n"]
 } -returnCodes error -match glob -result {*not a 16-bit hex word}
 
+test sequence-11.4 {a write with a search keeps the write mask and the key mask apart} -body {
+    set cycles [sequence::load [write_case ternary.txt "period 5\nhigh 2.25\nboth 3 XXXX_0000_0000_0001 0000_0000_0000_00X1\n"]]
+    set cycle [lindex $cycles 0]
+    format "%04X/%04X %04X/%04X" [dict get $cycle data] [dict get $cycle mask] \
+        [dict get $cycle key] [dict get $cycle kmask]
+} -result {0001/F000 0001/0002}
+
+test sequence-11.5 {preloaded don't cares} -body {
+    set text "period 5\nhigh 2.25\n[preload_all 0000]preload 4 1X10_0101_10X0_X1X0\n"
+    append text "search 0110_0101_1000_1110\nsearch 1110_0101_1000_1111\nsearch 1010_0101_1010_0110\n"
+    set cycles [sequence::load [write_case ternary.txt $text]]
+    list [format %04X [lindex [sequence::initial_masks $cycles] 4]] \
+        [format %04X [lindex [sequence::initial $cycles] 4]] [show [sequence::expected $cycles]]
+} -result {402A A584 {0000 0000 0010}}
+
 cleanupTests

@@ -173,6 +173,21 @@ test stim-5.3 {a don't care without -ternary fails} -body {
     list [dict get $options -code] [string match {*needs -ternary*} $message]
 } -result {1 1}
 
+test stim-5.4 {a preloaded don't care: X=1 Y=1 in a NAND column, X=0 Y=0 in a NOR column} -body {
+    set preloaded [write_text [file join $cases ternary_preload.txt] [string cat $text \
+        "preload 0 0000_0000_0000_0000\n" "preload 1 X000_0000_0000_000X\n" "search 0000\n"]]
+    set deck [generate_ternary $preloaded]
+    list [regexp -inline {v\(xdut\.xarray\.xw1\.xb0\.xb\)=0 v\(xdut\.xarray\.xw1\.xb0\.yb\)=0} $deck] \
+        [regexp -inline {v\(xdut\.xarray\.xw1\.xb15\.x\)=0 v\(xdut\.xarray\.xw1\.xb15\.y\)=0} $deck]
+} -result {{{v(xdut.xarray.xw1.xb0.xb)=0 v(xdut.xarray.xw1.xb0.yb)=0}} {{v(xdut.xarray.xw1.xb15.x)=0 v(xdut.xarray.xw1.xb15.y)=0}}}
+
+test stim-5.5 {a preloaded don't care without -ternary fails} -body {
+    set preloaded [write_text [file join $cases ternary_preload.txt] [string cat $text \
+        "preload 0 0000\n" "preload 1 X000_0000_0000_0000\n" "search 0000\n"]]
+    catch {exec tclsh $stim $preloaded [file join $cases ternary.spice]} message options
+    list [dict get $options -code] [string match {*needs -ternary*} $message]
+} -result {1 1}
+
 # Bad use
 test stim-4.1 {no arguments} -body {
     catch {exec tclsh $stim} message options
