@@ -333,7 +333,9 @@ the latches to decide before PREB falls, a low phase too short for ML to recover
 a hazard margin at or below zero. The model bench checks it against a short run of
 the transistor macro at every corner. t_encode is the priority encoder's worst delay
 in a block run of its own, from its MATCHB inputs at 50% to the last output crossing
-at 50%, over steps that move the lowest match.
+at 50% with 10 fF on every output, over steps that move the lowest match. It leaves
+out the latch's tap inverter and the tap and output wires, which the encoder bench
+includes, so it is shorter than that bench's delay.
 
 HIT and ADDR follow the flags after t_encode, and an unknown flag makes them unknown
 only where it matters. HIT is 1 when any flag is a known 1 and 0 when all are known 0.
