@@ -7,7 +7,7 @@ CONFIG := signoff/bulseg.toml
 # leaf schematics; cam10t, the tie cells and the row controllers reach signoff through the drawn rows
 CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl ref_gen sense_latch sl_driver \
          write_driver wl_decoder timing_ctrl in_latch priority_encoder \
-         cam16t ternary_sl_driver ternary_write_driver
+         cam16t ternary_ml_ctrl ternary_replica_ctrl ternary_sl_driver ternary_write_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/array.spice \
            build/stim/compare.spice build/stim/ternary_macro.spice build/stim/ternary_hazard.spice \

@@ -6,8 +6,8 @@ Bulseg ternary hazard bench: critical ternary row, race replica and 16 sense lat
 .include ../build/xschem/cam16t.spice
 .include ../build/xschem/cam_tie1.spice
 .include ../build/xschem/cam_tie0.spice
-.include ../build/xschem/ml_ctrl.spice
-.include ../build/xschem/replica_ctrl.spice
+.include ../build/xschem/ternary_ml_ctrl.spice
+.include ../build/xschem/ternary_replica_ctrl.spice
 .include ../build/xschem/timing_ctrl.spice
 .include ../build/xschem/sl_driver.spice
 .include ../build/xschem/ternary_sl_driver.spice

@@ -26,7 +26,7 @@ xb13 SL13 SLB13 M2R VG VDD VSS cam_tie0
 xb14 SL14 SLB14 M2R VG VDD VSS cam_tie0
 xb15 SL15 SLB15 M2R VG VDD VSS cam_tie1
 
-xctrl PREB M1 C1 C2 C3 M2R VG VDDML VSS replica_ctrl
+xctrl PREB M1 C1 C2 C3 M2R VG VDDML VSS ternary_replica_ctrl
 
 * wire estimates of ternary_row
 cw_c1 C1 VSS 4.7f

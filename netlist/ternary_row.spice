@@ -28,7 +28,7 @@ xb13 BLX13 BLXB13 BLY13 BLYB13 WL SL13 SLB13 M2 VG VDD VSS cam16t
 xb14 BLX14 BLXB14 BLY14 BLYB14 WL SL14 SLB14 M2 VG VDD VSS cam16t
 xb15 BLX15 BLXB15 BLY15 BLYB15 WL SL15 SLB15 M2 VG VDD VSS cam16t
 
-xctrl PREB M1 C1 C2 C3 M2 VG ML VDDML VSS ml_ctrl
+xctrl PREB M1 C1 C2 C3 M2 VG ML VDDML VSS ternary_ml_ctrl
 
 * Wire estimates. cam16t is taken as 6.1 um wide (two of cam10t's storage strips side
 * by side over one compare strip), so every row track is about twice as long as in
