@@ -28,11 +28,13 @@ xb15 SL15 SLB15 M2R VG VDD VSS cam_tie1
 
 xctrl PREB M1 C1 C2 C3 M2R VG VDDML VSS replica_ctrl
 
-* wire estimates of ternary_row
-cw_c1 C1 VSS 4.7f
-cw_c2 C2 VSS 7.7f
-cw_c3 C3 VSS 9.3f
-cw_m1 M1 VSS 8.5f
-cw_m2r M2R VSS 25.6f
-cw_vg VG VSS 28.9f
+* Wire estimates as ternary_row's, from what the extracted replica_row adds to its own
+* schematic (C1 2.0, C2 4.3, C3 5.0, M1 5.1, VG 13.2 fF), so that the replica keeps the
+* drawn binary replica's relation to its row. M2R takes ternary_row's M2.
+cw_c1 C1 VSS 2.9f
+cw_c2 C2 VSS 5.8f
+cw_c3 C3 VSS 7.1f
+cw_m1 M1 VSS 7.2f
+cw_m2r M2R VSS 22.9f
+cw_vg VG VSS 22.7f
 .ends ternary_replica_row

@@ -32,25 +32,26 @@ xctrl PREB M1 C1 C2 C3 M2 VG ML VDDML VSS ml_ctrl
 
 * Wire estimates. cam16t is taken as 6.1 um wide (two of cam10t's storage strips side
 * by side over one compare strip), so every row track is about twice as long as in
-* cam_row. A node gets cam_row's extracted wiring capacitance (devices left out), which
-* holds the cells' own risers and contacts, plus 0.2 fF/um for the added track up to
-* its farthest cell. WL crosses two storage strips a cell and takes twice cam_row's.
-* ML leaves the controller on its far side from the cells and keeps cam_row's.
+* cam_row. A node gets what the extracted cam_row adds to its schematic (both measured
+* at 1 GHz with the node at half the supply), which holds the cells' risers and contacts
+* and the track, plus 0.2 fF/um for the added track up to its farthest cell. WL crosses
+* two storage strips a cell and takes twice cam_row's. ML leaves the controller on its
+* far side from the cells and keeps cam_row's estimate.
 *   node   cam_row   added track   estimate
-*   C1     3.8 fF     4.6 um        4.7 fF
-*   C2     6.2 fF     7.6 um        7.7 fF
-*   C3     7.2 fF    10.7 um        9.3 fF
-*   M1     6.4 fF    10.7 um        8.5 fF
-*   M2    16.1 fF    47.3 um       25.6 fF
-*   VG    19.4 fF    47.3 um       28.9 fF
-*   WL    20.9 fF                  41.7 fF
+*   C1     3.5 fF     4.6 um        4.4 fF
+*   C2     4.3 fF     7.6 um        5.8 fF
+*   C3     5.0 fF    10.7 um        7.1 fF
+*   M1     5.9 fF    10.7 um        8.0 fF
+*   M2    13.4 fF    47.3 um       22.9 fF
+*   VG    17.7 fF    47.3 um       27.2 fF
+*   WL    20.4 fF                  40.8 fF
 *   ML     3.5 fF                   3.5 fF
-cw_c1 C1 VSS 4.7f
-cw_c2 C2 VSS 7.7f
-cw_c3 C3 VSS 9.3f
-cw_m1 M1 VSS 8.5f
-cw_m2 M2 VSS 25.6f
-cw_vg VG VSS 28.9f
-cw_wl WL VSS 41.7f
+cw_c1 C1 VSS 4.4f
+cw_c2 C2 VSS 5.8f
+cw_c3 C3 VSS 7.1f
+cw_m1 M1 VSS 8.0f
+cw_m2 M2 VSS 22.9f
+cw_vg VG VSS 27.2f
+cw_wl WL VSS 40.8f
 cw_ml ML VSS 3.5f
 .ends ternary_row

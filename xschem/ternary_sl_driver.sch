@@ -153,16 +153,16 @@ C {lab_pin.sym} 660 370 0 1 {name=l82 lab=NA}
 C {lab_pin.sym} 620 400 0 0 {name=l83 lab=AV}
 C {lab_pin.sym} 660 430 0 1 {name=l84 lab=VSS}
 T {1.26/0.15 NAND2, two in series, as sl_driver} 685 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 960 400 0 0 {name=MP14 W=5 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 400 0 0 {name=MP14 W=6 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 940 400 0 0 {name=l86 lab=SA}
 C {lab_pin.sym} 980 430 0 1 {name=l87 lab=SL}
-T {5/0.15 17 rows, as sl_driver: the ternary column is as tall as the binary one, so its wire and compare gates are the same} 1005 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1280 400 0 0 {name=MN14 W=2.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {6/0.15 17 rows of ternary column, about 62 fF with 0.2 fF/um of wire, 1.2x what sl_driver drives in the extracted array} 1005 395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 400 0 0 {name=MN14 W=3 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l88 lab=SL}
 C {lab_pin.sym} 1260 400 0 0 {name=l89 lab=SA}
 C {lab_pin.sym} 1300 430 0 1 {name=l90 lab=VSS}
-T {2.5/0.15 17 rows, as sl_driver} 1325 395 0 0 0.2 0.2 {}
+T {3/0.15 17 rows of ternary column} 1325 395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 560 0 0 {name=MP15 W=0.84 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} -20 560 0 0 {name=l92 lab=EN}
@@ -183,14 +183,14 @@ C {lab_pin.sym} 980 530 0 1 {name=l100 lab=NB}
 C {lab_pin.sym} 940 560 0 0 {name=l101 lab=BV}
 C {lab_pin.sym} 980 590 0 1 {name=l102 lab=VSS}
 T {1.26/0.15 NAND2, two in series, as sl_driver} 1005 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1280 560 0 0 {name=MP17 W=5 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 560 0 0 {name=MP17 W=6 L=0.15 nf=1 mult=1 body=VDD model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 530 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 1260 560 0 0 {name=l104 lab=SB}
 C {lab_pin.sym} 1300 590 0 1 {name=l105 lab=SLB}
-T {5/0.15 17 rows, as sl_driver} 1325 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 720 0 0 {name=MN17 W=2.5 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
+T {6/0.15 17 rows of ternary column} 1325 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 720 0 0 {name=MN17 W=3 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l106 lab=SLB}
 C {lab_pin.sym} -20 720 0 0 {name=l107 lab=SB}
 C {lab_pin.sym} 20 750 0 1 {name=l108 lab=VSS}
-T {2.5/0.15 17 rows, as sl_driver} 45 715 0 0 0.2 0.2 {}
+T {3/0.15 17 rows of ternary column} 45 715 0 0 0.2 0.2 {}
 T {SL follows EN and (M ? DC : D), SLB follows EN and (M ? DC : not D). DC is tied low in the NOR columns, where a masked bit must not miss, and high in the NAND columns, where a masked bit must conduct. The mask logic settles while the key latches are transparent, so EN meets sl_driver's NAND2 and output stage alone, and SLEN sees the same load as in the binary macro.} -400 800 0 0 0.25 0.25 {}
