@@ -29,8 +29,35 @@ namespace eval model {
     # priority chain, across the middle where every ADDR bit flips, and with most
     # flags changing at once as in a real search.
     variable encoder_flags {0000 8000 8001 8000 0180 0100 0000 0001 0002 fffc ffff 0000}
-    variable encoder_step_ns 2.0
+    variable encoder_step_ns 3.0
     variable encoder_edge_ns 0.05
+
+    # each step's ML levels settle while SAE is low, then one strobe
+    variable encoder_strobe_ns 1.0
+    variable encoder_release_ns 2.5
+
+    # Every tap takes the farthest tap's wire and every output its wire and next stage,
+    # as the macro netlist and its bench load them
+    variable tap_wire_ff 12
+    variable output_load_ff 18
+}
+
+# What each view runs and writes. The ternary view has no whole-macro run: the ternary
+# macro takes about 6 GB, and its own bench measures it.
+proc model::View {view} {
+    switch -- $view {
+        full - timing {
+            return [dict create ternary 0 macro [expr {$view eq "full"}] \
+                core_sequence model_core_sequence.txt sequence model_sequence.txt \
+                params bulseg_params.txt plusarg bulseg_params shell bulseg.sv]
+        }
+        ternary {
+            return [dict create ternary 1 macro 0 \
+                core_sequence model_ternary_core_sequence.txt sequence model_ternary_sequence.txt \
+                params bulseg_ternary_params.txt plusarg bulseg_ternary_params shell bulseg_ternary.sv]
+        }
+    }
+    error "model: unknown view $view"
 }
 
 proc model::Environment {name} {
@@ -76,28 +103,46 @@ proc model::Control {data vectors} {
     return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n$vectors\nwrdata $data\n.endc\n.end\n"
 }
 
-# Core path: critical row, replica, timing and drivers with a VDDML branch each
-proc model::CoreDeck {directory header netlist} {
+# Core path: critical row, replica, timing and drivers with a VDDML branch each. The
+# ternary core is the ternary hazard bench's circuit, whose replica takes its NAND bits
+# and far miss from unmasked dummy columns.
+proc model::CoreDeck {directory header netlist {ternary 0}} {
     variable root
-    exec tclsh [file join $root bench stim.tcl] [file join $root tests cases model_core_sequence.txt] \
+    if {$ternary} {
+        set sequence model_ternary_core_sequence.txt
+        set options -ternary
+        set text "Bulseg model bench: ternary core path\n"
+        append text [Includes $header $netlist]
+        foreach part {ternary_row ternary_replica_row ternary_dummy_column} {
+            append text ".include [file join $root netlist $part.spice]\n"
+        }
+        set dut ternary_hazard_dut.spice
+        set m1b v(xrow.xctrl.m1b)
+    } else {
+        set sequence model_core_sequence.txt
+        set options {}
+        set text "Bulseg model bench: core path\n"
+        append text [Includes $header $netlist]
+        append text ".include [file join $root build stim compare.spice]\n"
+        set dut hazard_dut.spice
+        set m1b v(xrow.xctrl_m1b)
+    }
+    exec tclsh [file join $root bench stim.tcl] {*}$options [file join $root tests cases $sequence] \
         [file join $directory core_stim.spice] xrow. 15
-    set text "Bulseg model bench: core path\n"
-    append text [Includes $header $netlist]
-    append text ".include [file join $root build stim compare.spice]\n"
     append text ".include [file join $directory core_stim.spice]\n\n"
     append text "vvdd vdd 0 {vdd}\nvvddml_timing vddml_timing 0 {vdd}\n"
     append text "vvddml_row vddml_row 0 {vdd}\nvvddml_replica vddml_replica 0 {vdd}\nvvddml_ref vddml_ref 0 {vdd}\n"
-    append text ".include [file join $root bench hazard_dut.spice]\n\n.option klu\n"
-    append text ".save v(clk) v(vdd) v(slen) v(sl15) v(slb15) v(xrow.m1) v(xrow.xctrl_m1b) v(ml)\n"
+    append text ".include [file join $root bench $dut]\n\n.option klu\n"
+    append text ".save v(clk) v(vdd) v(slen) v(sl15) v(slb15) v(xrow.m1) $m1b v(ml)\n"
     append text "+ v(m2r) v(sae) v(ref) v(preb) v(gn) v(xsa15.dp) v(xsa15.dn) v(xsa0.dp) v(xsa0.dn)\n"
     append text "+ i(vvddml_timing) i(vvddml_row) i(vvddml_replica) i(vvddml_ref)\n\n"
-    append text [Control "model_core.dat v(clk) v(vdd) v(slen) sline v(xrow.m1) v(xrow.xctrl_m1b) v(ml) v(m2r) v(sae) v(ref) v(preb) v(gn) margin split split0 i(vvddml_timing) i(vvddml_row) i(vvddml_replica) i(vvddml_ref)" \
-        "let sline = v(sl15) + v(slb15)\nlet margin = v(ml) - v(ref)\nlet split = v(xsa15.dp) - v(xsa15.dn)\nlet split0 = v(xsa0.dp) - v(xsa0.dn)"]
+    append text [Control "model_core.dat v(clk) v(vdd) v(slen) sline v(xrow.m1) m1b v(ml) v(m2r) v(sae) v(ref) v(preb) v(gn) margin split split0 i(vvddml_timing) i(vvddml_row) i(vvddml_replica) i(vvddml_ref)" \
+        "let sline = v(sl15) + v(slb15)\nlet m1b = $m1b\nlet margin = v(ml) - v(ref)\nlet split = v(xsa15.dp) - v(xsa15.dn)\nlet split0 = v(xsa0.dp) - v(xsa0.dn)"]
     Write [file join $directory model_core.spice] $text
 }
 
 # Sense latch and input latch on their own, driven with the core run's levels and edges
-proc model::CellsDeck {directory header netlist levels} {
+proc model::CellsDeck {directory header netlist levels {ternary 0}} {
     dict with levels {}
     set text "Bulseg model bench: sense latch and input latch\n"
     append text [Includes $header $netlist]
@@ -110,7 +155,11 @@ proc model::CellsDeck {directory header netlist levels} {
     append text "xsa ref ml sae q qn vdd 0 sense_latch\ncq q 0 10f\n\n"
     append text "* input latch, transparent, into a searchline driver's data input\n"
     append text "vd d_source 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)\nrd d_source d 2k\n"
-    append text "xin d 0 latched vdd 0 in_latch\nxsl latched 0 sl slb vdd 0 sl_driver\n\n"
+    if {$ternary} {
+        append text "xin d 0 latched vdd 0 in_latch\nxsl latched 0 0 0 sl slb vdd 0 ternary_sl_driver\n\n"
+    } else {
+        append text "xin d 0 latched vdd 0 in_latch\nxsl latched 0 sl slb vdd 0 sl_driver\n\n"
+    }
     append text ".tran 5p 10n\n.option klu\n.save v(vdd) v(sae) v(q) v(xsa.dp) v(xsa.dn) v(d) v(latched)\n\n"
     append text [Control "model_cells.dat v(vdd) v(sae) v(q) split v(d) v(latched)" \
         "let split = v(xsa.dp) - v(xsa.dn)"]
@@ -156,13 +205,41 @@ proc model::Encoded {flags} {
     return {0 0}
 }
 
-# Priority encoder alone, each MATCHB input from an ideal ramp and each output into 10 fF.
-# The inputs come from the sense latches' encoder taps, so the run times the encoder
-# from its own inputs and leaves the tap to clock to flag.
-proc model::EncoderDeck {directory header netlist} {
+# PWL points of a level that follows the encoder steps: one value for a set flag and
+# another for a clear one, each change ramped over the edge from the step's start
+proc model::StepLevels {word set clear} {
     variable encoder_flags
     variable encoder_step_ns
     variable encoder_edge_ns
+    set points {}
+    set previous {}
+    set step 0
+    foreach flags $encoder_flags {
+        set flag [expr {("0x$flags" >> $word) & 1}]
+        set start [expr {$step * $encoder_step_ns}]
+        if {$step == 0} {
+            lappend points 0 [expr {$flag ? $set : $clear}]
+        } elseif {$flag != $previous} {
+            lappend points ${start}n [expr {$previous ? $set : $clear}] \
+                [expr {$start + $encoder_edge_ns}]n [expr {$flag ? $set : $clear}]
+        }
+        set previous $flag
+        incr step
+    }
+    return $points
+}
+
+# Priority encoder behind 16 sense latches, which give it their own tap inverters. Each
+# step sets every latch's ML to the core run's matching level or to VDD and strobes
+# once. The taps carry the macro's tap wire and the outputs its load.
+proc model::EncoderDeck {directory header netlist levels} {
+    variable encoder_flags
+    variable encoder_step_ns
+    variable encoder_strobe_ns
+    variable encoder_release_ns
+    variable tap_wire_ff
+    variable output_load_ff
+    dict with levels {}
     set ports [Ports $netlist priority_encoder]
     set wanted {hit addr0 addr1 addr2 addr3 vdd vss}
     for {set word 0} {$word < 16} {incr word} {
@@ -172,65 +249,52 @@ proc model::EncoderDeck {directory header netlist} {
         error "model: priority_encoder has ports {$ports}, expected {$wanted} in any order"
     }
 
-    set text "Bulseg model bench: priority encoder\n"
+    set text "Bulseg model bench: priority encoder on the sense latches' taps\n"
     append text [Includes $header $netlist]
-    append text "\nvvdd vdd 0 {vdd}\n\n* MATCHB is low for a set flag\n"
+    append text ".param ref_level=$ref_v ml_level=$ml_v sae_edge=[expr {$sae_edge_ns * 1e-9}]\n\n"
+    append text "vvdd vdd 0 {vdd}\nvref ref_source 0 {ref_level}\nrref ref_source ref 2k\ncref ref 0 250f\n\n"
+
+    set points {0 0}
+    for {set step 0} {$step < [llength $encoder_flags]} {incr step} {
+        set start [expr {$step * $encoder_step_ns}]
+        set rise [expr {$start + $encoder_strobe_ns}]
+        set fall [expr {$start + $encoder_release_ns}]
+        lappend points ${rise}n 0 "{${rise}e-9+sae_edge}" {{vdd}} ${fall}n {{vdd}} "{${fall}e-9+sae_edge}" 0
+    }
+    append text "vsae sae 0 pwl([join $points])\n\n"
+
+    append text "* ML at the matching level for a set flag\n"
     for {set word 0} {$word < 16} {incr word} {
-        set points {}
-        set previous 0
-        set step 0
-        foreach flags $encoder_flags {
-            set flag [expr {("0x$flags" >> $word) & 1}]
-            set start [expr {$step * $encoder_step_ns}]
-            if {$step == 0} {
-                lappend points 0 [expr {$flag ? 0 : "{vdd}"}]
-            } elseif {$flag != $previous} {
-                lappend points ${start}n [expr {$previous ? 0 : "{vdd}"}] \
-                    [expr {$start + $encoder_edge_ns}]n [expr {$flag ? 0 : "{vdd}"}]
-            }
-            set previous $flag
-            incr step
-        }
-        append text "vmatchb$word matchb$word 0 pwl([join $points])\n"
+        append text "vml$word ml${word}_source 0 pwl([join [StepLevels $word {{ml_level}} {{vdd}}]])\n"
+        append text "rml$word ml${word}_source ml$word 2k\ncml$word ml$word 0 30f\n"
+    }
+    append text "\n"
+    for {set word 0} {$word < 16} {incr word} {
+        append text "xsa$word ref ml$word sae match$word matchb$word vdd 0 sense_latch\n"
+        append text "cmatch$word match$word 0 10f\ncw_tap$word matchb$word 0 ${tap_wire_ff}f\n"
     }
     set nodes [lmap port $ports {expr {$port eq "vss" ? 0 : $port}}]
     append text "\nxencoder [join $nodes] priority_encoder\n"
     foreach output {hit addr0 addr1 addr2 addr3} {
-        append text "c$output $output 0 10f\n"
+        append text "c$output $output 0 ${output_load_ff}f\n"
     }
+
     set stop [expr {[llength $encoder_flags] * $encoder_step_ns}]
-    append text "\n.tran 2p ${stop}n\n"
-    set vectors {v(vdd) v(hit) v(addr0) v(addr1) v(addr2) v(addr3)}
+    append text "\n.tran 10p ${stop}n\n.option klu\n"
+    set vectors {v(vdd) v(sae) v(hit) v(addr0) v(addr1) v(addr2) v(addr3)}
     for {set word 0} {$word < 16} {incr word} {
-        lappend vectors v(matchb$word)
+        lappend vectors v(match$word)
     }
     append text ".save [join $vectors]\n\n"
     append text [Control "model_encoder.dat [join $vectors]" ""]
     Write [file join $directory model_encoder.spice] $text
 }
 
-# Every crossing of level by one signal in [t0, t1], in time order
-proc model::Crossings {wave name level t0 t1} {
-    set times {}
-    set from $t0
-    while 1 {
-        set next {}
-        foreach direction {rise fall} {
-            set time [wave::cross $wave $name $level $direction $from $t1]
-            if {$time ne "" && $time > $from && ($next eq "" || $time < $next)} {
-                set next $time
-            }
-        }
-        if {$next eq ""} {
-            return $times
-        }
-        lappend times $next
-        set from $next
-    }
-}
-
-# Worst delay over the steps from the inputs at 50% to the last output crossing at 50%,
-# glitches included. Each step's outputs must settle to the lowest match's index.
+# Worst delay over the steps from the first flag of a step at 50% to the last output
+# crossing at 50%, glitches included, with each step's outputs settled to the lowest
+# match's index. Flags are timed at MATCH, as clock to flag is. A clearing flag's MATCH
+# falls about 10 ps before QS, the latch node that drives the tap, so a delay taken
+# from QS would leave those picoseconds out of clock to ADDR.
 proc model::Encoder {wave} {
     variable encoder_flags
     variable encoder_step_ns
@@ -245,24 +309,28 @@ proc model::Encoder {wave} {
         set stop [expr {$start + $encoder_step_ns * 1e-9}]
 
         set changed [expr {"0x$flags" ^ "0x$previous"}]
-        set word 0
-        while {!(($changed >> $word) & 1)} {
-            incr word
+        set first {}
+        for {set word 0} {$word < 16} {incr word} {
+            if {($changed >> $word) & 1} {
+                set direction [expr {("0x$flags" >> $word) & 1 ? "rise" : "fall"}]
+                set time [Cross $wave v(match$word) $direction $start $stop "encoder step to $flags"]
+                if {$first eq "" || $time < $first} {
+                    set first $time
+                }
+            }
         }
-        set direction [expr {("0x$flags" >> $word) & 1 ? "fall" : "rise"}]
-        set input [Cross $wave v(matchb$word) $direction $start $stop "encoder input"]
 
         set last {}
         foreach output $outputs {
-            set times [Crossings $wave $output $half $start $stop]
-            if {[llength $times] > 0 && ($last eq "" || [lindex $times end] > $last)} {
-                set last [lindex $times end]
+            set time [wave::last_cross $wave $output $half $start $stop]
+            if {$time ne "" && ($last eq "" || $time > $last)} {
+                set last $time
             }
         }
         if {$last eq ""} {
             error "model: encoder step to $flags moved no output"
         }
-        set worst [expr {max($worst, $last - $input)}]
+        set worst [expr {max($worst, $last - $first)}]
 
         lassign [Encoded $flags] hit address
         set levels [lmap output $outputs {expr {[wave::at $wave $output $stop] > $half}}]
@@ -331,16 +399,22 @@ proc model::Core {wave cycles} {
     set slen [Cross $wave v(slen) rise $clock $stop SLEN]
     set line [Cross $wave sline rise $slen $stop searchline]
     set m1 [Cross $wave v(xrow.m1) fall $line $stop M1]
-    set m1b [Cross $wave v(xrow.xctrl_m1b) rise $m1 $stop M1B]
+    set m1b [Cross $wave m1b rise $m1 $stop M1B]
     set ml [Cross $wave v(ml) fall $m1b $stop ML]
     set m2r [Cross $wave v(m2r) fall $m1b $stop M2R]
     set sae [Cross $wave v(sae) rise $m2r $stop SAE]
     set fall [Cross $wave v(clk) fall $clock $stop "core clock"]
     set preb [Cross $wave v(preb) fall $fall $stop PREB]
-    # ML can be back before PREB falls (the searchlines are off by then), and counts from there
-    set recovered [wave::cross $wave v(ml) [expr {0.9 * $vdd}] rise $fall $stop]
+    # ML can be back before PREB falls (the searchlines are off by then), and counts from
+    # there. The ternary row's ML comes back only after PREB, and at ss_cold it passes 90%
+    # just after the next rising edge, so the search runs on until the next SLEN.
+    set next [wave::cross $wave v(slen) [expr {$vdd / 2}] rise $stop]
+    if {$next eq ""} {
+        set next $stop
+    }
+    set recovered [wave::cross $wave v(ml) [expr {0.9 * $vdd}] rise $fall $next]
     if {$recovered eq ""} {
-        error "model: ML never recovers to 90% in the cycle"
+        error "model: ML never recovers to 90% before the next search"
     }
     set gn [Cross $wave v(gn) rise $start $stop GN]
     set edge_low [wave::cross $wave v(sae) [expr {0.1 * $vdd}] rise $m2r $stop]
@@ -423,9 +497,17 @@ proc model::Cells {wave} {
         t_dq_ns [expr {[tcl::mathfunc::max {*}$delays] * 1e9}]]
 }
 
-proc model::Parameters {path corner vdd figures} {
+proc model::Parameters {path corner vdd figures {ternary 0} {notes {}}} {
     variable names
-    set text "# Bulseg model parameters at $corner, written by bench/model.tcl\ncorner $corner\nvdd_v $vdd\n"
+    if {$ternary} {
+        set text "# Bulseg ternary model parameters at $corner, generated by bench/model.tcl ternary\n"
+    } else {
+        set text "# Bulseg model parameters at $corner, generated by bench/model.tcl\n"
+    }
+    foreach note $notes {
+        append text "# $note\n"
+    }
+    append text "corner $corner\nvdd_v $vdd\n"
     foreach name $names {
         append text [format "%s %.6g\n" $name [dict get $figures $name]]
     }
@@ -453,15 +535,16 @@ proc model::random_word_energy {figures} {
 
 # Vector file for the model's testbench: one line a cycle
 proc model::Vectors {path cycles} {
+    set last [lindex $cycles end]
     set text ""
-    dict for {word value} [dict get [lindex $cycles end] preload] {
-        append text [format "preload %d %04X\n" $word $value]
+    dict for {word value} [dict get $last preload] {
+        append text [format "preload %d %04X %04X\n" $word $value [dict get $last preload_masks $word]]
     }
     foreach cycle $cycles {
-        append text [format "%s %.4f %.4f %.4f %d %04X\n" [dict get $cycle op] \
+        append text [format "%s %.4f %.4f %.4f %d %04X %04X\n" [dict get $cycle op] \
             [dict get $cycle rise_ns] [dict get $cycle high_ns] [dict get $cycle period_ns] \
             [expr {[dict get $cycle word] eq "" ? 0 : [dict get $cycle word]}] \
-            [expr {[dict get $cycle data] eq "" ? 0 : [dict get $cycle data]}]]
+            [expr {[dict get $cycle data] eq "" ? 0 : [dict get $cycle data]}] [dict get $cycle mask]]
     }
     Write $path $text
 }
@@ -507,28 +590,27 @@ proc model::Simulation {text cycles} {
     return $figures
 }
 
-# The timing view stops after the model's own run: it gives the model's figures
-# without the whole transistor macro, so a fault aimed at them stays short
+# The timing and ternary views stop after the model's own run: they give the model's
+# figures without the whole transistor macro, so a fault aimed at them stays short
 proc model::main {directory {view full}} {
     variable root
-    if {$view ni {full timing}} {
-        error "model: unknown view $view"
-    }
+    set setup [View $view]
+    set ternary [dict get $setup ternary]
     set header [Environment SIGNOFF_HEADER]
     set netlist [Environment SIGNOFF_NETLIST]
     set corner [Environment SIGNOFF_CORNER]
 
     # blocks
-    CoreDeck $directory $header $netlist
+    CoreDeck $directory $header $netlist $ternary
     Spice $directory model_core.spice model_core.dat
-    set core_cycles [sequence::load [file join $root tests cases model_core_sequence.txt]]
+    set core_cycles [sequence::load [file join $root tests cases [dict get $setup core_sequence]]]
     set core_wave [wave::load [file join $directory model_core.dat]]
     set vdd [wave::at $core_wave v(vdd) 0]
     set figures [Core $core_wave $core_cycles]
-    CellsDeck $directory $header $netlist [dict get $figures levels]
+    CellsDeck $directory $header $netlist [dict get $figures levels] $ternary
     Spice $directory model_cells.spice model_cells.dat
     set figures [dict merge $figures [Cells [wave::load [file join $directory model_cells.dat]]]]
-    EncoderDeck $directory $header $netlist
+    EncoderDeck $directory $header $netlist [dict get $figures levels]
     Spice $directory model_encoder.spice model_encoder.dat
     set figures [dict merge $figures [Encoder [wave::load [file join $directory model_encoder.dat]]]]
 
@@ -536,15 +618,26 @@ proc model::main {directory {view full}} {
     # before GN closes it, and held until it has
     dict set figures t_setup_ns [expr {[dict get $figures t_dq_ns] - [dict get $figures t_gn_ns]}]
     dict set figures t_hold_ns [dict get $figures t_gn_ns]
-    set params [file join $directory bulseg_params.txt]
-    Parameters $params $corner $vdd $figures
+    set notes {}
+    if {$ternary} {
+        set notes {
+            "Core path and energies from ternary_row, ternary_replica_row with its dummy columns,"
+            "timing_ctrl and ternary_sl_driver as in the ternary hazard bench. Latches and encoder"
+            "as in the binary model, since the ternary macro shares sense_latch, in_latch and"
+            "priority_encoder. Its netlist has no encoder yet, so t_encode takes the binary"
+            "macro's tap wire and output load."
+        }
+    }
+    set params [file join $directory [dict get $setup params]]
+    Parameters $params $corner $vdd $figures $ternary $notes
 
     # the model on the short sequence
-    set cycles [sequence::load [file join $root tests cases model_sequence.txt]]
+    set cycles [sequence::load [file join $root tests cases [dict get $setup sequence]]]
     Vectors [file join $directory model_vectors.txt] $cycles
-    exec iverilog -g2012 -o [file join $directory model.vvp] [file join $root model bulseg_model.sv] \
-        [file join $root model bulseg.sv] [file join $root tb model_bench_tb.sv] 2>@1
-    set output [exec vvp -n [file join $directory model.vvp] +bulseg_params=$params \
+    exec iverilog -g2012 -Pmodel_bench_tb.TERNARY=$ternary -o [file join $directory model.vvp] \
+        [file join $root model bulseg_model.sv] [file join $root model [dict get $setup shell]] \
+        [file join $root tb model_bench_tb.sv] 2>@1
+    set output [exec vvp -n [file join $directory model.vvp] +[dict get $setup plusarg]=$params \
         +vectors=[file join $directory model_vectors.txt] 2>@1]
     Write [file join $directory model.log] $output
     set model [Simulation $output $cycles]
@@ -559,11 +652,11 @@ proc model::main {directory {view full}} {
     set names {
         match_delay_model_ns clk_to_flag_ns clk_to_addr_ns model_flags_correct_pct
         t_slen_ns t_searchline_ns t_chain_ns t_m1b_ns t_ml_ns t_m2_ns t_strobe_ns t_latch_ns
-        t_flag_ns t_encode_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns hazard_margin_mv
-        e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj e_race_fj e_match_fj e_idle_fj
-        ml_energy_fj min_high_ns min_low_ns
+        t_flag_ns t_encode_ns t_preb_ns t_precharge_ns t_setup_ns t_hold_ns
+        hazard_margin_mv e_fixed_fj e_miss0_fj e_miss1_fj e_miss2_fj e_miss3_fj e_race_fj
+        e_match_fj e_idle_fj ml_energy_fj min_high_ns min_low_ns
     }
-    if {$view eq "timing"} {
+    if {![dict get $setup macro]} {
         post::print $figures $names
         return
     }
@@ -578,9 +671,10 @@ proc model::main {directory {view full}} {
     dict set figures match_delay_transistor_ns $path_delay
     dict set figures match_delay_error_pct [expr {100.0 * abs($model_delay - $path_delay) / $path_delay}]
     dict set figures clk_to_flag_transistor_ns [dict get $path clk_to_flag_ns]
+    dict set figures clk_to_addr_transistor_ns [dict get $path clk_to_addr_ns]
     dict set figures transistor_flags_correct_pct [dict get $path flags_correct_pct]
     post::print $figures [list match_delay_error_pct match_delay_transistor_ns \
-        clk_to_flag_transistor_ns transistor_flags_correct_pct {*}$names]
+        clk_to_flag_transistor_ns clk_to_addr_transistor_ns transistor_flags_correct_pct {*}$names]
 }
 
 if {[post::invoked [info script]]} {

@@ -331,11 +331,21 @@ bench from block runs at that corner, and adds named stage delays:
 A flag becomes unknown on a set-up or hold violation, a high phase too short for
 the latches to decide before PREB falls, a low phase too short for ML to recover, or
 a hazard margin at or below zero. The model bench checks it against a short run of
-the transistor macro at every corner. t_encode is the priority encoder's worst delay
-in a block run of its own, from its MATCHB inputs at 50% to the last output crossing
-at 50% with 10 fF on every output, over steps that move the lowest match. It leaves
-out the latch's tap inverter and the tap and output wires, which the encoder bench
-includes, so it is shorter than that bench's delay.
+the transistor macro at every corner.
+
+t_encode is the priority encoder's worst delay in a block run of its own, behind 16
+sense latches whose taps each carry the macro's 12 fF tap wire, with 18 fF (wire and
+next stage) on every output. Each step of the run sets every latch's ML to the core
+run's matching level or to VDD and strobes once, and every step moves the lowest
+match. The delay runs from the first MATCH of a step at 50% to the last crossing of
+HIT or ADDR at 50%, glitches included. It is taken from MATCH rather than from QS, the
+latch node that drives the tap, because a clearing flag's MATCH falls about 10 ps
+before its QS. Taken from QS, t_encode would leave those picoseconds out of clock to
+ADDR. Taken from MATCH, clock to flag + t_encode is at least the macro's clock to
+ADDR wherever the model's clock to flag is at least the macro's slowest flag. At
+ss_cold t_encode is 0.944 ns, against 0.787 ns in the encoder bench, whose patterns
+lack the slowest step here (word 7 clears and word 8 becomes the lowest match, so
+every ADDR bit flips).
 
 HIT and ADDR follow the flags after t_encode, and an unknown flag makes them unknown
 only where it matters. HIT is 1 when any flag is a known 1 and 0 when all are known 0.
@@ -352,6 +362,64 @@ starts never written (X = Y = 1 in the NOR bits, X = Y = 0 in the NAND bits), so
 misses every key until it is written, while a binary word starts unknown. The
 ternary model prices a search with the binary model's energy classes, its NAND
 segment matching by the ternary rule.
+
+The ternary parameter file comes from the model bench's ternary view (``tclsh
+bench/model.tcl ternary``, bench ternary_model_timing), on the ternary schematic with
+wire estimates. Its core run is the ternary hazard bench's circuit (the critical
+ternary row, the ternary replica with its unmasked dummy columns, timing, the ternary
+searchline drivers with KMASK, ref_gen and 16 latches) on one search of each kind,
+with word 15 holding don't cares in two NOR bits. The latch and encoder runs are the
+binary view's, since both macros use the same sense_latch, in_latch and
+priority_encoder. The ternary macro's netlist has no encoder yet, so t_encode takes
+the binary macro's tap wire and output load. The view runs no whole ternary macro,
+so the ternary model is not compared with transistors. The figures below are from
+``signoff sim`` of that bench at each corner, one run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Limit
+   * - Clock to flag, ternary model (ns)
+     - 1.92
+     - 2.65
+     - 1.54
+     - 2.25
+     - 2.53
+     - 2.5 (own row)
+   * - t_encode (ns)
+     - 0.59
+     - 0.94
+     - 0.44
+     - 0.83
+     - 0.70
+     - -
+   * - Clock to ADDR and HIT, ternary model (ns)
+     - 2.52
+     - 3.60
+     - 1.98
+     - 3.09
+     - 3.23
+     - 3.3 (own row)
+   * - Shortest low phase, ternary model (ns)
+     - 1.74
+     - 2.75
+     - 1.36
+     - 2.62
+     - 1.88
+     - 2.75 at 200 MHz with a 2.25 ns high phase
+
+The ternary model misses clock to flag at ss_cold and fs_hot and clock to ADDR at
+ss_cold. Its strobe comes later than the binary macro's, since the ternary row is
+wider. Its low phase is long because the ternary row's ML only starts to recover
+when PREB falls and passes 90% of VDD 1.63 ns later at ss_cold, whereas the binary
+row's ML is back before PREB falls. The core run therefore looks for ML's recovery
+up to the next search's SLEN rather than to the end of the cycle.
 
 Self-test controller
 --------------------

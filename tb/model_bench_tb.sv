@@ -1,7 +1,9 @@
 // Model bench: one sequence on the macro model, with the delays it shows
 `timescale 1ns/1ps
 
-module model_bench_tb;
+module model_bench_tb #(
+    parameter bit TERNARY = 0
+);
     localparam real PRELOAD_PERIOD = 5.0;
     localparam real STEP = 0.001;
     localparam integer MAX_CYCLES = 256;
@@ -12,12 +14,19 @@ module model_bench_tb;
     reg [3:0] WADDR = 0;
     reg [15:0] WDATA = 0;
     reg [15:0] KEY = 0;
+    reg [15:0] WMASK = 0;
+    reg [15:0] KMASK = 0;
     wire [15:0] MATCH;
     wire HIT;
     wire [3:0] ADDR;
 
-    bulseg dut (.CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .SE(SE), .KEY(KEY),
-                .MATCH(MATCH), .HIT(HIT), .ADDR(ADDR));
+    if (TERNARY) begin : model
+        bulseg_ternary dut (.CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .WMASK(WMASK),
+                            .SE(SE), .KEY(KEY), .KMASK(KMASK), .MATCH(MATCH), .HIT(HIT), .ADDR(ADDR));
+    end else begin : model
+        bulseg dut (.CLK(CLK), .WE(WE), .WADDR(WADDR), .WDATA(WDATA), .SE(SE), .KEY(KEY),
+                    .MATCH(MATCH), .HIT(HIT), .ADDR(ADDR));
+    end
 
     // the sequence, preloads first as writes at a relaxed clock
     integer cycles;
@@ -25,6 +34,7 @@ module model_bench_tb;
     reg is_search [0:MAX_CYCLES-1];
     reg [3:0] address [0:MAX_CYCLES-1];
     reg [15:0] value [0:MAX_CYCLES-1];
+    reg [15:0] mask [0:MAX_CYCLES-1];
     real rise [0:MAX_CYCLES-1];
     real high [0:MAX_CYCLES-1];
     real period [0:MAX_CYCLES-1];
@@ -37,6 +47,7 @@ module model_bench_tb;
         integer preloads;
         reg [8*16-1:0] op;
         reg [15:0] data;
+        reg [15:0] bits;
         real rise_ns, high_ns, period_ns;
         file = $fopen(path, "r");
         if (file == 0)
@@ -47,14 +58,14 @@ module model_bench_tb;
             if (cycles == MAX_CYCLES)
                 $fatal(1, "model_bench_tb: more than %0d cycles", MAX_CYCLES);
             if (op == "preload") begin
-                if ($fscanf(file, "%d %h", word, data) != 2)
+                if ($fscanf(file, "%d %h %h", word, data, bits) != 3)
                     $fatal(1, "model_bench_tb: bad preload line");
                 rise_ns = 2.0 + PRELOAD_PERIOD * preloads;
                 high_ns = 2.5;
                 period_ns = PRELOAD_PERIOD;
                 preloads = preloads + 1;
                 op = "write";
-            end else if ($fscanf(file, "%f %f %f %d %h", rise_ns, high_ns, period_ns, word, data) != 5) begin
+            end else if ($fscanf(file, "%f %f %f %d %h %h", rise_ns, high_ns, period_ns, word, data, bits) != 6) begin
                 $fatal(1, "model_bench_tb: bad cycle line %0d", cycles - preloads);
             end else begin
                 rise_ns = rise_ns + PRELOAD_PERIOD * preloads;
@@ -65,6 +76,7 @@ module model_bench_tb;
                 $fatal(1, "model_bench_tb: unknown operation %0s", op);
             address[cycles] = word[3:0];
             value[cycles] = data;
+            mask[cycles] = bits;
             rise[cycles] = rise_ns;
             high[cycles] = high_ns;
             period[cycles] = period_ns;
@@ -90,9 +102,12 @@ module model_bench_tb;
             if (is_write[n]) begin
                 WADDR = address[n];
                 WDATA = value[n];
+                WMASK = mask[n];
             end
-            if (is_search[n])
+            if (is_search[n]) begin
                 KEY = value[n];
+                KMASK = mask[n];
+            end
             #(rise[n] - $realtime);
             CLK = 1;
             #(high[n]);
@@ -122,13 +137,13 @@ module model_bench_tb;
         for (n = first; n < cycles; n = n + 1) begin
             #(rise[n] - $realtime);
             for (w = 0; w < 16; w = w + 1) begin
-                precharged[w] = dut.core.ml_v[w];
+                precharged[w] = model.dut.core.ml_v[w];
                 seen[w] = 0;
             end
             while ($realtime < rise[n] + period[n] - 0.05) begin
                 #(STEP);
                 for (w = 0; w < 16; w = w + 1) begin
-                    if (is_search[n] && !seen[w] && dut.core.ml_v[w] <= precharged[w] / 2.0) begin
+                    if (is_search[n] && !seen[w] && model.dut.core.ml_v[w] <= precharged[w] / 2.0) begin
                         seen[w] = 1;
                         if ($realtime - rise[n] > match_delay)
                             match_delay = $realtime - rise[n];
@@ -161,8 +176,8 @@ module model_bench_tb;
         $display("match_delay_ns = %0.4f", match_delay);
         $display("clk_to_flag_ns = %0.4f", clk_to_flag);
         $display("clk_to_addr_ns = %0.4f", clk_to_addr);
-        $display("min_high_ns = %0.4f", dut.core.min_high_ns);
-        $display("min_low_ns = %0.4f", dut.core.ml_recovery_ns);
+        $display("min_high_ns = %0.4f", model.dut.core.min_high_ns);
+        $display("min_low_ns = %0.4f", model.dut.core.ml_recovery_ns);
         $finish;
     end
 endmodule

@@ -156,9 +156,10 @@ corner, which the model bench (`bench/model.tcl`) writes from block runs at that
 corner: the critical row with the replica, timing and searchline drivers, the sense
 and input latches, and the priority encoder. The same bench runs a short sequence on
 the model and on the transistor macro and compares the match delay. The ternary
-model reads a parameter file of the same names. The ternary benches will write it,
-and until they do there is only the function test's file. The models' equations are
-in the datasheet.
+model reads a parameter file of the same names, which the same bench writes in its
+ternary view (`tclsh bench/model.tcl ternary`) from the ternary hazard bench's core
+path and the shared latches and encoder, then runs the ternary model on a short
+sequence with masks. The models' equations are in the datasheet.
 
 `rtl/bist.sv` is the self-test controller that the production tester drives with
 TEST_EN. It writes the checkerboard, its inverse, walking one and walking zero, and
@@ -202,10 +203,15 @@ run alone is somewhat faster.
 | offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 4 s | |
 | model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 2.1 min | 4.8 min (sf_cold) |
 | model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 16 s | 19 s (sf_cold) |
+| ternary_model_timing | `bench/model.tcl ternary` | ternary core path as in the ternary hazard bench, latches, encoder and the ternary model, no whole macro | ternary model clock to flag and to ADDR | 5 corners (bulseg_ternary) | 56 s with `signoff sim` alone | 69 s (sf_cold) |
 | cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles | one-word self-test pass | tt | 7.7 min | |
 | array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 56 s | 3.1 min (sf_cold) |
 | bist, bist_reset | `bench/bist.tcl`, `bench/bist_reset.tcl` | Icarus, 17 runs of the whole self-test around the model | failures, unknown outputs | once | 4 s | |
 | bist_flow | `flow/bist_flow.tcl` | OpenROAD flow of the self-test controller | slack, route violations | once | 1.7 min (4 threads) | |
+
+Since that run, the encoder block of the model and model_timing runs holds 16 sense
+latches instead of ideal inputs, which adds about 27 s to each run at ss_cold (the
+encoder deck alone, run by hand).
 
 That `.ci/run` took 29.7 minutes on 8 cores: the build and the unit tests, 23.9
 minutes for bulseg's rows and 2.5 minutes for its faults, 3.4 minutes for cam_array,
