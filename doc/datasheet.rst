@@ -345,7 +345,9 @@ ADDR. Taken from MATCH, clock to flag + t_encode is at least the macro's clock t
 ADDR wherever the model's clock to flag is at least the macro's slowest flag. At
 ss_cold t_encode is 0.944 ns, against 0.787 ns in the encoder bench, whose patterns
 lack the slowest step here (word 7 clears and word 8 becomes the lowest match, so
-every ADDR bit flips).
+every ADDR bit flips). In one run each at ss_cold, the model gave clock to ADDR
+3.255 ns and the macro bench 3.233 ns, although the model's clock to flag (2.31 ns)
+is below the macro's (2.37 ns).
 
 HIT and ADDR follow the flags after t_encode, and an unknown flag makes them unknown
 only where it matters. HIT is 1 when any flag is a known 1 and 0 when all are known 0.
