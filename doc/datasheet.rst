@@ -30,6 +30,12 @@ Pins
    * - MATCH[15:0]
      - out
      - latched flag per word, held until the next search
+   * - HIT
+     - out
+     - at least one word matched, held until the next search
+   * - ADDR[3:0]
+     - out
+     - lowest matching word, 0 when HIT is 0, held until the next search
    * - VDD, VDDML, VSS
      - supply
      - core supply, matchline supply at the VDD voltage, ground
@@ -37,6 +43,11 @@ Pins
 Inputs are latched while CLK is high and must be stable from before the rising edge
 until the clock buffer's delay after it. The set-up and hold times at each corner
 are in the table below.
+
+HIT and ADDR come from a static priority encoder on the flags, so they may glitch
+while the flags change after the strobe. They are valid at most 3.3 ns after CLK
+rises. In a cycle that writes a word and also searches, the written word's flag is
+undefined, and so are HIT and ADDR.
 
 Operation
 ---------

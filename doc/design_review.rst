@@ -205,8 +205,8 @@ Review of Revision 2
 Revision 2 (REF, matchline energy, the priority encoder and ternary storage) was
 read against the specification and the whole plan, with every case worked by hand.
 Findings 16 to 23 are that reading's, in its numbering, which repeats the numbers of
-the second reading's 16 to 19. The priority encoder and the ternary macro are later
-work, so five of these findings have their fix in the plan only.
+the second reading's 16 to 19. The ternary macro is later work, so three of these
+findings have their fix in the plan only.
 
 .. list-table::
    :header-rows: 1
@@ -238,8 +238,8 @@ work, so five of these findings have their fix in the plan only.
      - Each flag reaches the encoder through a small inverter of its own on the
        SR latch's other output, so MATCH keeps its 10 fF. Every change on the
        strobe path is given its time at ss_cold before it lands.
-     - not built yet (the priority encoder is later work). clk_to_flag measured
-       at MATCH with the encoder in place, and clk_to_addr at every corner.
+     - macro bench, clk_to_flag at MATCH with the encoder on the taps, and the
+       row clk_to_addr at every corner.
    * - 18
      - REF's window is empty. At ss_cold REF at 0.574 of the supply, from a larger
        dummy, already starved the latch, while at fs_hot the worst sample's race
@@ -304,8 +304,9 @@ work, so five of these findings have their fix in the plan only.
      - The pin table gives HIT and ADDR as undefined in a cycle with both WE and
        SE, as the written word's flag already is, and benches do not judge them
        there.
-     - not built yet (the priority encoder is later work). The macro benches'
-       sequence tables, with HIT and ADDR left unjudged in those cycles.
+     - macro bench, whose sequence writes word 3 while searching the value that
+       words 3 and 12 hold. The flag of word 3, HIT and ADDR are left unjudged in
+       that cycle, and the next search is judged in full.
    * - 23
      - Without a precharge, C1 carries history. The replica's C1 starts every
        search at ground, while a row whose last search missed bit 0 and matched

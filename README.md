@@ -109,6 +109,8 @@ operating point (row ref_startup, at most 16 cycles).
 | WE, WADDR[3:0], WDATA[15:0] | in | write enable, word address and data |
 | SE, KEY[15:0] | in | search enable and key. KEY[3:0] is the NAND segment, KEY[0] at its ground end |
 | MATCH[15:0] | out | latched flag per word, held until the next search. Undefined until the first search, and for a word written in the same cycle as a search |
+| HIT | out | at least one word matched, held with the flags. Undefined where a flag is |
+| ADDR[3:0] | out | lowest matching word, 0 when HIT is 0, held with the flags. Undefined where a flag is |
 | VDD | supply | cells and periphery, 1.62 to 1.98 V |
 | VDDML | supply | row controllers, replica controller, REF generator and the last PREB driver, at the VDD voltage. Kept apart so that matchline energy can be measured |
 | VSS | ground | |
@@ -145,6 +147,12 @@ the inputs' are in the decision, so REF's share follows the inputs over process 
 temperature, and every level is a ratio of MOS capacitances that follows VDD. REF
 settles within a few cycles of the clock starting (the macro bench measures it), so
 a system must give the macro 16 clock cycles before its first search.
+
+Each sense latch also drives a small inverter (its tap) from the SR latch's other
+output, so MATCH keeps the load that clock to flag was timed with. The sixteen taps
+feed priority_encoder, a static CMOS leaf that finds the lowest matching word in four
+groups of four and then picks the lowest group, and drives HIT and ADDR[3:0]. Software
+places the longest prefix at the lowest address, so the lowest match is the route.
 
 ## Model and self-test
 
@@ -192,9 +200,10 @@ run alone is somewhat faster.
 
 | Bench | Deck or command | What one run holds | Figures | Runs in CI | One run at tt | Slowest corner |
 | --- | --- | --- | --- | --- | --- | --- |
-| macro | `bench/macro.spice` | whole macro, 43 cycles | flags, clock to flag, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
+| macro | `bench/macro.spice` | whole macro, 44 cycles | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
 | hazard | `bench/hazard.spice` | one extracted row, the replica, ref_gen, 16 latches, timing, 21 cycles | hazard and match margin, decision to precharge, REF's window, strobe stages | 5 corners and 150 mismatch samples (bulseg), 6 corners (cam_row) | 32 s | 39 s (ff_hot), samples 29 s on average |
 | power | `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch | matchline energy and its ledger, macro power | tt | 7.3 min | |
+| encoder | `bench/encoder.spice` | the encoder through copies of the latch's tap, 17 flag patterns | outputs against the flags, QS to the last output | no row | 9 s | |
 | offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 4 s | |
 | model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 2.1 min | 4.8 min (sf_cold) |
 | model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 16 s | 19 s (sf_cold) |
