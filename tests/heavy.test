@@ -61,4 +61,27 @@ test heavy-5 {no run starts while memory is short} -body {
     list $code [string match "*free after 20 polls" $message] [file exists [file join $cases short.log]] [file exists $heavy::lock]
 } -result {1 1 0 0}
 
+# Deck assembly of bench/heavy_deck.tcl
+source [file join $root bench heavy_deck.tcl]
+
+test heavy-6 {a heavy deck keeps its title, takes the header and cells, and includes by absolute path} -body {
+    file mkdir [file join $cases bench]
+    set deck [file join $cases bench deck.spice]
+    set fh [open $deck w]
+    puts $fh "Title line\n.include dut.spice\n.include ../build/stim/x.spice\nr1 a 0 1k\n.end"
+    close $fh
+    set lines [split [heavy_deck::Deck $deck /h/header.spice /n/cells.spice] \n]
+    list [lrange $lines 0 2] [lindex $lines 3] [lindex $lines 4] [lindex $lines 5]
+} -result [list {{Title line} {.include /h/header.spice} {.include /n/cells.spice}} \
+    ".include [file normalize [file join $cases bench dut.spice]]" \
+    ".include [file normalize [file join $cases build stim x.spice]]" {r1 a 0 1k}]
+
+test heavy-7 {a missing deck fails} -body {
+    heavy_deck::Deck [file join $cases bench none.spice] h n
+} -returnCodes error -match glob -result {heavy_deck: no deck *none.spice}
+
+test heavy-8 {a heavy deck needs a post-processor} -body {
+    heavy_deck::main $cases [file join $cases bench deck.spice]
+} -returnCodes error -result {usage: tclsh bench/heavy_deck.tcl DECK POST...}
+
 cleanupTests

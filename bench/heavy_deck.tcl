@@ -1,0 +1,76 @@
+# A bench deck too large for signoff to start on every core at once, run at the
+# corner signoff gives through the start gate of the whole-macro runs, then its
+# post-processor: tclsh bench/heavy_deck.tcl DECK POST...
+#
+# The ternary macro holds about 5.8 GB once its devices are expanded, so five corners
+# and the power run started together would need about 35 GB. Each run here waits
+# until it and the hazard runs beside it fit, and keeps the start gate until it has
+# grown to nearly its full size.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib heavy.tcl]
+source [file join $here lib post.tcl]
+
+namespace eval heavy_deck {
+    variable free_kb 10500000
+    variable grown_kb 5000000
+}
+
+# The deck's body after its title line, under the corner's header and the cells, with
+# every .include made absolute from the deck's own folder
+proc heavy_deck::Deck {deck header netlist} {
+    if {![file readable $deck]} {
+        error "heavy_deck: no deck $deck"
+    }
+    set fh [open $deck r]
+    set lines [split [read $fh] \n]
+    close $fh
+    set folder [file dirname [file normalize $deck]]
+    set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]} {
+            set line ".include [file normalize [file join $folder $path]]"
+        }
+        append text $line\n
+    }
+    return $text
+}
+
+proc heavy_deck::main {directory deck args} {
+    variable free_kb
+    variable grown_kb
+    if {[llength $args] == 0} {
+        error "usage: tclsh bench/heavy_deck.tcl DECK POST..."
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "heavy_deck: $name is not set"
+        }
+    }
+    set run [file join $directory run.sp]
+    set fh [open $run w]
+    puts -nonewline $fh [Deck $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    close $fh
+
+    set heavy::free_kb $free_kb
+    set heavy::grown_kb $grown_kb
+    set log [file join $directory run.log]
+    set here [pwd]
+    cd $directory
+    set status [catch {heavy::run [list ngspice -b $run] $log} message]
+    cd $here
+    set fh [open $log r]
+    set text [read $fh]
+    close $fh
+    if {$status || [regexp -line {^(Error|ERROR)[: ].*$} $text line]} {
+        error "heavy_deck: ngspice failed on $deck: [expr {[info exists line] ? $line : $message}]"
+    }
+
+    # the post-processor reads the run folder as it would under signoff
+    set ::env(SIGNOFF_DIR) $directory
+    puts [exec {*}$args 2>@1]
+}
+
+if {[post::invoked [info script]]} {
+    post::run heavy_deck heavy_deck::main {*}$argv
+}
