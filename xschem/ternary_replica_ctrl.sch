@@ -14,11 +14,11 @@ C {iopin.sym} -400 -290 0 0 {name=p6 lab=M2R}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=VG}
 C {iopin.sym} -400 -200 0 0 {name=p9 lab=VDDML}
 C {iopin.sym} -400 -170 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -400 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -400 0 0 {name=MP1 W=0.84 L=0.15 nf=1 mult=1 body=VDDML model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDDML}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=PREB}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=M1}
-T {0.42/0.15 as ml_ctrl} 45 -405 0 0 0.2 0.2 {}
+T {0.84/0.15 as ternary_ml_ctrl} 45 -405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 320 -400 0 0 {name=MNC1 W=0.42 L=0.15 nf=1 mult=1 body=VSS model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -430 0 1 {name=l4 lab=C1}
 C {lab_pin.sym} 300 -400 0 0 {name=l5 lab=PRE}
