@@ -274,3 +274,35 @@ instances, the kernel stopped the macro bench's run at ff_hot (out of memory). E
 hazard run now holds about 1 GB, and cam_row's configuration, run beside the bulseg
 one on every core, started its six hazard runs while the five whole-macro runs held
 about 17.5 GB. cam_row now runs beside on one core.
+
+Ternary row read VDD as a parameter
+-----------------------------------
+
+The first ternary_row listed its 128 bitline and searchline ports ahead of the
+supplies, which put VDD at the 100th place, and ngspice read it as the parameter
+``vdd``, as cam_array once did. The ternary row, array and macro now list their
+supplies first.
+
+Ternary strobe path slower than the binary one
+----------------------------------------------
+
+The ternary row is about 111 um long against 63.9 um, so M2, VG and the chain nodes
+carry longer wires, and the replica, which copies a ternary row, strobes later. With
+the binary row controllers the ternary macro gave 2.742 ns clock to flag at ss_cold
+(macro bench, schematic with wire estimates), against the 2.5 ns that its own row
+holds. The ternary rows now have controllers of their own, with the tail device that
+empties VG and its M1B driver doubled, and the wire estimates are taken from what
+extraction adds to the binary schematics. The attempts and their figures are in the
+ternary clock-to-flag attempts.
+
+Ternary ML left low in the shortest low phase
+---------------------------------------------
+
+Doubling M1B's PMOS driver raised M1B's trip point, and M1B keeps ML's fast
+pull-down on until M1 passes it. With M1's 0.42 um precharge device, ML was still
+low at the next clock edge after a full match in the 2.25 ns low phase at ss_cold,
+and the macro bench saw four false matches (words 14, 5 and 6, in the searches after
+their match). The hazard bench ran only the shortest high phase, so it showed 348 mV.
+Run with the shortest low phase, it gave -190 mV in the charge-sharing search after a
+full match. M1's precharge device is now 0.84 um in the ternary controllers (353 mV
+at ss_cold), and the ternary hazard bench runs both phases.
