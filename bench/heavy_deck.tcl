@@ -3,16 +3,17 @@
 # post-processor: tclsh bench/heavy_deck.tcl DECK POST...
 #
 # The ternary macro holds about 5.8 GB once its devices are expanded, so five corners
-# and the power run started together would need about 35 GB. Each run here waits
-# until it and the hazard runs beside it fit, and keeps the start gate until it has
-# grown to nearly its full size.
+# and the power run started together would need about 35 GB. Each run here waits for
+# 7 GB free and keeps the start gate until it has grown to nearly its full size, so
+# three run at once. That holds only while no other bench starts after them, so the
+# configuration lists these benches last.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib heavy.tcl]
 source [file join $here lib post.tcl]
 
 namespace eval heavy_deck {
-    variable free_kb 10500000
+    variable free_kb 7000000
     variable grown_kb 5000000
 }
 
