@@ -205,8 +205,8 @@ Review of Revision 2
 Revision 2 (REF, matchline energy, the priority encoder and ternary storage) was
 read against the specification and the whole plan, with every case worked by hand.
 Findings 16 to 23 are that reading's, in its numbering, which repeats the numbers of
-the second reading's 16 to 19. The ternary macro is later work, so three of these
-findings have their fix in the plan only.
+the second reading's 16 to 19. The ternary macro is built on the schematic with wire
+estimates, so the findings on it are covered there and not yet on a drawn array.
 
 .. list-table::
    :header-rows: 1
@@ -226,9 +226,12 @@ findings have their fix in the plan only.
      - blocks function, hazard_margin
      - The replica's cells take their searchlines from dummy drivers that KMASK
        never reaches, driven and loaded as a far column.
-     - not built yet (the ternary macro is later work). The ternary macro and
-       hazard benches will search with KMASK[15] set, and with KMASK[3:0] set on
-       words holding 0 and 1 in their NAND bits that miss at bit 15.
+     - ternary macro bench (KMASK[15] on words 4 and 5, KMASK[3:0] on words 2
+       and 3, which hold 0 and 1 in their NAND bits, with and without the miss at
+       bit 15 alone) at every corner, and the ternary hazard bench (race far with
+       KMASK[3:0], charge sharing with KMASK[3:1], full match and race near with
+       KMASK[15]) at every corner and in mismatch at tt and ss_cold. The replica
+       takes bits 0 to 3 and 15 from ternary_dummy_column.
    * - 17
      - The priority encoder's two gate inputs and 25 to 100 um of wire put 9 to
        24 fF on MATCH, which moves clock to flag at ss_cold from 2.481 ns to 2.51
@@ -269,8 +272,11 @@ findings have their fix in the plan only.
      - The ternary rows mirror the locked rows where they apply, with mismatch at
        tt and at the corner with the least nominal margin, decision to precharge
        and macro power.
-     - not built yet (the ternary macro is later work). The ternary macro's own
-       rows (signoff/bulseg_ternary.toml) at the five corners.
+     - the ternary configuration's own rows at the five corners: function, HIT
+       and ADDR, clock to flag and to ADDR, hazard margin and decision to
+       precharge at every corner and over 30 mismatch samples at tt and ss_cold
+       (the least nominal margin, 353 mV on the schematic), and macro power with
+       the energy as a goal at tt.
    * - 20
      - The ternary macro, hazard, power and model runs at the binary benches'
        lengths add about 80 CPU-minutes to today's 216, which brings CI to about
@@ -281,8 +287,9 @@ findings have their fix in the plan only.
        storage nodes. Each bench's CPU time is listed with CI's measured time, an
        overrun is written down with its cause, and no row, corner or sample is
        dropped for time.
-     - not built yet (the ternary benches are later work). CI's measured time,
-       listed with each bench's CPU time.
+     - the README's table of benches, with each bench's CPU time and CI's
+       measured time. The ternary macro and power runs hold about 5.8 GB each, so
+       they pass the start gate of the whole-macro runs, three at a time.
    * - 21
      - REF's swing of about 0.42 of the supply on 0.36 pF is 30.6 fJ a word at
        1.8 V, not 42, so the rest of the shared branch, about 42 fJ, is the
