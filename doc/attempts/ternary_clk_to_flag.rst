@@ -92,3 +92,24 @@ M1B's own rise. Kept at 4 um.
 With attempt 3 and the wire estimates taken from what extraction adds to the
 binary schematics (the ternary row's netlist gives them), the decision is
 2.372 ns and SAE 2.212 ns at ss_cold, with the hazard margin at 350 mV.
+
+The doubled M1B driver raised M1B's trip point, and with M1's 0.42 um precharge
+device ML stayed low into the next search after a full match in the shortest low
+phase (four false matches in the macro bench at ss_cold, recorded in the failure
+notes). M1's precharge device is 0.84 um in the ternary controllers, and the
+ternary hazard bench now runs the shortest low phase as well.
+
+Result: macro bench at ss_cold (``signoff sim signoff/bulseg_ternary.toml
+ternary_macro --corner ss_cold``, schematic with wire estimates), every flag right,
+clock to flag 2.545 ns, 45 ps over the limit. The hazard bench gives the decision
+at 2.383 ns and a margin of 353.2 mV there. Tripling the tail instead (6 um, M1B
+driver 4.5 um, M1 precharge 1.26 um) moved the decision only 22 ps more, to
+2.361 ns, so the figure would still be about 2.52 ns.
+
+The row stays open at 2.545 ns. What is left lies in the ternary row's length: the
+chain from searchline to M1 takes 0.58 ns at ss_cold against 0.43 ns in the binary
+row, and widening it costs either the charge-sharing margin under KMASK or the
+searchlines' power. The wire estimates carry the row's length as drawn cells would
+have it at 6.1 um each. A narrower cam16t, with the second 6T cell over the first
+rather than beside it, would shorten every row wire and lengthen the columns; that
+is a choice for the drawn ternary array.
