@@ -4,7 +4,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/bulseg.toml
 
-# leaf schematics; cam10t, the tie cells and the row controllers reach signoff through the drawn rows
+# leaf schematics; in the binary macro cam10t, the tie cells and the row controllers reach
+# signoff through the drawn rows
 CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl ref_gen sense_latch sl_driver \
          write_driver wl_decoder timing_ctrl in_latch cam16t ternary_sl_driver ternary_write_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -166,6 +166,59 @@ its one-word checkerboard (25 cycles with reset and tail) on the transistor macr
 through ngspice's d_cosim and Icarus. ngspice's ivlng bridge passes at most 32 bits
 a port, so the co-simulation wrapper has one input vector and two output vectors.
 
+## Ternary variant
+
+`bulseg_ternary` is a second macro of 16 words by 16 ternary bits on the same
+periphery, so far as a schematic with wire estimates (`netlist/bulseg_ternary.spice`).
+Its cell, cam16t, holds two 6T cells X and Y on one wordline and cam10t's compare
+stack, with X gating the device in series with SL and Y the one in series with SLB. A
+word's bit is written as follows:
+
+| Column | Stored 0 | Stored 1 | Don't care |
+| --- | --- | --- | --- |
+| NOR (bits 4 to 15) | X=1 Y=0 | X=0 Y=1 | X=0 Y=0 |
+| NAND (bits 0 to 3) | X=1 Y=0 | X=0 Y=1 | X=1 Y=1 |
+
+A masked key bit drives both searchlines low in a NOR column, so that the column
+cannot miss, and both high in a NAND column, so that the cell conducts whatever it
+holds. The write and searchline drivers (ternary_write_driver, ternary_sl_driver) take
+the don't-care level on a tie input, low in the NOR columns and high in the NAND
+columns. The replica row's NAND bits and its far miss take their searchlines from
+five dummy columns (`netlist/ternary_dummy_column.spice`) that no key mask reaches,
+so that a masked bit 15 cannot remove the replica's miss and masked NAND bits cannot
+bring the strobe early.
+
+cam16t is estimated at 6.1 x 6.1 um (two of cam10t's storage strips side by side over
+one compare strip), so the row tracks are about twice as long as in cam_row. Each row
+node carries what extraction adds to the binary schematic, measured at 1 GHz, plus
+0.2 fF/um for the added track. Columns carry 0.2 fF/um over 17 rows.
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| WMASK[15:0] | in | with WE, 1 stores a don't care in that bit |
+| KMASK[15:0] | in | with SE, 1 leaves that key bit out of the search |
+
+Every other pin is the binary macro's. The supplies lead the port lists of the macro,
+its core, the array and the row, since ngspice reads a port near the 100th place as a
+parameter when its name is also a parameter's.
+
+The macro bench (`bench/ternary_macro.spice`, configuration `signoff/bulseg_ternary.toml`)
+writes 16 words and runs 14 searches (`tests/cases/ternary_macro_sequence.txt`). Words
+and keys are written as 16 characters of 0, 1 and X, MSB first, with underscores
+allowed. Figures from `signoff sim signoff/bulseg_ternary.toml ternary_macro`, on the
+schematic with wire estimates:
+
+| Corner | Flags correct | Clock to flag | Match delay | One run |
+| --- | --- | --- | --- | --- |
+| tt | 100% (448 flags) | 1.895 ns | 1.087 ns | 14.2 min |
+| ss_cold | 100% (448 flags) | 2.638 ns, above the 2.5 ns limit | 1.488 ns | 11.2 min |
+| fs_hot | 100% (448 flags) | 2.522 ns, above the 2.5 ns limit | 1.491 ns | 9.4 min |
+
+Clock to flag misses its 2.5 ns by 0.14 ns at ss_cold and by 22 ps at fs_hot. The longer row tracks slow the
+replica's chain and M2R and so the strobe. The same estimates put a binary schematic
+replica about 80 ps behind its extracted layout at tt, so part of the miss belongs to
+the estimate. HIT and ADDR are not in the ternary macro yet.
+
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`). Only a
@@ -233,7 +286,7 @@ equations, so 256 more held nodes cost more than the iterations they save.
 | layout | Magic Tcl scripts of the cells, rows, controllers and array |
 | crossings | the crossing corners, a configuration outside signoff/ (`make crossings`) |
 | xschem | leaf schematics |
-| netlist | cam_row, replica_row, cam_array and bulseg in SPICE |
+| netlist | cam_row, replica_row, cam_array and bulseg in SPICE, and their ternary counterparts |
 | bench | ngspice decks, their Tcl post-processors and the stimulus writer |
 | signoff | the configurations (macro, drawn rows, drawn array), the copy of the locked limits and the pending list |
 | doc | datasheet, design review, design failures, attempts, crossings |
