@@ -54,8 +54,12 @@ if {$row eq ""} {
 }
 set cycles [sequence::load $input]
 if {!$ternary} {
+    if {[lsearch -exact -not [sequence::initial_masks $cycles] 0] >= 0} {
+        puts stderr "stim: a preloaded word has a don't care, which needs -ternary"
+        exit 1
+    }
     foreach cycle $cycles {
-        if {[dict get $cycle mask] != 0} {
+        if {[dict get $cycle mask] != 0 || [dict get $cycle kmask] != 0} {
             puts stderr "stim: cycle [dict get $cycle index] has a don't care, which needs -ternary"
             exit 1
         }
@@ -79,8 +83,8 @@ foreach cycle $cycles {
     set fall [expr {$rise + [dict get $cycle high_ns]}]
     lappend level(clk) [list $rise 1] [list $fall 0]
 
-    set we [expr {[dict get $cycle op] eq "write"}]
-    set se [expr {[dict get $cycle op] eq "search"}]
+    set we [expr {[dict get $cycle op] in {write both}}]
+    set se [expr {[dict get $cycle op] in {search both}}]
     lappend level(we) [list $ready $we]
     lappend level(se) [list $ready $se]
     if {$we} {
@@ -102,13 +106,13 @@ foreach cycle $cycles {
     }
     if {$se} {
         set i 0
-        foreach bit [bits [dict get $cycle data] 16] {
+        foreach bit [bits [dict get $cycle key] 16] {
             lappend level(key$i) [list $ready $bit]
             incr i
         }
         if {$ternary} {
             set i 0
-            foreach bit [bits [dict get $cycle mask] 16] {
+            foreach bit [bits [dict get $cycle kmask] 16] {
                 lappend level(kmask$i) [list $ready $bit]
                 incr i
             }
@@ -132,15 +136,20 @@ foreach pin $pins {
 puts $fh ""
 puts $fh "* cell states"
 set word 0
-foreach value [sequence::initial $cycles] {
+foreach value [sequence::initial $cycles] care [sequence::initial_masks $cycles] {
     if {$only eq "" || $only == $word} {
         set line ".ic"
         set bit 0
-        foreach stored [bits $value 16] {
+        foreach stored [bits $value 16] masked [bits $care 16] {
             if {$ternary} {
-                # cam16t is a schematic: a stored 0 is X=1 Y=0, a stored 1 is X=0 Y=1
+                # cam16t is a schematic: a stored 0 is X=1 Y=0, a stored 1 is X=0 Y=1, and
+                # a don't care X=0 Y=0 in a NOR column, X=1 Y=1 in a NAND column
                 set cell [format $row $word]xb$bit
-                set low [expr {$stored ? {x yb} : {xb y}}]
+                if {$masked} {
+                    set low [expr {$bit < 4 ? {xb yb} : {x y}}]
+                } else {
+                    set low [expr {$stored ? {x yb} : {xb y}}]
+                }
                 append line " v($cell.[lindex $low 0])=0 v($cell.[lindex $low 1])=0"
             } else {
                 set node [expr {$stored ? "db" : "d"}]

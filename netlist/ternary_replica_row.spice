@@ -26,7 +26,7 @@ xb13 SL13 SLB13 M2R VG VDD VSS cam_tie0
 xb14 SL14 SLB14 M2R VG VDD VSS cam_tie0
 xb15 SL15 SLB15 M2R VG VDD VSS cam_tie1
 
-xctrl PREB M1 C1 C2 C3 M2R VG VDDML VSS replica_ctrl
+xctrl PREB M1 C1 C2 C3 M2R VG VDDML VSS ternary_replica_ctrl
 
 * Wire estimates as ternary_row's, from what the extracted replica_row adds to its own
 * schematic (C1 2.0, C2 4.3, C3 5.0, M1 5.1, VG 13.2 fF), so that the replica keeps the

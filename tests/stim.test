@@ -100,6 +100,14 @@ test stim-1.5 {eight points a line} -body {
     set longest
 } -result 8
 
+test stim-1.6 {a write with a search drives both ports} -body {
+    set both [write_text [file join $cases both.txt] [string map \
+        [list "write 1 8000 second\nsearch 0001\nidle\n" "both 1 8000 0003\n"] $text]]
+    set deck [generate $both]
+    list [pwl_points $deck we] [pwl_points $deck se] [pwl_points $deck wdata15] \
+        [pwl_points $deck waddr0] [pwl_points $deck key0] [pwl_points $deck key1] [pwl_points $deck key2]
+} -result {{0 0 0.5000n 0 0.6000n {vdd} 9.1000n {vdd} 9.2000n 0} {0 0 4.1000n 0 4.2000n {vdd} 9.1000n {vdd} 9.2000n 0} {0 0 4.1000n 0 4.2000n {vdd}} {0 0 4.1000n 0 4.2000n {vdd}} {0 0 4.1000n 0 4.2000n {vdd}} {0 0 4.1000n 0 4.2000n {vdd}} {0 0}}
+
 # Pins and run
 test stim-2.1 {every pin through 2k} -body {
     set deck [generate $sequence]
@@ -162,6 +170,21 @@ test stim-5.2 {masks on their own pins, written and searched} -body {
 
 test stim-5.3 {a don't care without -ternary fails} -body {
     catch {exec tclsh $stim $ternary [file join $cases ternary.spice]} message options
+    list [dict get $options -code] [string match {*needs -ternary*} $message]
+} -result {1 1}
+
+test stim-5.4 {a preloaded don't care: X=1 Y=1 in a NAND column, X=0 Y=0 in a NOR column} -body {
+    set preloaded [write_text [file join $cases ternary_preload.txt] [string cat $text \
+        "preload 0 0000_0000_0000_0000\n" "preload 1 X000_0000_0000_000X\n" "search 0000\n"]]
+    set deck [generate_ternary $preloaded]
+    list [regexp -inline {v\(xdut\.xarray\.xw1\.xb0\.xb\)=0 v\(xdut\.xarray\.xw1\.xb0\.yb\)=0} $deck] \
+        [regexp -inline {v\(xdut\.xarray\.xw1\.xb15\.x\)=0 v\(xdut\.xarray\.xw1\.xb15\.y\)=0} $deck]
+} -result {{{v(xdut.xarray.xw1.xb0.xb)=0 v(xdut.xarray.xw1.xb0.yb)=0}} {{v(xdut.xarray.xw1.xb15.x)=0 v(xdut.xarray.xw1.xb15.y)=0}}}
+
+test stim-5.5 {a preloaded don't care without -ternary fails} -body {
+    set preloaded [write_text [file join $cases ternary_preload.txt] [string cat $text \
+        "preload 0 0000\n" "preload 1 X000_0000_0000_0000\n" "search 0000\n"]]
+    catch {exec tclsh $stim $preloaded [file join $cases ternary.spice]} message options
     list [dict get $options -code] [string match {*needs -ternary*} $message]
 } -result {1 1}
 

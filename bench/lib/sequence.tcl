@@ -38,7 +38,9 @@ proc sequence::Word {text line} {
 }
 
 # Parse a sequence file into a list of cycle dicts
-# (index, rise_ns, high_ns, period_ns, op, word, data, mask, label)
+# (index, rise_ns, high_ns, period_ns, op, word, data, mask, key, kmask, label). data
+# and mask are the written value and its don't cares, key and kmask the search key and
+# its masked bits; a search alone also gives its key as data and kmask as mask.
 proc sequence::load {path} {
     variable first_rise_ns
     if {![file readable $path]} {
@@ -53,6 +55,7 @@ proc sequence::load {path} {
     set rise $first_rise_ns
     set cycles {}
     set preload {}
+    set preload_masks {}
     set number 0
     foreach raw [split $text \n] {
         incr number
@@ -75,7 +78,10 @@ proc sequence::load {path} {
                 if {[llength $fields] != 3} {
                     error "sequence: line $number: preload takes a word and a hex value"
                 }
-                dict set preload [Word [lindex $fields 1] $number] [Hex [lindex $fields 2] $number]
+                set word [Word [lindex $fields 1] $number]
+                lassign [Value [lindex $fields 2] $number] value mask
+                dict set preload $word $value
+                dict set preload_masks $word $mask
                 continue
             }
             write {
@@ -84,6 +90,8 @@ proc sequence::load {path} {
                 }
                 set word [Word [lindex $fields 1] $number]
                 lassign [Value [lindex $fields 2] $number] data mask
+                set key {}
+                set kmask 0
                 set label [lrange $fields 3 end]
             }
             search {
@@ -91,13 +99,26 @@ proc sequence::load {path} {
                     error "sequence: line $number: search takes a hex key"
                 }
                 set word {}
-                lassign [Value [lindex $fields 1] $number] data mask
+                lassign [Value [lindex $fields 1] $number] key kmask
+                set data $key
+                set mask $kmask
                 set label [lrange $fields 2 end]
+            }
+            both {
+                if {[llength $fields] < 4} {
+                    error "sequence: line $number: both takes a word, a hex value and a hex key"
+                }
+                set word [Word [lindex $fields 1] $number]
+                lassign [Value [lindex $fields 2] $number] data mask
+                lassign [Value [lindex $fields 3] $number] key kmask
+                set label [lrange $fields 4 end]
             }
             idle {
                 set word {}
                 set data {}
                 set mask 0
+                set key {}
+                set kmask 0
                 set label [lrange $fields 1 end]
             }
             default {
@@ -111,8 +132,9 @@ proc sequence::load {path} {
             error "sequence: line $number: high phase $high ns is not shorter than the period"
         }
         lappend cycles [dict create index [llength $cycles] rise_ns $rise high_ns $high \
-            period_ns $period op [lindex $fields 0] word $word data $data mask $mask label [join $label] \
-            preload $preload]
+            period_ns $period op [lindex $fields 0] word $word data $data mask $mask \
+            key $key kmask $kmask label [join $label] \
+            preload $preload preload_masks $preload_masks]
         set rise [expr {$rise + $period}]
     }
     if {[llength $cycles] == 0} {
@@ -160,7 +182,7 @@ proc sequence::initial {cycles} {
         lset contents $word $value
     }
     foreach cycle $cycles {
-        if {[dict get $cycle op] eq "write"} {
+        if {[dict get $cycle op] in {write both}} {
             set word [dict get $cycle word]
             if {[lindex $contents $word] eq ""} {
                 lset contents $word [expr {~[dict get $cycle data] & 0xFFFF}]
@@ -177,32 +199,83 @@ proc sequence::initial {cycles} {
     return $contents
 }
 
+# Initial don't cares of each word, as a mask: a preloaded word's X bits, none for a
+# word that is first written
+proc sequence::initial_masks {cycles} {
+    set masks [lrepeat 16 0]
+    dict for {word mask} [dict get [lindex $cycles end] preload_masks] {
+        lset masks $word $mask
+    }
+    return $masks
+}
+
 # Expected MATCH[15:0] after each cycle: a list, one entry a cycle, each entry 16 flags
 # or empty while no search has run yet. A bit masked in the word or in the key always
-# matches; without masks this is equality.
+# matches; without masks this is equality. The word written in a cycle that also
+# searches compares its old or its new value, so its flag is x until the next search.
 proc sequence::expected {cycles} {
     set contents [initial $cycles]
-    set masks [lrepeat 16 0]
+    set masks [initial_masks $cycles]
     set flags {}
     set result {}
     foreach cycle $cycles {
-        switch -- [dict get $cycle op] {
-            write {
-                lset contents [dict get $cycle word] [dict get $cycle data]
-                lset masks [dict get $cycle word] [dict get $cycle mask]
+        set op [dict get $cycle op]
+        if {$op in {search both}} {
+            set key [dict get $cycle key]
+            set care [expr {~[dict get $cycle kmask] & 0xFFFF}]
+            set flags {}
+            foreach value $contents mask $masks {
+                lappend flags [expr {(($value ^ $key) & $care & ~$mask) == 0}]
             }
-            search {
-                set key [dict get $cycle data]
-                set care [expr {~[dict get $cycle mask] & 0xFFFF}]
-                set flags {}
-                foreach value $contents mask $masks {
-                    lappend flags [expr {(($value ^ $key) & $care & ~$mask) == 0}]
-                }
-            }
+        }
+        if {$op in {write both}} {
+            lset contents [dict get $cycle word] [dict get $cycle data]
+            lset masks [dict get $cycle word] [dict get $cycle mask]
+        }
+        if {$op eq "both"} {
+            lset flags [dict get $cycle word] x
         }
         lappend result $flags
     }
     return $result
+}
+
+# Expected HIT, ADDR0, ADDR1, ADDR2 and ADDR3 from 16 flags (0, 1 or x): the lowest
+# matching word, and HIT 0 with ADDR 0 when none matches. An output is x when the
+# undefined flags leave it open, for example flags x at word 2 and 1 at word 7 give
+# HIT 1 and ADDR 2 or 7.
+proc sequence::priority {flags} {
+    if {[llength $flags] != 16} {
+        error "sequence: priority takes 16 flags, not [llength $flags]"
+    }
+    set candidates {}
+    set word 0
+    foreach flag $flags {
+        if {$flag ni {0 1 x}} {
+            error "sequence: flag $flag of word $word is not 0, 1 or x"
+        }
+        if {$flag ne "0"} {
+            lappend candidates [list 1 $word]
+        }
+        if {$flag eq "1"} {
+            break
+        }
+        incr word
+    }
+    if {$word == 16} {
+        lappend candidates {0 0}
+    }
+    set outputs {}
+    foreach bit {hit 0 1 2 3} {
+        set values {}
+        foreach candidate $candidates {
+            lassign $candidate hit address
+            lappend values [expr {$bit eq "hit" ? $hit : ($address >> $bit) & 1}]
+        }
+        set values [lsort -unique $values]
+        lappend outputs [expr {[llength $values] == 1 ? $values : "x"}]
+    }
+    return $outputs
 }
 
 package provide sequence 1.0

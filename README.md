@@ -109,6 +109,8 @@ operating point (row ref_startup, at most 16 cycles).
 | WE, WADDR[3:0], WDATA[15:0] | in | write enable, word address and data |
 | SE, KEY[15:0] | in | search enable and key. KEY[3:0] is the NAND segment, KEY[0] at its ground end |
 | MATCH[15:0] | out | latched flag per word, held until the next search. Undefined until the first search, and for a word written in the same cycle as a search |
+| HIT | out | at least one word matched, held with the flags. Undefined where a flag is |
+| ADDR[3:0] | out | lowest matching word, 0 when HIT is 0, held with the flags. Undefined where a flag is |
 | VDD | supply | cells and periphery, 1.62 to 1.98 V |
 | VDDML | supply | row controllers, replica controller, REF generator and the last PREB driver, at the VDD voltage. Kept apart so that matchline energy can be measured |
 | VSS | ground | |
@@ -146,15 +148,26 @@ temperature, and every level is a ratio of MOS capacitances that follows VDD. RE
 settles within a few cycles of the clock starting (the macro bench measures it), so
 a system must give the macro 16 clock cycles before its first search.
 
+Each sense latch also drives a small inverter (its tap) from the SR latch's other
+output, so MATCH keeps the load that clock to flag was timed with. The sixteen taps
+feed priority_encoder, a static CMOS leaf that finds the lowest matching word in four
+groups of four and then picks the lowest group, and drives HIT and ADDR[3:0]. Software
+places the longest prefix at the lowest address, so the lowest match is the route.
+
 ## Model and self-test
 
 `model/bulseg.sv` is a timed real-number model of the macro for the chip's own
-simulations. Its delays, energies and hazard margin come from one parameter file per
+simulations, and `model/bulseg_ternary.sv` is that of the ternary variant. Both are
+thin shells around `model/bulseg_model.sv`, which must be compiled with them. The
+binary model's delays, energies and hazard margin come from one parameter file per
 corner, which the model bench (`bench/model.tcl`) writes from block runs at that
-corner: the critical row with the replica, timing and searchline drivers, and the
-sense and input latches. The same bench runs a short sequence on the model and on
-the transistor macro and compares the match delay. The model's equations are in the
-datasheet.
+corner: the critical row with the replica, timing and searchline drivers, the sense
+and input latches, and the priority encoder. The same bench runs a short sequence on
+the model and on the transistor macro and compares the match delay. The ternary
+model reads a parameter file of the same names, which the same bench writes in its
+ternary view (`tclsh bench/model.tcl ternary`) from the ternary hazard bench's core
+path and the shared latches and encoder, then runs the ternary model on a short
+sequence with masks. The models' equations are in the datasheet.
 
 `rtl/bist.sv` is the self-test controller that the production tester drives with
 TEST_EN. It writes the checkerboard, its inverse, walking one and walking zero, and
@@ -245,16 +258,22 @@ run alone is somewhat faster.
 
 | Bench | Deck or command | What one run holds | Figures | Runs in CI | One run at tt | Slowest corner |
 | --- | --- | --- | --- | --- | --- | --- |
-| macro | `bench/macro.spice` | whole macro, 43 cycles | flags, clock to flag, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
+| macro | `bench/macro.spice` | whole macro, 44 cycles | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
 | hazard | `bench/hazard.spice` | one extracted row, the replica, ref_gen, 16 latches, timing, 21 cycles | hazard and match margin, decision to precharge, REF's window, strobe stages | 5 corners and 150 mismatch samples (bulseg), 6 corners (cam_row) | 32 s | 39 s (ff_hot), samples 29 s on average |
 | power | `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch | matchline energy and its ledger, macro power | tt | 7.3 min | |
+| encoder | `bench/encoder.spice` | the encoder through copies of the latch's tap, 17 flag patterns | outputs against the flags, QS to the last output | no row | 9 s | |
 | offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 4 s | |
 | model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 2.1 min | 4.8 min (sf_cold) |
 | model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 16 s | 19 s (sf_cold) |
+| ternary_model_timing | `bench/model.tcl ternary` | ternary core path as in the ternary hazard bench, latches, encoder and the ternary model, no whole macro | ternary model clock to flag and to ADDR | 5 corners (bulseg_ternary) | 56 s with `signoff sim` alone | 69 s (sf_cold) |
 | cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles | one-word self-test pass | tt | 7.7 min | |
 | array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 56 s | 3.1 min (sf_cold) |
 | bist, bist_reset | `bench/bist.tcl`, `bench/bist_reset.tcl` | Icarus, 17 runs of the whole self-test around the model | failures, unknown outputs | once | 4 s | |
 | bist_flow | `flow/bist_flow.tcl` | OpenROAD flow of the self-test controller | slack, route violations | once | 1.7 min (4 threads) | |
+
+Since that run, the encoder block of the model and model_timing runs holds 16 sense
+latches instead of ideal inputs, which adds about 27 s to each run at ss_cold (the
+encoder deck alone, run by hand).
 
 That `.ci/run` took 29.7 minutes on 8 cores: the build and the unit tests, 23.9
 minutes for bulseg's rows and 2.5 minutes for its faults, 3.4 minutes for cam_array,
@@ -290,7 +309,7 @@ equations, so 256 more held nodes cost more than the iterations they save.
 | bench | ngspice decks, their Tcl post-processors and the stimulus writer |
 | signoff | the configurations (macro, drawn rows, drawn array), the copy of the locked limits and the pending list |
 | doc | datasheet, design review, design failures, attempts, crossings |
-| model | the timed SystemVerilog model |
+| model | the timed SystemVerilog models of the binary and ternary macros |
 | rtl | the self-test controller |
 | tb | Icarus testbenches of the model and the self-test controller, and the co-simulation wrapper |
 | flow | the OpenROAD flow script of the self-test controller |
