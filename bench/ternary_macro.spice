@@ -9,6 +9,7 @@ Bulseg ternary macro bench: 16 writes and 14 searches at 200 MHz
 + v(match15) v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4) v(xdut.ml5)
 + v(xdut.ml6) v(xdut.ml7) v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11) v(xdut.ml12)
 + v(xdut.ml13) v(xdut.ml14) v(xdut.ml15) v(xdut.sae) v(xdut.ref) v(vdd)
++ v(hit) v(addr0) v(addr1) v(addr2) v(addr3)
 
 .control
 set wr_singlescale
@@ -19,5 +20,6 @@ wrdata ternary_macro.dat v(clk) v(match0) v(match1) v(match2) v(match3) v(match4
 + v(match14) v(match15) v(xdut.ml0) v(xdut.ml1) v(xdut.ml2) v(xdut.ml3) v(xdut.ml4)
 + v(xdut.ml5) v(xdut.ml6) v(xdut.ml7) v(xdut.ml8) v(xdut.ml9) v(xdut.ml10) v(xdut.ml11)
 + v(xdut.ml12) v(xdut.ml13) v(xdut.ml14) v(xdut.ml15) v(xdut.sae) v(xdut.ref) v(vdd)
++ v(hit) v(addr0) v(addr1) v(addr2) v(addr3)
 .endc
 .end

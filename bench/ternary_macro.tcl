@@ -8,10 +8,11 @@ namespace eval ternary_macro {}
 proc ternary_macro::main {directory sequence_file} {
     set wave [wave::load [file join $directory ternary_macro.dat]]
     set figures [macro::measure $wave [sequence::load $sequence_file]]
-    foreach miss [lrange [dict get $figures misses] 0 19] {
+    foreach miss [concat [lrange [dict get $figures misses] 0 19] [lrange [dict get $figures hit_addr_misses] 0 19]] {
         puts "miss: $miss"
     }
-    post::print $figures {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns}
+    post::print $figures {flags_checked flags_correct_pct clk_to_flag_ns match_delay_ns
+        hit_addr_checked hit_addr_correct_pct clk_to_addr_ns}
 }
 
 if {[post::invoked [info script]]} {

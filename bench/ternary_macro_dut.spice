@@ -25,9 +25,10 @@ xdut vdd vddml_row vddml_replica vddml_ref vddml_preb 0
 + kmask8 kmask9 kmask10 kmask11 kmask12 kmask13 kmask14 kmask15
 + match0 match1 match2 match3 match4 match5 match6 match7
 + match8 match9 match10 match11 match12 match13 match14 match15
++ hit addr0 addr1 addr2 addr3
 + bulseg_ternary_core
 
-* next-stage load on every flag
+* next-stage load on every flag and encoder output
 cmatch0 match0 0 10f
 cmatch1 match1 0 10f
 cmatch2 match2 0 10f
@@ -44,3 +45,8 @@ cmatch12 match12 0 10f
 cmatch13 match13 0 10f
 cmatch14 match14 0 10f
 cmatch15 match15 0 10f
+chit hit 0 10f
+caddr0 addr0 0 10f
+caddr1 addr1 0 10f
+caddr2 addr2 0 10f
+caddr3 addr3 0 10f

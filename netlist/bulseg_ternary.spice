@@ -6,8 +6,8 @@
 + WMASK0 WMASK1 WMASK2 WMASK3 WMASK4 WMASK5 WMASK6 WMASK7 WMASK8 WMASK9 WMASK10 WMASK11 WMASK12 WMASK13 WMASK14 WMASK15
 + SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
 + KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8 KMASK9 KMASK10 KMASK11 KMASK12 KMASK13 KMASK14 KMASK15
-+ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
-xcore VDD VDDML VDDML VDDML VDDML VSS CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 WMASK0 WMASK1 WMASK2 WMASK3 WMASK4 WMASK5 WMASK6 WMASK7 WMASK8 WMASK9 WMASK10 WMASK11 WMASK12 WMASK13 WMASK14 WMASK15 SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8 KMASK9 KMASK10 KMASK11 KMASK12 KMASK13 KMASK14 KMASK15 MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 bulseg_ternary_core
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 HIT ADDR0 ADDR1 ADDR2 ADDR3
+xcore VDD VDDML VDDML VDDML VDDML VSS CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 WMASK0 WMASK1 WMASK2 WMASK3 WMASK4 WMASK5 WMASK6 WMASK7 WMASK8 WMASK9 WMASK10 WMASK11 WMASK12 WMASK13 WMASK14 WMASK15 SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8 KMASK9 KMASK10 KMASK11 KMASK12 KMASK13 KMASK14 KMASK15 MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 HIT ADDR0 ADDR1 ADDR2 ADDR3 bulseg_ternary_core
 .ends bulseg_ternary
 
 * The core keeps the four VDDML branches apart (word rows, replica row, REF generator,
@@ -17,7 +17,7 @@ xcore VDD VDDML VDDML VDDML VDDML VSS CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 
 + WMASK0 WMASK1 WMASK2 WMASK3 WMASK4 WMASK5 WMASK6 WMASK7 WMASK8 WMASK9 WMASK10 WMASK11 WMASK12 WMASK13 WMASK14 WMASK15
 + SE KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
 + KMASK0 KMASK1 KMASK2 KMASK3 KMASK4 KMASK5 KMASK6 KMASK7 KMASK8 KMASK9 KMASK10 KMASK11 KMASK12 KMASK13 KMASK14 KMASK15
-+ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 HIT ADDR0 ADDR1 ADDR2 ADDR3
 
 * input latches, transparent while CLK is low
 xlse SE GN SEL VDD VSS in_latch
@@ -174,6 +174,11 @@ xsa12 REF ML12 SAE MATCH12 MATCHB12 VDD VSS sense_latch
 xsa13 REF ML13 SAE MATCH13 MATCHB13 VDD VSS sense_latch
 xsa14 REF ML14 SAE MATCH14 MATCHB14 VDD VSS sense_latch
 xsa15 REF ML15 SAE MATCH15 MATCHB15 VDD VSS sense_latch
+
+* priority encoder on the latches' taps
+xencoder MATCHB0 MATCHB1 MATCHB2 MATCHB3 MATCHB4 MATCHB5 MATCHB6 MATCHB7
++ MATCHB8 MATCHB9 MATCHB10 MATCHB11 MATCHB12 MATCHB13 MATCHB14 MATCHB15
++ HIT ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS priority_encoder
 
 * Wire estimates at 0.2 fF/um. The latch column and PREB, SAE and REF along it keep the
 * binary macro's values, since the row pitch is the same. SLEN, WLEN, BLPREB and GN run
