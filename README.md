@@ -221,16 +221,16 @@ and keys are written as 16 characters of 0, 1 and X, MSB first, with underscores
 allowed. Figures from `signoff sim signoff/bulseg_ternary.toml ternary_macro`, on the
 schematic with wire estimates:
 
-| Corner | Flags correct | Clock to flag | Match delay | One run |
-| --- | --- | --- | --- | --- |
-| tt | 100% (448 flags) | 1.895 ns | 1.087 ns | 14.2 min |
-| ss_cold | 100% (448 flags) | 2.638 ns, above the 2.5 ns limit | 1.488 ns | 11.2 min |
-| fs_hot | 100% (448 flags) | 2.522 ns, above the 2.5 ns limit | 1.491 ns | 9.4 min |
+| Corner | Flags correct | HIT and ADDR correct | Clock to flag | Clock to ADDR | Match delay | One run |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 100% (448 flags) | 100% (70 checks) | 1.794 ns | 2.242 ns | 1.087 ns | 9.3 min |
+| ss_cold | 100% (448 flags) | 100% (70 checks) | 2.544 ns, above the 2.5 ns limit | 3.193 ns | 1.498 ns | 9.1 min |
 
-Clock to flag misses its 2.5 ns by 0.14 ns at ss_cold and by 22 ps at fs_hot. The longer row tracks slow the
-replica's chain and M2R and so the strobe. The same estimates put a binary schematic
-replica about 80 ps behind its extracted layout at tt, so part of the miss belongs to
-the estimate. HIT and ADDR are not in the ternary macro yet.
+The other three corners have not been run with the encoder and the ternary row
+controllers in place. The longer row tracks slow the replica's chain and M2R and so
+the strobe (`doc/attempts/ternary_clk_to_flag.rst`). The same estimates put a binary
+schematic replica about 80 ps behind its extracted layout at tt, so part of the
+ternary macro's extra time belongs to the estimate.
 
 ## Tools
 
