@@ -14,7 +14,7 @@ xtiming clk se we m2r dsl preb slen wlen blpreb sae gn vdd vddml 0 timing_ctrl
 xdsl vdd slen dsl dslx vdd 0 sl_driver
 * 17 compare gates of 1.5 um
 xdsl_load 0 dsl 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=25.5 nf=1 ad=7.4 as=7.4 pd=51.6 ps=51.6
-cw_dsl dsl 0 10f
+cw_dsl dsl 0 21f
 
 * searchline drivers, NAND columns swapped as in the macro
 xsl0 key0 slen slb0 sl0 vdd 0 sl_driver
@@ -84,8 +84,8 @@ xload_gn 0 gn 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=1 ad=9.28 as=9.28 pd=64
 xload_gnp vdd gn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=1 ad=13.92 as=13.92 pd=96.6 ps=96.6
 xload_blpreb vdd blpreb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=27 nf=1 ad=7.83 as=7.83 pd=54.6 ps=54.6
 xload_wlen 0 wlen 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=43 nf=1 ad=12.47 as=12.47 pd=86.6 ps=86.6
-cw_ref ref 0 10f
-cw_sae sae 0 10f
+cw_ref ref 0 21f
+cw_sae sae 0 21f
 cw_preb preb 0 10f
 cw_m2r m2r 0 10f
 cw_slen slen 0 16f

@@ -6,7 +6,7 @@ xtiming clk se we m2r dsl preb slen wlen blpreb sae gn vdd vddml_timing 0 timing
 * dummy searchline as in the macro
 xdsl vdd slen dsl dslx vdd 0 sl_driver
 xdsl_load 0 dsl 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={17*compare_w} nf=1 ad={0.29*17*compare_w} as={0.29*17*compare_w} pd={2*(17*compare_w+0.29)} ps={2*(17*compare_w+0.29)}
-cw_dsl dsl 0 10f
+cw_dsl dsl 0 21f
 
 * searchline drivers, NAND columns swapped as in the macro
 xsl0 key0 slen slb0 sl0 vdd 0 sl_driver
@@ -139,8 +139,8 @@ cw_slb15 slb15 0 9f
 * the other 15 controllers on PREB: four 0.42, one 0.6 and one 1.8 um gate each
 xload_preb vddml_row preb vddml_row vddml_row sky130_fd_pr__pfet_01v8 l=0.15 w=61.2 nf=1 ad=17.75 as=17.75 pd=123 ps=123
 cw_preb preb 0 10f
-cw_sae sae 0 10f
-cw_ref ref 0 10f
+cw_sae sae 0 21f
+cw_ref ref 0 21f
 cw_m2r m2r 0 10f
 cw_slen slen 0 16f
 

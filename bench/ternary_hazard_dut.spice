@@ -149,9 +149,9 @@ cw_slb15 slb15 0 20.7f
 
 * the other 15 controllers on PREB: four 0.42, one 0.6 and one 1.8 um gate each
 xload_preb vddml_row preb vddml_row vddml_row sky130_fd_pr__pfet_01v8 l=0.15 w=61.2 nf=1 ad=17.75 as=17.75 pd=123 ps=123
-cw_preb preb 0 10f
-cw_sae sae 0 10f
-cw_ref ref 0 10f
+cw_preb preb 0 31f
+cw_sae sae 0 21f
+cw_ref ref 0 21f
 cw_m2r m2r 0 10f
 cw_slen slen 0 26f
 

@@ -306,3 +306,13 @@ their match). The hazard bench ran only the shortest high phase, so it showed 34
 Run with the shortest low phase, it gave -190 mV in the charge-sharing search after a
 full match. M1's precharge device is now 0.84 um in the ternary controllers (353 mV
 at ss_cold), and the ternary hazard bench runs both phases.
+
+Latch-column wires estimated for a shorter array
+------------------------------------------------
+
+The macro netlist's wire estimates were set before the core was drawn, for 51 um
+columns, and gave REF, SAE and the dummy searchline 10 fF each. The drawn array is
+103.7 um tall, so the latch column and the dummy column are about 104 um long, and
+the three nets now carry 21 fF in the macro, the hazard and array benches and the
+ternary macro. PREB's column part is in the extracted rows of the binary macro, but
+not in the ternary macro's schematic rows, where PREB now carries 31 fF.

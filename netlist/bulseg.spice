@@ -59,9 +59,9 @@ xtiming CLK SEL WEL M2R DSL PREB SLEN WLEN BLPREB SAE GN VDD VDDML_PREB VSS timi
 * dummy searchline: a driver that follows SLEN into one column's load, so that
 * precharge starts only once the real searchlines are off
 xdsl VDD SLEN DSL DSLX VDD VSS sl_driver
-* 17 compare gates of 1.5 um
+* 17 compare gates of 1.5 um and a 104 um column
 xdsl_load VSS DSL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=25.5 nf=1 ad=7.4 as=7.4 pd=51.6 ps=51.6
-cw_dsl DSL VSS 10f
+cw_dsl DSL VSS 21f
 
 * searchline drivers; the NAND columns take the pair swapped, so a match conducts there
 xsl0 K0 SLEN SLB0 SL0 VDD VSS sl_driver
@@ -132,9 +132,11 @@ xencoder MATCHB0 MATCHB1 MATCHB2 MATCHB3 MATCHB4 MATCHB5 MATCHB6 MATCHB7
 + MATCHB8 MATCHB9 MATCHB10 MATCHB11 MATCHB12 MATCHB13 MATCHB14 MATCHB15
 + HIT ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS priority_encoder
 
-* wire estimates at 0.2 fF/um: 51 um columns, 70 um rows, 40 um across the periphery
-cw_ref REF VSS 10f
-cw_sae SAE VSS 10f
+* Wire estimates at 0.2 fF/um. REF and SAE run the 104 um latch column beside the
+* drawn array; PREB's column part is in the extracted rows, so it takes only its 40 um
+* across the periphery.
+cw_ref REF VSS 21f
+cw_sae SAE VSS 21f
 cw_preb PREB VSS 10f
 cw_m2r M2R VSS 10f
 cw_slen SLEN VSS 16f

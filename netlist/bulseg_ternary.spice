@@ -180,12 +180,13 @@ xencoder MATCHB0 MATCHB1 MATCHB2 MATCHB3 MATCHB4 MATCHB5 MATCHB6 MATCHB7
 + MATCHB8 MATCHB9 MATCHB10 MATCHB11 MATCHB12 MATCHB13 MATCHB14 MATCHB15
 + HIT ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS priority_encoder
 
-* Wire estimates at 0.2 fF/um. The latch column and PREB, SAE and REF along it keep the
-* binary macro's values, since the row pitch is the same. SLEN, WLEN, BLPREB and GN run
-* along the 111 um ternary row and about 20 um more across the periphery.
-cw_ref REF VSS 10f
-cw_sae SAE VSS 10f
-cw_preb PREB VSS 10f
+* Wire estimates at 0.2 fF/um. REF and SAE run the 104 um latch column, as in the binary
+* macro. PREB runs that column too, which the schematic rows leave out, and 40 um across
+* the periphery. SLEN, WLEN, BLPREB and GN run along the 111 um ternary row and about
+* 20 um more across the periphery.
+cw_ref REF VSS 21f
+cw_sae SAE VSS 21f
+cw_preb PREB VSS 31f
 cw_m2r M2R VSS 10f
 cw_slen SLEN VSS 26f
 cw_wlen WLEN VSS 26f
