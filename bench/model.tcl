@@ -365,6 +365,7 @@ proc model::PathDeck {directory header netlist} {
     for {set word 0} {$word < 16} {incr word} {
         lappend nodes v(match$word) v(xdut.ml$word)
     }
+    lappend nodes v(hit) v(addr0) v(addr1) v(addr2) v(addr3)
     append text ".save [join $nodes]\n\n"
     append text [Control "model_path.dat [join $nodes]" ""]
     Write [file join $directory model_path.spice] $text
