@@ -4,16 +4,17 @@
 #
 # The ternary macro holds about 5.8 GB once its devices are expanded, so five corners
 # and the power run started together would need about 35 GB. Each run here waits for
-# 7 GB free and keeps the start gate until it has grown to nearly its full size, so
-# three run at once. That holds only while no other bench starts after them, so the
-# configuration lists these benches last.
+# 12 GB free and keeps the start gate until it has grown to nearly its full size, so
+# at most two run at once and the other six cores keep room for hazard runs of about
+# 1.3 GB. At 7 GB three ran at once, the hazard runs that signoff started beside them
+# took the rest, and the kernel stopped one of the three.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib heavy.tcl]
 source [file join $here lib post.tcl]
 
 namespace eval heavy_deck {
-    variable free_kb 7000000
+    variable free_kb 12000000
     variable grown_kb 5000000
 }
 

@@ -316,3 +316,13 @@ columns, and gave REF, SAE and the dummy searchline 10 fF each. The drawn array 
 the three nets now carry 21 fF in the macro, the hazard and array benches and the
 ternary macro. PREB's column part is in the extracted rows of the binary macro, but
 not in the ternary macro's schematic rows, where PREB now carries 31 fF.
+
+Ternary macro run stopped for memory in CI
+------------------------------------------
+
+The first CI run with the ternary configuration let three ternary whole-macro runs
+(about 5.8 GB each) start through the start gate, which then asked for 7 GB free.
+signoff started the hazard bench's mismatch runs (about 1.3 GB each) on the other
+cores beside them, and the kernel stopped the ternary macro run at ss_cold (out of
+memory), so that row gave no figure. The gate now asks for 12 GB free, so at most two
+ternary whole-macro runs go at once, with room for six hazard runs beside them.
