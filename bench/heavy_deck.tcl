@@ -16,6 +16,10 @@ source [file join $here lib post.tcl]
 namespace eval heavy_deck {
     variable free_kb 12000000
     variable grown_kb 5000000
+
+    # A run may wait behind two others of about 12 minutes each, so it polls for up
+    # to 40 minutes rather than the gate's 10
+    variable polls 4800
 }
 
 # The deck's body after its title line, under the corner's header and the cells, with
@@ -41,6 +45,7 @@ proc heavy_deck::Deck {deck header netlist} {
 proc heavy_deck::main {directory deck args} {
     variable free_kb
     variable grown_kb
+    variable polls
     if {[llength $args] == 0} {
         error "usage: tclsh bench/heavy_deck.tcl DECK POST..."
     }
@@ -56,11 +61,15 @@ proc heavy_deck::main {directory deck args} {
 
     set heavy::free_kb $free_kb
     set heavy::grown_kb $grown_kb
+    set heavy::polls $polls
     set log [file join $directory run.log]
     set here [pwd]
     cd $directory
     set status [catch {heavy::run [list ngspice -b $run] $log} message]
     cd $here
+    if {$status && ![file exists $log]} {
+        error "heavy_deck: $deck did not start: $message"
+    }
     set fh [open $log r]
     set text [read $fh]
     close $fh

@@ -326,3 +326,9 @@ signoff started the hazard bench's mismatch runs (about 1.3 GB each) on the othe
 cores beside them, and the kernel stopped the ternary macro run at ss_cold (out of
 memory), so that row gave no figure. The gate now asks for 12 GB free, so at most two
 ternary whole-macro runs go at once, with room for six hazard runs beside them.
+
+In the same run two more ternary macro runs (sf_cold and fs_hot) gave up at the gate:
+it polls for free memory at most 1200 times, 10 minutes, and they waited behind runs
+of 12 to 14 minutes. Their command then reported a missing log instead of the gate's
+message. The ternary runs now poll for up to 40 minutes, and a run that never
+started says so.
