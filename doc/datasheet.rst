@@ -67,10 +67,11 @@ Writes may take those cycles.
 Characteristics
 ---------------
 
-Run: ``.ci/run`` on a clean clone of commit 10d4a5d, which runs ``signoff run
+Run: ``.ci/run`` on a clean clone of commit 59874ab, which runs ``signoff run
 signoff/bulseg.toml`` at the five sign-off corners. Source: extracted, except where
 the row says model. The REF rows and the full-match decision come from the hazard
-bench, and the REF start-up from the macro bench.
+bench, and the REF start-up from the macro bench. The noise estimate is from the noise
+deck run by hand, as given below the table, since no row runs it in CI.
 
 .. list-table::
    :header-rows: 1
@@ -92,30 +93,51 @@ bench, and the REF start-up from the macro bench.
    * - Clock to flag (ns)
      - 1.69
      - 2.37
-     - 1.34
-     - 1.97
-     - 2.25
+     - 1.36
+     - 1.99
+     - 2.26
      - 2.5
    * - Clock to flag, model (ns)
      - 1.65
-     - 2.30
+     - 2.31
      - 1.32
-     - 1.93
-     - 2.20
+     - 1.95
+     - 2.21
      - 2.5 (own row)
+   * - HIT and ADDR correct after every judged search (%)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100 (own row)
+   * - Clock to ADDR and HIT (ns)
+     - 2.25
+     - 3.23
+     - 1.78
+     - 2.78
+     - 2.86
+     - 3.3 (own row)
+   * - Clock to ADDR and HIT, model (ns)
+     - 2.25
+     - 3.25
+     - 1.76
+     - 2.78
+     - 2.91
+     - -
    * - Clock to matching ML at 50% (ns)
-     - 0.92
+     - 0.93
      - 1.29
-     - 0.75
+     - 0.74
      - 1.09
      - 1.26
      - 1.2 at tt (stretch)
    * - Match delay, model against transistors (%)
-     - 2.9
-     - 4.2
-     - 3.0
-     - 5.8
-     - 4.4
+     - 3.9
+     - 4.1
+     - 2.1
+     - 5.9
+     - 4.5
      - 15
    * - Input set-up, model bench (ns)
      - -0.15
@@ -132,93 +154,93 @@ bench, and the REF start-up from the macro bench.
      - 0.32
      - -
    * - Shortest high phase, model (ns)
-     - 0.79
-     - 1.03
-     - 0.62
-     - 0.78
-     - 1.21
+     - 0.77
+     - 1.02
+     - 0.60
+     - 0.77
+     - 1.18
      - 2.25 (pin table)
    * - Shortest low phase, model (ns)
-     - 1.52
+     - 1.53
      - 1.20
-     - 1.20
+     - 1.23
      - 1.00
-     - 1.71
+     - 1.74
      - 2.25 (pin table)
    * - Hazard margin, nominal (mV)
-     - 588
-     - 383
-     - 700
-     - 402
-     - 504
+     - 583
+     - 365
+     - 703
+     - 411
+     - 498
      - 250
    * - Hazard margin, least of 30 samples (mV)
-     - 553
-     - 359
-     - 682
-     - 384
-     - 497
+     - 556
+     - 363
+     - 680
+     - 388
+     - 498
      - 250
    * - Match margin, nominal (mV)
-     - 1018
-     - 1016
-     - 1070
-     - 1005
-     - 918
+     - 1021
+     - 1019
+     - 1073
+     - 1006
+     - 920
      - -
    * - Latch decision to PREB falling, nominal (ns)
-     - 1.39
-     - 1.07
-     - 1.58
+     - 1.41
+     - 1.08
+     - 1.59
      - 1.37
-     - 0.94
+     - 0.97
      - 0.1 (own row)
    * - Latch decision to PREB falling, least of 30 samples (ns)
-     - 1.38
-     - 1.03
-     - 1.56
-     - 1.32
-     - 0.91
+     - 1.39
+     - 1.04
+     - 1.58
+     - 1.33
+     - 0.94
      - 0.1 (own row)
    * - REF at the decision, fraction of VDD
-     - 0.571 to 0.587
-     - 0.630 to 0.648
-     - 0.551 to 0.567
-     - 0.625 to 0.638
-     - 0.569 to 0.589
+     - 0.572 to 0.588
+     - 0.632 to 0.648
+     - 0.551 to 0.570
+     - 0.626 to 0.640
+     - 0.569 to 0.592
      - -
    * - REF swing in a search, fraction of VDD
-     - 0.120
-     - 0.087
-     - 0.128
-     - 0.089
-     - 0.124
+     - 0.117
+     - 0.085
+     - 0.126
+     - 0.090
+     - 0.121
      - 0.15
    * - Raced ML at the decision, least of 30 samples, fraction of VDD
      - 0.946
      - 0.943
      - 0.959
-     - 0.939
+     - 0.941
      - 0.970
      - 0.85 at fs_hot
    * - Full-match decision after CLK (ns)
-     - 1.59
+     - 1.60
      - 2.24
      - 1.28
-     - 1.83
-     - 2.18
+     - 1.84
+     - 2.17
      - -
    * - REF start-up (cycles)
      - 4
      - 3
      - 4
      - 3
-     - 4
+     - 5
      - 16 (own row)
    * - Sense-latch offset sigma, 30 samples (mV)
      - 8.4
-     - 7.4
-     - 9.4
+     - 7.3
+     - 9.3
      - 7.8
      - 8.1
      - 12
@@ -230,21 +252,22 @@ bench, and the REF start-up from the macro bench.
      - 587
      -
    * - Matchline and controller energy per word per search (fJ)
-     - 148.5
+     - 147.9
      -
      -
      -
      -
      - 75 at tt (missed)
    * - Macro power at 200 MHz, random keys (mW)
-     - 2.38
+     - 2.39
      -
      -
      -
      -
      - 3 at tt
 
-Energy and power are simulated at tt only. Clock to flag is met at every corner, at
+Energy and power are simulated at tt only. Clock to ADDR is met at every corner, at
+ss_cold with 72 ps to spare. Clock to flag is met at every corner, at
 ss_cold with 0.13 ns to spare (Clock-to-flag attempts, the part after attempt 4). REF
 sits highest at the slow and cold corners, where its dummy D, whose gate charge
 starts at the input device's threshold, takes the least charge. There the full match
@@ -315,6 +338,196 @@ from the core run, so its mean is 5% above the power bench's. The energy depends
 almost only on KEY[3:0], so it takes few values. The whole self-test through the
 model takes 1157 cycles (5.79 us at 200 MHz) and 4.85 nJ from VDDML.
 
+Ternary variant
+---------------
+
+bulseg_ternary holds 16 words of 16 ternary bits on the binary macro's periphery. It
+is built on the schematic with wire estimates and is not drawn yet. Its cell, cam16t,
+holds two 6T cells X and Y on one wordline and cam10t's compare stack, with X gating
+the device in series with SL and Y the one in series with SLB. Its rows use
+ternary_ml_ctrl, ml_ctrl with the NOR tail, its M1B driver and M1's precharge sized
+for the ternary row's longer VG and M2, and its replica uses ternary_replica_ctrl to
+match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Stored 0
+     - Stored 1
+     - Don't care
+     - Never written
+   * - NOR (bits 4 to 15)
+     - X=1 Y=0
+     - X=0 Y=1
+     - X=0 Y=0
+     - X=1 Y=1 (always misses)
+   * - NAND (bits 0 to 3)
+     - X=1 Y=0
+     - X=0 Y=1
+     - X=1 Y=1
+     - X=0 Y=0 (never matches)
+
+A word is written with WDATA and WMASK, and a bit whose WMASK is 1 is stored as a
+don't care. A search uses KEY and KMASK: a masked NOR bit drives both searchlines low,
+so its column cannot miss, and a masked NAND bit drives both high, so its cell
+conducts whatever it holds. MATCH[i] goes high when every bit of word i that is
+neither stored nor searched as a don't care equals KEY. The replica's NAND bits and
+its far miss take their searchlines from dummy columns that KMASK never reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - WMASK[15:0]
+     - in
+     - with WE, 1 stores a don't care in that bit
+   * - KMASK[15:0]
+     - in
+     - with SE, 1 leaves that key bit out of the search
+
+Every other pin is the binary macro's, with the same timing. HIT and ADDR give the
+lowest matching word, and with don't cares many words may match one key.
+
+Run: ``.ci/run`` on a clean clone of commit 59874ab, ``signoff run
+signoff/bulseg_ternary.toml`` at the five corners. Source: the schematic with wire
+estimates. The ternary macro run at ss_cold was stopped there by the kernel for
+memory, and the runs at sf_cold and fs_hot gave up at the start gate (Design
+failures), so the macro bench has no figure at those two corners. The figures marked
+(a) are from ``signoff sim signoff/bulseg_ternary.toml ternary_macro --corner
+ss_cold`` at commit 0290396, before REF, SAE and PREB took the longer column wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Limit
+   * - Every flag correct at 200 MHz (%)
+     - 100
+     - 100 (a)
+     - 100
+     -
+     -
+     - 100 (own row)
+   * - HIT and ADDR correct after every judged search (%)
+     - 100
+     - 100 (a)
+     - 100
+     -
+     -
+     - 100 (own row)
+   * - Clock to flag (ns)
+     - 1.79
+     - 2.54 (a)
+     - 1.43
+     -
+     -
+     - 2.5 (own row)
+   * - Clock to ADDR and HIT (ns)
+     - 2.23
+     - 3.19 (a)
+     - 1.76
+     -
+     -
+     - 3.3 (own row)
+   * - Clock to matching ML at 50% (ns)
+     - 1.09
+     - 1.50 (a)
+     - 0.87
+     -
+     -
+     - -
+   * - Hazard margin, nominal (mV)
+     - 545
+     - 354
+     - 680
+     - 390
+     - 494
+     - 250 (own row)
+   * - Hazard margin, least of 30 samples (mV)
+     - 539
+     - 293
+     -
+     -
+     -
+     - 250 at tt and ss_cold (own row)
+   * - Latch decision to PREB falling, nominal (ns)
+     - 1.32
+     - 1.00
+     - 1.54
+     - 1.29
+     - 0.85
+     - 0.1 (own row)
+   * - Latch decision to PREB falling, least of 30 samples (ns)
+     - 1.29
+     - 0.94
+     -
+     -
+     -
+     - 0.1 at tt and ss_cold (own row)
+   * - SAE after CLK, hazard bench (ns)
+     - 1.59
+     - 2.23
+     - 1.27
+     - 1.85
+     - 2.12
+     - -
+   * - Full-match decision after CLK (ns)
+     - 1.72
+     - 2.38
+     - 1.37
+     - 1.99
+     - 2.33
+     - -
+   * - Clock to flag, ternary model (ns)
+     - 1.76
+     - 2.48
+     - 1.41
+     - 2.08
+     - 2.35
+     - 2.5 (own row)
+   * - Clock to ADDR and HIT, ternary model (ns)
+     - 2.36
+     - 3.43
+     - 1.86
+     - 2.92
+     - 3.05
+     - 3.3 (own row)
+   * - Macro power at 200 MHz, random keys (mW)
+     - 2.969
+     -
+     -
+     -
+     -
+     - 3 at tt (own row)
+   * - Matchline and controller energy per word per search (fJ)
+     - 181.7
+     -
+     -
+     -
+     -
+     - 75 at tt (goal, gates nothing)
+
+Clock to flag misses its 2.5 ns at ss_cold by about 45 ps and is listed as unmet
+(Ternary clock-to-flag attempts), because the ternary row is about 111 um long
+against 63.9 um and its chain and NOR tail take longer. Clock to ADDR is met at every
+corner where the macro bench ran. The ternary model's clock to ADDR at ss_cold is above its row because its
+t_encode is taken pessimistically, and the transistor figure is met there.
+
+The power bench holds 16 random ternary words with a quarter of their 256 bits don't
+care and 24 measured random searches. Its 181.7 fJ a word split by VDDML branch is
+95.5 fJ for the word rows, 37.0 fJ for the replica, 19.8 fJ for REF and 29.4 fJ for
+the PREB drivers. The rows take more than the binary rows (63.2 fJ) because of the
+longer M2, VG and chain wires and because a ternary word's NAND segment matches more
+often. Power is met at tt with 31 uW to spare.
+
 Timed model
 -----------
 
@@ -382,11 +595,10 @@ wire estimates. Its core run is the ternary hazard bench's circuit (the critical
 ternary row, the ternary replica with its unmasked dummy columns, timing, the ternary
 searchline drivers with KMASK, ref_gen and 16 latches) on one search of each kind,
 with word 15 holding don't cares in two NOR bits. The latch and encoder runs are the
-binary view's, since both macros use the same sense_latch, in_latch and
-priority_encoder. The ternary macro's netlist has no encoder yet, so t_encode takes
-the binary macro's tap wire and output load. The view runs no whole ternary macro,
-so the ternary model is not compared with transistors. The figures below are from
-``signoff sim`` of that bench at each corner, one run each.
+binary view's, since both macros use the same sense_latch, in_latch, encoder tap and
+priority_encoder. The view runs no whole ternary macro, so the ternary model is not
+compared with transistors. The figures below are from the ``.ci/run`` of commit
+59874ab.
 
 .. list-table::
    :header-rows: 1
@@ -399,11 +611,11 @@ so the ternary model is not compared with transistors. The figures below are fro
      - fs_hot
      - Limit
    * - Clock to flag, ternary model (ns)
-     - 1.92
-     - 2.65
-     - 1.54
-     - 2.25
-     - 2.53
+     - 1.76
+     - 2.48
+     - 1.41
+     - 2.08
+     - 2.35
      - 2.5 (own row)
    * - t_encode (ns)
      - 0.59
@@ -413,26 +625,26 @@ so the ternary model is not compared with transistors. The figures below are fro
      - 0.70
      - -
    * - Clock to ADDR and HIT, ternary model (ns)
-     - 2.52
-     - 3.60
-     - 1.98
-     - 3.09
-     - 3.23
+     - 2.36
+     - 3.43
+     - 1.86
+     - 2.92
+     - 3.05
      - 3.3 (own row)
    * - Shortest low phase, ternary model (ns)
-     - 1.74
-     - 2.75
-     - 1.36
-     - 2.62
+     - 1.67
+     - 2.52
+     - 1.34
+     - 2.33
      - 1.88
      - 2.75 at 200 MHz with a 2.25 ns high phase
 
-The ternary model misses clock to flag at ss_cold and fs_hot and clock to ADDR at
-ss_cold. Its strobe comes later than the binary macro's, since the ternary row is
-wider. Its low phase is long because the ternary row's ML only starts to recover
-when PREB falls and passes 90% of VDD 1.63 ns later at ss_cold, whereas the binary
-row's ML is back before PREB falls. The core run therefore looks for ML's recovery
-up to the next search's SLEN rather than to the end of the cycle.
+The ternary model meets clock to flag at every corner and misses clock to ADDR at
+ss_cold, through its t_encode. It is about 60 ps early on clock to flag at ss_cold
+against the ternary macro, because its stage delays come from the hazard bench's
+single row. The ternary row's ML only starts to recover when PREB falls, so the core
+run looks for ML's recovery up to the next search's SLEN rather than to the end of
+the cycle.
 
 Self-test controller
 --------------------

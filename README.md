@@ -25,49 +25,74 @@ every capacitor in the macro is a MOS device.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 10d4a5d with `../shared` beside it
-and an empty HOME (241 passed, 0 failed, exit 0, 29.7 minutes on 8 cores), which runs
-`signoff run` on every configuration, on transistors with the drawn rows extracted:
-every bench simulates cam_row and replica_row from their extracted layout, and the
-periphery (timing, ref_gen, searchline drivers, sense latches, write path) from its
-schematic. `signoff/bulseg.toml` ended SIGNOFF OPEN, `signoff/cam_row.toml` and
-`signoff/cam_array.toml` SIGNOFF PASS. The unmet row and the listed fault are in
-`signoff/pending`.
+Figures from `.ci/run` on a clean clone of commit 59874ab with `../shared` beside it
+and an empty HOME (@TOT@, @CI@ minutes on 8 cores), which runs `signoff run` on
+every configuration, on transistors with the drawn rows extracted: every bench of the
+binary macro simulates cam_row and replica_row from their extracted layout, and the
+periphery (timing, ref_gen, searchline drivers, sense latches, encoder, write path)
+from its schematic. `signoff/bulseg.toml` ended SIGNOFF OPEN and `signoff/cam_row.toml`
+SIGNOFF PASS. `signoff/bulseg_ternary.toml` ended SIGNOFF FAIL: the kernel stopped its
+ternary macro run at ss_cold for memory, and its runs at sf_cold and fs_hot gave up
+waiting at the start gate, so the macro bench has no figure at those three corners
+(the gate has since been set to two such runs at once with a longer wait, see Design
+failures, not yet run in CI), and
+`make test` stops at the first configuration that fails, so `signoff/cam_array.toml`
+did not run; it ended SIGNOFF PASS in the run of commit 10d4a5d, and its rows below
+are from there. The unmet rows and the listed fault are in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| every flag correct at 200 MHz, typical | 100% | 100% (656 flags) | tt | extracted rows | met |
-| every flag correct at 200 MHz | 100% | 100% (656 flags) | all five corners | extracted rows | met |
-| search clock to latched flag | at most 2.5 ns | 2.370 ns | ss_cold (1.688 ns at tt, 2.248 at fs_hot) | extracted rows | met |
-| hazard margin, race and charge sharing | at least 250 mV | 382.6 mV | ss_cold | extracted rows | met |
-| hazard margin, 30 mismatch samples | at least 250 mV | 358.9 mV | ss_cold, sample 6 | extracted rows | met |
-| sense-latch offset sigma, 30 samples | at most 12 mV | 9.4 mV | ff_hot | schematic | met |
-| matchline energy per word per search | at most 75 fJ | 148.5 fJ | tt | extracted rows | missed |
-| macro power at 200 MHz | at most 3 mW | 2.38 mW | tt | extracted rows | met |
-| model against transistors, match delay | at most 15% | 5.8% | sf_cold | model and extracted rows | met |
-| match delay (stretch) | at most 1.2 ns | 0.92 ns | tt | extracted rows | met, gates nothing |
+| every flag correct at 200 MHz, typical | 100% | 100% (671 flags) | tt | extracted rows | met |
+| every flag correct at 200 MHz | 100% | 100% (671 flags) | all five corners | extracted rows | met |
+| search clock to latched flag | at most 2.5 ns | 2.370 ns | ss_cold (1.694 ns at tt, 2.259 at fs_hot) | extracted rows | met |
+| hazard margin, race and charge sharing | at least 250 mV | 365.3 mV | ss_cold | extracted rows | met |
+| hazard margin, 30 mismatch samples | at least 250 mV | 363.1 mV | ss_cold, sample 3 | extracted rows | met |
+| sense-latch offset sigma, 30 samples | at most 12 mV | 9.3 mV | ff_hot | schematic | met |
+| matchline energy per word per search | at most 75 fJ | 147.9 fJ | tt | extracted rows | missed |
+| macro power at 200 MHz | at most 3 mW | 2.39 mW | tt | extracted rows | met |
+| model against transistors, match delay | at most 15% | 5.9% | sf_cold | model and extracted rows | met |
+| match delay (stretch) | at most 1.2 ns | 0.93 ns | tt | extracted rows | met, gates nothing |
 | self-test bench around the model, failures | 0 | 0 | 17 runs | model | met |
 | self-test reset test, unknown outputs | 0 | 0 | | logic | met |
 | self-test setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.191 and 0.214 ns | | routed layout | met |
 | self-test routing violations | 0 | 0 | | routed layout | met |
 | one-word self-test on the transistor macro | 1 | 1 | tt | extracted rows | met |
-| clock to flag from the model (own row) | at most 2.5 ns | 2.298 ns | ss_cold | model | met |
-| decision to precharge (own row) | at least 0.1 ns | 0.94 ns | fs_hot | extracted rows | met |
-| decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.91 ns | fs_hot, sample 25 | extracted rows | met |
-| REF start-up from the operating point (own row) | at most 16 cycles | 4 cycles | tt, ff_hot, fs_hot | extracted rows | met |
+| clock to flag from the model (own row) | at most 2.5 ns | 2.306 ns | ss_cold | model | met |
+| HIT and ADDR correct after every judged search (own row) | 100% | 100% | all five corners | extracted rows | met |
+| search clock to valid HIT and ADDR (own row) | at most 3.3 ns | 3.228 ns | ss_cold (2.253 ns at tt) | extracted rows | met |
+| decision to precharge (own row) | at least 0.1 ns | 0.97 ns | fs_hot | extracted rows | met |
+| decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.94 ns | fs_hot, sample 27 | extracted rows | met |
+| REF start-up from the operating point (own row) | at most 16 cycles | 5 cycles | fs_hot | extracted rows | met |
 | cam_array: M2 fall spread of the 16 word rows (own row) | at most 2% | 0.12% | ff_hot | extracted array | met |
 | cam_array: replica M2R after the slowest M2 (own row) | at least 0 ps | 232 ps | ss_cold | extracted array | met |
-| cam_row: hazard margin of the extracted row (own row) | at least 250 mV | 382.6 mV | ss_cold | extracted rows | met |
-| cam_row: the ss, 1.62 V, -40 C, passives-low crossing (own row) | at least 250 mV | 382.6 mV | x_ss_cold_rclow | extracted rows | met |
+| cam_row: hazard margin of the extracted row (own row) | at least 250 mV | 365.3 mV | ss_cold | extracted rows | met |
+| cam_row: the ss, 1.62 V, -40 C, passives-low crossing (own row) | at least 250 mV | 365.3 mV | x_ss_cold_rclow | extracted rows | met |
 
-Five of the six planted faults were caught in that run: the kickback copies
+Five of the six planted faults of the binary macro were caught in that run: the kickback copies
 grounded, the REF dummy's discharge gated from the wrong phase, a NOR drain left off
 M2 in cam_row's layout, the sense latch's tail at the minimum width and the self-test
 keeping the last failing word. The sixth, the REF-side kickback copy at twice its
-width, no longer takes the hazard margin below 250 mV (297 mV at worst), because
+width, no longer takes the hazard margin below 250 mV (302.6 mV at worst, at sf_cold), because
 ref_gen keeps its dummy and 200 fF of decoupling on REF through the latches' kick. It
 stays in as a listed miss in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
 gives every figure at every corner.
+
+The ternary macro's own rows (`signoff/bulseg_ternary.toml`), on the schematic with
+wire estimates, from the same run except where the row says otherwise:
+
+| Row | Limit | Worst | Where | Status |
+| --- | --- | --- | --- | --- |
+| every flag and HIT and ADDR correct at 200 MHz | 100% | 100% | tt, ff_hot; ss_cold 100% by hand at 0290396 | met where run; no figure at ss_cold, sf_cold and fs_hot in CI |
+| search clock to latched flag | at most 2.5 ns | 2.544 ns | ss_cold, by hand at 0290396 (1.792 ns at tt, 1.431 ns at ff_hot in CI) | missed |
+| search clock to valid HIT and ADDR | at most 3.3 ns | 3.193 ns | ss_cold, by hand at 0290396 (2.232 ns at tt, 1.760 ns at ff_hot in CI) | met |
+| hazard margin, race and charge sharing | at least 250 mV | 354.1 mV | ss_cold | met |
+| hazard margin, 30 mismatch samples at tt and ss_cold | at least 250 mV | 292.6 mV | ss_cold, sample 19 | met |
+| decision to precharge | at least 0.1 ns | 0.85 ns | fs_hot | met |
+| decision to precharge, 30 samples at tt and ss_cold | at least 0.1 ns | 0.94 ns | ss_cold, sample 24 | met |
+| macro power at 200 MHz, a quarter of the bits don't care | at most 3 mW | 2.969 mW | tt | met |
+| energy per word per search (goal) | 75 fJ | 181.7 fJ | tt | missed, gates nothing |
+| clock to flag from the ternary model | at most 2.5 ns | 2.481 ns | ss_cold | met |
+| clock to HIT and ADDR from the ternary model | at most 3.3 ns | 3.426 ns | ss_cold | missed |
 
 "Extracted rows" means cam_row and replica_row from their extracted layout with the
 periphery from its schematic. All eight crossings beyond the five corners read every
@@ -218,19 +243,28 @@ parameter when its name is also a parameter's.
 The macro bench (`bench/ternary_macro.spice`, configuration `signoff/bulseg_ternary.toml`)
 writes 16 words and runs 14 searches (`tests/cases/ternary_macro_sequence.txt`). Words
 and keys are written as 16 characters of 0, 1 and X, MSB first, with underscores
-allowed. Figures from `signoff sim signoff/bulseg_ternary.toml ternary_macro`, on the
-schematic with wire estimates:
+allowed. The hazard bench (`bench/ternary_hazard.spice`) holds word 15 with don't cares
+in both segments against the race and charge-sharing patterns, with and without key
+masks, at the shortest high phase and then at the shortest low phase. The power bench
+(`bench/ternary_power.spice`) searches 16 random ternary words, a quarter of whose bits
+are don't care. Figures from the `.ci/run` of commit 59874ab, on the schematic with
+wire estimates:
 
-| Corner | Flags correct | HIT and ADDR correct | Clock to flag | Clock to ADDR | Match delay | One run |
+| Corner | Flags correct | HIT and ADDR correct | Clock to flag | Clock to ADDR | Hazard margin | Decision to precharge |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 100% (448 flags) | 100% (70 checks) | 1.794 ns | 2.242 ns | 1.087 ns | 9.3 min |
-| ss_cold | 100% (448 flags) | 100% (70 checks) | 2.544 ns, above the 2.5 ns limit | 3.193 ns | 1.498 ns | 9.1 min |
+| tt | 100% | 100% | 1.792 ns | 2.232 ns | 545.0 mV | 1.32 ns |
+| ss_cold | 100% (by hand at 0290396) | 100% (by hand) | 2.544 ns (by hand), above the 2.5 ns limit | 3.193 ns (by hand) | 354.1 mV | 1.00 ns |
+| ff_hot | 100% | 100% | 1.431 ns | 1.760 ns | 679.6 mV | 1.54 ns |
+| sf_cold | no figure | | | | 389.9 mV | 1.29 ns |
+| fs_hot | no figure | | | | 494.2 mV | 0.85 ns |
 
-The other three corners have not been run with the encoder and the ternary row
-controllers in place. The longer row tracks slow the replica's chain and M2R and so
-the strobe (`doc/attempts/ternary_clk_to_flag.rst`). The same estimates put a binary
-schematic replica about 80 ps behind its extracted layout at tt, so part of the
-ternary macro's extra time belongs to the estimate.
+Clock to flag misses its 2.5 ns at ss_cold by about 45 ps (Ternary clock-to-flag
+attempts). The longer row tracks slow the replica's chain and NOR tail and so the
+strobe; the ternary rows and replica therefore have row controllers of their own
+(ternary_ml_ctrl, ternary_replica_ctrl) with the tail sized for them. The same
+estimates put a binary schematic replica about 80 ps behind its extracted layout at
+tt, so part of the ternary macro's extra time belongs to the estimate. The datasheet
+gives every ternary figure at every corner.
 
 ## Tools
 
@@ -266,6 +300,9 @@ run alone is somewhat faster.
 | model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 2.1 min | 4.8 min (sf_cold) |
 | model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 16 s | 19 s (sf_cold) |
 | ternary_model_timing | `bench/model.tcl ternary` | ternary core path as in the ternary hazard bench, latches, encoder and the ternary model, no whole macro | ternary model clock to flag and to ADDR | 5 corners (bulseg_ternary) | 56 s with `signoff sim` alone | 69 s (sf_cold) |
+| ternary_macro | `bench/heavy_deck.tcl` with `bench/ternary_macro.spice` | whole ternary macro, 31 cycles (16 writes, 14 searches), through the start gate | flags, HIT and ADDR, clock to flag and to ADDR under the ternary rule | 5 corners (bulseg_ternary) | 13.9 min | 14.2 min (ff_hot) |
+| ternary_hazard | `bench/ternary_hazard.spice` | one ternary row, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 28 cycles | as the hazard bench | 5 corners and 60 mismatch samples (bulseg_ternary) | 1.7 min | 2.2 min (sf_cold), samples 2.0 min on average |
+| ternary_power | `bench/heavy_deck.tcl` with `bench/ternary_power.spice` | whole ternary macro, 29 cycles | matchline energy and its ledger, macro power | tt | 12.1 min | |
 | cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles | one-word self-test pass | tt | 7.7 min | |
 | array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 56 s | 3.1 min (sf_cold) |
 | bist, bist_reset | `bench/bist.tcl`, `bench/bist_reset.tcl` | Icarus, 17 runs of the whole self-test around the model | failures, unknown outputs | once | 4 s | |
@@ -275,14 +312,17 @@ Since that run, the encoder block of the model and model_timing runs holds 16 se
 latches instead of ideal inputs, which adds about 27 s to each run at ss_cold (the
 encoder deck alone, run by hand).
 
-That `.ci/run` took 29.7 minutes on 8 cores: the build and the unit tests, 23.9
-minutes for bulseg's rows and 2.5 minutes for its faults, 3.4 minutes for cam_array,
-and cam_row beside bulseg on one core. The hazard bench's 16 sense latches are 16
-instances (the earlier single instance of 14 shared one mismatch draw), which makes a
-hazard run about a third longer (29 s against 18 to 25 s) and is most of the rise
-from the 27 minutes of the run before. In that run the
-whole-macro power, model and co-simulation runs started after the mismatch runs and
-ended it.
+The times above for the binary benches are from the run of commit 10d4a5d, and those
+of the ternary benches from the `.ci/run` of commit 59874ab, where the ternary runs
+shared the cores with the mismatch runs and so ran slower than alone. That
+`.ci/run` took @CI@ minutes on 8 cores, well over the 30-minute aim: about 48 minutes
+for bulseg's rows and faults (a ternary power run by hand shared the machine during
+it) and the rest for bulseg_ternary, which stopped on its failed rows before
+cam_array. The overrun comes from the ternary whole-macro runs: each holds about
+5.8 GB, so no more than two may run at once on this machine, and six of them of 12 to
+14 minutes each (five corners and the power run) take about 40 minutes at that rate.
+No row, corner or sample was dropped for it. The run of commit 10d4a5d, before the
+encoder and the ternary macro, took 29.7 minutes.
 
 `make crossings` runs the crossings outside CI, `make model-sweep
 MODEL_PARAMS=FILE` runs 10,000 random searches and the whole self-test through the
