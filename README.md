@@ -26,8 +26,7 @@ every capacitor in the macro is a MOS device.
 ## Results
 
 Figures from `.ci/run` on a clean clone of commit 59874ab with `../shared` beside it
-and an empty HOME (still in bulseg_ternary's faults check after 100 minutes on 8
-cores when these figures were taken, with bulseg_ternary failed), which runs `signoff run` on
+and an empty HOME (305 passed, 2 failed, 102 minutes on 8 cores), which runs `signoff run` on
 every configuration, on transistors with the drawn rows extracted: every bench of the
 binary macro simulates cam_row and replica_row from their extracted layout, and the
 periphery (timing, ref_gen, searchline drivers, sense latches, encoder, write path)
@@ -316,7 +315,7 @@ encoder deck alone, run by hand).
 The times above for the binary benches are from the run of commit 10d4a5d, and those
 of the ternary benches from the `.ci/run` of commit 59874ab, where the ternary runs
 shared the cores with the mismatch runs and so ran slower than alone. That
-`.ci/run` ran for more than 100 minutes on 8 cores, far over the 30-minute aim: about 48 minutes
+`.ci/run` took 102 minutes on 8 cores, far over the 30-minute aim: about 48 minutes
 for bulseg's rows and faults (a ternary power run by hand shared the machine during
 it) and the rest for bulseg_ternary, which stopped on its failed rows before
 cam_array. The overrun comes from the ternary whole-macro runs: each holds about
