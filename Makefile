@@ -107,7 +107,9 @@ layout-plots: layout
 unit: setup
 	tclsh tests/all.tcl
 
-# Every configuration in signoff/; exit 1 on FAIL and 2 on ERROR stops make. The
+# Every configuration in signoff/, each run to its verdict even after another has
+# failed, so that one failing configuration hides none of the others; make stops
+# with exit 1 once all have run if any of them ended FAIL or ERROR. The
 # short cam_row run goes beside the others on one core, and its log follows theirs.
 # One core, because each of its hazard runs holds about 1 GB while the five
 # whole-macro runs at the start of the bulseg run hold about 17.5 GB.
@@ -118,7 +120,7 @@ signoff: all
 	@( signoff run $(BESIDE) -j 1 > build/beside.log 2>&1; echo $$? > build/beside.status ) & \
 	status=0; \
 	for config in $(filter-out %.limits.toml $(BESIDE),$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || { status=1; break; }; \
+	    signoff run $$config || status=1; \
 	done; \
 	wait; \
 	cat build/beside.log; \

@@ -12,18 +12,6 @@ namespace eval encoder {
     variable outputs {v(hit) v(addr0) v(addr1) v(addr2) v(addr3)}
 }
 
-# Logic level of a node, or x between 20% and 80% of the supply
-proc encoder::level {wave node t vdd} {
-    set v [wave::at $wave $node $t]
-    if {$v > 0.8 * $vdd} {
-        return 1
-    }
-    if {$v < 0.2 * $vdd} {
-        return 0
-    }
-    return x
-}
-
 # Every output at the end of each slot against the flags seen at the encoder's inputs,
 # and the delay from the last QS crossing of a slot to the last output crossing, in
 # every slot where an output must change
@@ -50,7 +38,7 @@ proc encoder::measure {wave} {
         set sample [expr {$end - 50e-12}]
         set flags {}
         for {set word 0} {$word < 16} {incr word} {
-            set input [level $wave v(matchb$word) $sample $vdd]
+            set input [wave::level $wave v(matchb$word) $sample $vdd]
             if {$input eq "x"} {
                 error "encoder: pattern $index: MATCHB$word is between the rails"
             }
@@ -59,7 +47,7 @@ proc encoder::measure {wave} {
         set expected [sequence::priority $flags]
         set change 0
         foreach node $outputs value $expected before $previous {
-            set seen [level $wave $node $sample $vdd]
+            set seen [wave::level $wave $node $sample $vdd]
             incr checked
             if {$seen eq $value} {
                 incr correct

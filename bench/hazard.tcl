@@ -224,13 +224,6 @@ proc hazard::main {directory sequence_file} {
 
 # the ternary bench gives its own sequence
 if {[post::invoked [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh hazard.tcl ?sequence?"
-        exit 2
-    }
-    set sequence_file [file join $here .. tests cases hazard_sequence.txt]
-    if {[llength $argv] == 1} {
-        set sequence_file [lindex $argv 0]
-    }
-    post::run hazard hazard::main $sequence_file
+    post::run hazard hazard::main [post::sequence_argument hazard.tcl $argv \
+        [file join $here .. tests cases hazard_sequence.txt]]
 }

@@ -62,20 +62,7 @@ proc heavy_deck::main {directory deck args} {
     set heavy::free_kb $free_kb
     set heavy::grown_kb $grown_kb
     set heavy::polls $polls
-    set log [file join $directory run.log]
-    set here [pwd]
-    cd $directory
-    set status [catch {heavy::run [list ngspice -b $run] $log} message]
-    cd $here
-    if {$status && ![file exists $log]} {
-        error "heavy_deck: $deck did not start: $message"
-    }
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
-    if {$status || [regexp -line {^(Error|ERROR)[: ].*$} $text line]} {
-        error "heavy_deck: ngspice failed on $deck: [expr {[info exists line] ? $line : $message}]"
-    }
+    heavy::spice heavy_deck $directory [file tail $run] run.log
 
     # the post-processor reads the run folder as it would under signoff
     set ::env(SIGNOFF_DIR) $directory

@@ -8,18 +8,6 @@ source [file join $here lib post.tcl]
 
 namespace eval macro {}
 
-# Logic level of a node, or x between 20% and 80% of the supply
-proc macro::level {wave node t vdd} {
-    set v [wave::at $wave $node $t]
-    if {$v > 0.8 * $vdd} {
-        return 1
-    }
-    if {$v < 0.2 * $vdd} {
-        return 0
-    }
-    return x
-}
-
 # Figures from one run: every flag at the end of each cycle once a search has run,
 # clock (50%) to flag (50%) for every flag that must change, clock to a matching ML at
 # 50%, and after each search HIT and ADDR against the lowest matching word, with clock
@@ -62,7 +50,7 @@ proc macro::measure {wave cycles} {
                 incr word
                 continue
             }
-            set seen [level $wave $node $sample $vdd]
+            set seen [wave::level $wave $node $sample $vdd]
             incr checked
             if {$seen eq $flag} {
                 incr correct
@@ -91,7 +79,7 @@ proc macro::measure {wave cycles} {
             set change 0
             set last {}
             foreach node $outputs value $wanted before $previous_outputs {
-                set seen [level $wave $node $sample $vdd]
+                set seen [wave::level $wave $node $sample $vdd]
                 incr output_checked
                 if {$seen eq $value} {
                     incr output_correct

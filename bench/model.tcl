@@ -75,21 +75,7 @@ proc model::Write {path text} {
 
 # One ngspice run; an error line, a non-zero exit or a missing data file fails it
 proc model::Spice {directory deck data {whole_macro 0}} {
-    set log [file join $directory [file rootname $deck].log]
-    set here [pwd]
-    cd $directory
-    if {$whole_macro} {
-        set status [catch {heavy::run [list ngspice -b $deck] $log} message]
-    } else {
-        set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    }
-    cd $here
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
-    if {$status || [regexp -line {^(Error|ERROR)[: ].*$} $text line]} {
-        error "model: ngspice failed on $deck: [expr {[info exists line] ? $line : $message}]"
-    }
+    heavy::spice model $directory $deck [file rootname $deck].log $whole_macro
     if {![file exists [file join $directory $data]]} {
         error "model: $deck wrote no $data"
     }
@@ -625,8 +611,8 @@ proc model::main {directory {view full}} {
             "Core path and energies from ternary_row, ternary_replica_row with its dummy columns,"
             "timing_ctrl and ternary_sl_driver as in the ternary hazard bench. Latches and encoder"
             "as in the binary model, since the ternary macro shares sense_latch, in_latch and"
-            "priority_encoder. Its netlist has no encoder yet, so t_encode takes the binary"
-            "macro's tap wire and output load."
+            "priority_encoder, with the binary macro's tap wires and output load on the same"
+            "104 um latch column."
         }
     }
     set params [file join $directory [dict get $setup params]]

@@ -4,7 +4,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib wave.tcl]
 source [file join $here lib sequence.tcl]
 source [file join $here lib post.tcl]
-source [file join $here macro.tcl]
 
 namespace eval power {
     # VDDML branches: word rows, replica row, REF generator, PREB drivers
@@ -61,7 +60,7 @@ proc power::measure {wave cycles} {
         set word 0
         foreach flag $flags {
             incr checked
-            if {[macro::level $wave v(match$word) $sample $vdd] eq $flag} {
+            if {[wave::level $wave v(match$word) $sample $vdd] eq $flag} {
                 incr correct
             }
             incr word
@@ -81,13 +80,6 @@ proc power::main {directory sequence_file} {
 
 # the ternary bench gives its own sequence
 if {[post::invoked [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh power.tcl ?sequence?"
-        exit 2
-    }
-    set sequence_file [file join $here .. tests cases power_sequence.txt]
-    if {[llength $argv] == 1} {
-        set sequence_file [lindex $argv 0]
-    }
-    post::run power power::main $sequence_file
+    post::run power power::main [post::sequence_argument power.tcl $argv \
+        [file join $here .. tests cases power_sequence.txt]]
 }

@@ -61,6 +61,35 @@ test heavy-5 {no run starts while memory is short} -body {
     list $code [string match "*free after 20 polls" $message] [file exists [file join $cases short.log]] [file exists $heavy::lock]
 } -result {1 1 0 0}
 
+# ngspice runs and their logs
+set good [file join $cases good.sp]
+set fh [open $good w]
+puts $fh "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end"
+close $fh
+set bad [file join $cases bad.sp]
+set fh [open $bad w]
+puts $fh "no such cell\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end"
+close $fh
+
+test heavy-9 {a deck runs in its folder with its log there, beside the gate and through it} -body {
+    file delete [file join $cases good.log] [file join $cases gated.log]
+    heavy::spice tester $cases good.sp good.log 0
+    heavy::spice tester $cases good.sp gated.log 1
+    list [file exists [file join $cases good.log]] [file exists [file join $cases gated.log]] [file exists $heavy::lock]
+} -result {1 1 0}
+
+test heavy-10 {a deck ngspice cannot run is an error named by who asked} -body {
+    set code [catch {heavy::spice tester $cases bad.sp bad.log 0} message]
+    list $code [string match "tester: ngspice failed on bad.sp*" $message]
+} -result {1 1}
+
+test heavy-11 {a run that never starts says so} -body {
+    set heavy::free_kb 1000000000000
+    set code [catch {heavy::spice tester $cases good.sp never.log 1} message]
+    set heavy::free_kb 1
+    list $code [string match "tester: good.sp did not start: *free after 20 polls" $message]
+} -result {1 1}
+
 # Deck assembly of bench/heavy_deck.tcl
 source [file join $root bench heavy_deck.tcl]
 

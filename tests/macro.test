@@ -168,13 +168,6 @@ proc figures {wave} {
         [format %.4g [dict get $figures clk_to_flag_ns]] [format %.4g [dict get $figures match_delay_ns]]
 }
 
-# Logic levels
-test macro-1.1 {levels around 20% and 80%} -body {
-    set wave [dict create time {0 1e-9} v(a) {0.35 1.45}]
-    list [macro::level $wave v(a) 0 1.8] [macro::level $wave v(a) 1e-9 1.8] \
-        [macro::level $wave v(a) 0.5e-9 1.8] [macro::level $wave v(a) 0 1.62]
-} -result {0 1 x x}
-
 # Known answers
 test macro-2.1 {slowest flag is a falling one} -body {
     figures [macro_wave $cycles {{2 1} 1.2e-9 {2 2} 0.7e-9 {4 3} 0.9e-9}]

@@ -243,4 +243,11 @@ test wave-5.8 {unknown signal} -body {
     wave::integral $triangle i(vvdd) 0 1e-9
 } -returnCodes error -match glob -result {*no signal*}
 
+# Logic levels
+test wave-6.1 {levels around 20% and 80%} -body {
+    set wave [dict create time {0 1e-9} v(a) {0.35 1.45}]
+    list [wave::level $wave v(a) 0 1.8] [wave::level $wave v(a) 1e-9 1.8] \
+        [wave::level $wave v(a) 0.5e-9 1.8] [wave::level $wave v(a) 0 1.62]
+} -result {0 1 x x}
+
 cleanupTests

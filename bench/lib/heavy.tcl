@@ -105,4 +105,27 @@ proc heavy::run {command log} {
     }
 }
 
+# Runs ngspice on a deck in its own folder, through the start gate when whole_macro
+# is set, with its output in log. A run that did not start, a non-zero exit and an
+# Error line in the log are all errors, named by who asked.
+proc heavy::spice {who directory deck log {whole_macro 1}} {
+    set here [pwd]
+    cd $directory
+    if {$whole_macro} {
+        set status [catch {run [list ngspice -b $deck] $log} message]
+    } else {
+        set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    }
+    cd $here
+    if {$status && ![file exists [file join $directory $log]]} {
+        error "$who: $deck did not start: $message"
+    }
+    set fh [open [file join $directory $log] r]
+    set text [read $fh]
+    close $fh
+    if {$status || [regexp -line {^(Error|ERROR)[: ].*$} $text line]} {
+        error "$who: ngspice failed on $deck: [expr {[info exists line] ? $line : $message}]"
+    }
+}
+
 package provide heavy 1.0

@@ -20,6 +20,18 @@ proc post::run {bench main args} {
     }
 }
 
+# The sequence file a post-processor was given, or its own when it was given none
+proc post::sequence_argument {script arguments default} {
+    if {[llength $arguments] > 1} {
+        puts stderr "usage: tclsh $script ?sequence?"
+        exit 2
+    }
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    return $default
+}
+
 proc post::print {figures names} {
     foreach name $names {
         puts [format "%s = %.4g" $name [dict get $figures $name]]

@@ -1,7 +1,7 @@
 # Waveform access for ngspice wrdata tables (wr_singlescale, wr_vecnames)
 
 namespace eval wave {
-    namespace export load at cross last_cross extreme integral names
+    namespace export load at level cross last_cross extreme integral names
 }
 
 proc wave::load {path} {
@@ -105,6 +105,18 @@ proc wave::at {wave name t} {
         return $v1
     }
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Logic level of a node at t, or x between 20% and 80% of the supply
+proc wave::level {wave name t vdd} {
+    set v [at $wave $name $t]
+    if {$v > 0.8 * $vdd} {
+        return 1
+    }
+    if {$v < 0.2 * $vdd} {
+        return 0
+    }
+    return x
 }
 
 # First time in [t0, t1] at which the signal passes level going the given way;
