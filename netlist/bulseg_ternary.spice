@@ -192,4 +192,30 @@ cw_slen SLEN VSS 26f
 cw_wlen WLEN VSS 26f
 cw_blpreb BLPREB VSS 26f
 cw_gn GN VSS 26f
+
+* The encoder sits at the middle of the 104 um latch column, as in the binary macro, so
+* the farthest tap runs 52 um along it and 10 um across; every tap takes that 12 fF.
+cw_matchb0 MATCHB0 VSS 12f
+cw_matchb1 MATCHB1 VSS 12f
+cw_matchb2 MATCHB2 VSS 12f
+cw_matchb3 MATCHB3 VSS 12f
+cw_matchb4 MATCHB4 VSS 12f
+cw_matchb5 MATCHB5 VSS 12f
+cw_matchb6 MATCHB6 VSS 12f
+cw_matchb7 MATCHB7 VSS 12f
+cw_matchb8 MATCHB8 VSS 12f
+cw_matchb9 MATCHB9 VSS 12f
+cw_matchb10 MATCHB10 VSS 12f
+cw_matchb11 MATCHB11 VSS 12f
+cw_matchb12 MATCHB12 VSS 12f
+cw_matchb13 MATCHB13 VSS 12f
+cw_matchb14 MATCHB14 VSS 12f
+cw_matchb15 MATCHB15 VSS 12f
+
+* encoder outputs, 40 um across the periphery
+cw_hit HIT VSS 8f
+cw_addr0 ADDR0 VSS 8f
+cw_addr1 ADDR1 VSS 8f
+cw_addr2 ADDR2 VSS 8f
+cw_addr3 ADDR3 VSS 8f
 .ends bulseg_ternary_core
