@@ -333,22 +333,18 @@ of 12 to 14 minutes. Their command then reported a missing log instead of the ga
 message. The ternary runs now poll for up to 40 minutes, and a run that never
 started says so.
 
-Ternary macro without the encoder's wires, and a tap too small for them
------------------------------------------------------------------------
+Ternary macro without the encoder's wires
+-----------------------------------------
 
 The ternary macro's netlist took the priority encoder without the wire estimates the
 binary macro gives it: 12 fF on every tap (52 um along the 104 um latch column and
-10 um across) and 8 fF on HIT and each ADDR bit. With them, the ternary macro bench
-at ss_cold gave clock to ADDR 3.384 ns against 3.3 (clock to flag 2.555 ns). The
-tap, a 1/0.15 and 0.5/0.15 inverter on QS, was the slow stage: in the encoder bench
-at ss_cold the encoder and tap took 0.787 ns from QS; 2/1 gave 0.677 ns and 3/1.5
-0.648 ns. Widening only one of its devices gave nothing, since the lowest match
-moves with one flag setting and another clearing. A three-stage tap that leaves QS
-as it was gave only 0.740 ns. QS is on the match path (QS rises, then QB falls and
-MATCH rises), so the wider tap slows the flag: in the macro benches at ss_cold
-(hand runs, schematic) 3/1.5 gave the binary macro clock to flag 2.408 ns (2.370
-before) and clock to ADDR 3.080 ns (3.228), and the ternary macro 2.568 ns and
-3.231 ns, every flag, HIT and ADDR right. The tap is now 3/0.15 and 1.5/0.15, and
-the ternary macro carries the binary macro's encoder wires. ADDR is what a route
-lookup uses; the ternary clock-to-flag rows, already over their limit, stay pending
-with their new figures.
+10 um across) and 8 fF on HIT and each ADDR bit. Its clock to ADDR, 3.193 ns at
+ss_cold by hand, was therefore too good. With the wires, the ternary macro bench at
+ss_cold gives 3.384 ns against 3.3 and clock to flag 2.555 ns, every flag, HIT and
+ADDR right. The model's t_encode already had the wires.
+
+A wider encoder tap met clock to ADDR (3.231 ns at 3/0.15 and 1.5/0.15), but its gate
+on QS slowed the SR latch's resolution of a balanced state: in the ``.ci/run`` of
+commit 272c29b the offset bench left Q undecided at sf_cold, mismatch sample 4, and
+at 2.5/1.25 at ss_cold, sample 11. The tap is back at 1/0.15 and 0.5/0.15, and the
+row is pending (Ternary clock-to-ADDR attempts).

@@ -151,14 +151,14 @@ C {lab_pin.sym} 280 550 0 0 {name=l90 lab=INN}
 C {lab_pin.sym} 320 580 0 1 {name=l91 lab=SAE}
 C {lab_pin.sym} 320 550 0 1 {name=l92 lab=VSS}
 T {Encoder tap: its own inverter on QS, so MATCH keeps the 10 fF it was timed with} 2400 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=MTAPP L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {3/0.15, tap pull-up, drives the 12 fF tap wire and the encoder: ADDR 0.15 ns sooner at ss_cold, about 6 fF on QS} 2440 -65 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=MTAPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.15, tap pull-up, about 2 fF on QS} 2440 -65 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 -70 0 1 {name=l93 lab=QN}
 C {lab_pin.sym} 2380 -100 0 0 {name=l94 lab=QS}
 C {lab_pin.sym} 2420 -130 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 2420 -100 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MTAPN L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1.5/0.15, tap pull-down, both edges, since the lowest match moves with one flag setting and one clearing} 2440 135 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MTAPN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15, tap pull-down} 2440 135 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2420 70 0 1 {name=l97 lab=QN}
 C {lab_pin.sym} 2380 100 0 0 {name=l98 lab=QS}
 C {lab_pin.sym} 2420 130 0 1 {name=l99 lab=VSS}

@@ -113,10 +113,3 @@ searchlines' power. The wire estimates carry the row's length as drawn cells wou
 have it at 6.1 um each. A narrower cam16t, with the second 6T cell over the first
 rather than beside it, would shorten every row wire and lengthen the columns; that
 is a choice for the drawn ternary array.
-
-Since then the sense latch's encoder tap is 3/0.15 and 1.5/0.15 (it was 1/0.15 and
-0.5/0.15), so that clock to ADDR meets 3.3 ns once the ternary macro carries the
-encoder's tap and output wires (failure notes, the tap too small for them). QS is on
-the match path, so the macro bench at ss_cold now gives clock to flag 2.568 ns, and
-the ternary model's clock to flag (ternary_model_timing at ss_cold, by hand) is
-2.504 ns against 2.5 (2.481 ns before). No new attempt was made on this row.
