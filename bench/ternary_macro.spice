@@ -12,6 +12,10 @@ Bulseg ternary macro bench: 16 writes and 14 searches at 200 MHz
 + v(hit) v(addr0) v(addr1) v(addr2) v(addr3)
 
 .control
+* Where the operating point's first iteration fails, find it by a 5 ns transient with
+* the supplies ramped over 2 ns rather than by gmin and source stepping: at sf_cold
+* gmin stepping ran for over 25 minutes without an operating point.
+optran 1 0 0 10p 5n 2n
 set wr_singlescale
 set wr_vecnames
 run

@@ -9,6 +9,10 @@ Bulseg ternary power bench: 16 random ternary words, a quarter of their bits don
 + v(match13) v(match14) v(match15)
 
 .control
+* Where the operating point's first iteration fails, find it by a 5 ns transient with
+* the supplies ramped over 2 ns rather than by gmin and source stepping: at sf_cold
+* gmin stepping ran for over 25 minutes without an operating point.
+optran 1 0 0 10p 5n 2n
 set wr_singlescale
 set wr_vecnames
 run

@@ -348,3 +348,22 @@ on QS slowed the SR latch's resolution of a balanced state: in the ``.ci/run`` o
 commit 272c29b the offset bench left Q undecided at sf_cold, mismatch sample 4, and
 at 2.5/1.25 at ss_cold, sample 11. The tap is back at 1/0.15 and 0.5/0.15, and the
 row is pending (Ternary clock-to-ADDR attempts).
+
+Ternary macro with no operating point at sf_cold
+------------------------------------------------
+
+The whole ternary macro at sf_cold never reached its transient: the operating point's
+first iteration failed, as it does for the binary macro there, and dynamic gmin
+stepping then ran for over 25 minutes without a result (by hand, killed at 25
+minutes; the binary macro's takes about 290 s). The CI run of 59874ab had no figure
+there, since that run had given up at the start gate. Skipping gmin and source
+stepping for a 5 ns transient from zero at 10 ps failed with "timestep too small";
+the same transient with the supplies ramped over 2 ns (``optran 1 0 0 10p 5n 2n``)
+found the operating point in about 8 minutes, and the run then read every flag, HIT
+and ADDR right. The ternary macro and power decks now set that. Where the first
+iteration converges, nothing changes.
+
+The same look at the gate's timing showed that a ternary run may wait up to 40
+minutes behind the others and then take up to 17, more than the bench's 40-minute
+limit, so the last of six would have been stopped; the ternary macro and power
+benches now have 60 minutes each.
