@@ -391,13 +391,14 @@ its far miss take their searchlines from dummy columns that KMASK never reaches.
 Every other pin is the binary macro's, with the same timing. HIT and ADDR give the
 lowest matching word, and with don't cares many words may match one key.
 
-Run: ``.ci/run`` on a clean clone of commit 59874ab, ``signoff run
-signoff/bulseg_ternary.toml`` at the five corners. Source: the schematic with wire
-estimates. The ternary macro run at ss_cold was stopped there by the kernel for
-memory, and the runs at sf_cold and fs_hot gave up at the start gate (Design
-failures), so the macro bench has no figure at those two corners. The figures marked
-(a) are from ``signoff sim signoff/bulseg_ternary.toml ternary_macro --corner
-ss_cold`` at commit 0290396, before REF, SAE and PREB took the longer column wires.
+Run: the macro bench rows and the power and energy rows are from ``signoff sim
+signoff/bulseg_ternary.toml ternary_macro --corner C`` (and ``ternary_power --corner
+tt``) by hand on commit 493971d, with the encoder's tap and output wires, at each of
+the five corners (ss_cold on the same netlist before the decks took the ramped
+operating point, which that corner does not reach); the hazard and model rows are from the ``.ci/run`` of commit 59874ab
+(``signoff run signoff/bulseg_ternary.toml``), whose benches those wires do not reach.
+No ``.ci/run`` has finished on commit 493971d. Source: the schematic with wire
+estimates.
 
 .. list-table::
    :header-rows: 1
@@ -411,38 +412,38 @@ ss_cold`` at commit 0290396, before REF, SAE and PREB took the longer column wir
      - Limit
    * - Every flag correct at 200 MHz (%)
      - 100
-     - 100 (a)
      - 100
-     -
-     -
+     - 100
+     - 100
+     - 100
      - 100 (own row)
    * - HIT and ADDR correct after every judged search (%)
      - 100
-     - 100 (a)
      - 100
-     -
-     -
+     - 100
+     - 100
+     - 100
      - 100 (own row)
    * - Clock to flag (ns)
      - 1.79
-     - 2.54 (a)
+     - 2.56
      - 1.43
-     -
-     -
+     - 2.16
+     - 2.41
      - 2.5 (own row)
    * - Clock to ADDR and HIT (ns)
-     - 2.23
-     - 3.19 (a)
-     - 1.76
-     -
-     -
+     - 2.36
+     - 3.38
+     - 1.85
+     - 2.88
+     - 2.99
      - 3.3 (own row)
    * - Clock to matching ML at 50% (ns)
      - 1.09
-     - 1.50 (a)
+     - 1.50
      - 0.87
-     -
-     -
+     - 1.24
+     - 1.47
      - -
    * - Hazard margin, nominal (mV)
      - 545
@@ -515,11 +516,12 @@ ss_cold`` at commit 0290396, before REF, SAE and PREB took the longer column wir
      -
      - 75 at tt (goal, gates nothing)
 
-Clock to flag misses its 2.5 ns at ss_cold by about 45 ps and is listed as unmet
-(Ternary clock-to-flag attempts), because the ternary row is about 111 um long
-against 63.9 um and its chain and NOR tail take longer. Clock to ADDR is met at every
-corner where the macro bench ran. The ternary model's clock to ADDR at ss_cold is above its row because its
-t_encode is taken pessimistically, and the transistor figure is met there.
+Clock to flag misses its 2.5 ns at ss_cold by 55 ps and is listed as unmet (Ternary
+clock-to-flag attempts), because the ternary row is about 111 um long against 63.9 um
+and its chain and NOR tail take longer. Clock to ADDR misses its 3.3 ns at ss_cold by
+84 ps, since the flag's miss carries into it; a tap wide enough to meet it slowed the
+sense latch's resolution (Ternary clock-to-ADDR attempts). The ternary model's clock
+to ADDR at ss_cold is above its row too, its t_encode being taken pessimistically.
 
 The power bench holds 16 random ternary words with a quarter of their 256 bits don't
 care and 24 measured random searches. Its 181.7 fJ a word split by VDDML branch is

@@ -113,3 +113,8 @@ searchlines' power. The wire estimates carry the row's length as drawn cells wou
 have it at 6.1 um each. A narrower cam16t, with the second 6T cell over the first
 rather than beside it, would shorten every row wire and lengthen the columns; that
 is a choice for the drawn ternary array.
+
+Since then the ternary macro carries the encoder's tap and output wires (12 fF on each
+tap, 8 fF on HIT and each ADDR bit), which the binary macro already had. The macro
+bench at ss_cold by hand then gives clock to flag 2.555 ns, 55 ps over; no new attempt
+was made on this row.

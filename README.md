@@ -31,14 +31,17 @@ every configuration, on transistors with the drawn rows extracted: every bench o
 binary macro simulates cam_row and replica_row from their extracted layout, and the
 periphery (timing, ref_gen, searchline drivers, sense latches, encoder, write path)
 from its schematic. `signoff/bulseg.toml` ended SIGNOFF OPEN and `signoff/cam_row.toml`
-SIGNOFF PASS. `signoff/bulseg_ternary.toml` ended SIGNOFF FAIL: the kernel stopped its
-ternary macro run at ss_cold for memory, and its runs at sf_cold and fs_hot gave up
-waiting at the start gate, so the macro bench has no figure at those three corners
-(the gate has since been set to two such runs at once with a longer wait, see Design
-failures, not yet run in CI), and
-`make test` stops at the first configuration that fails, so `signoff/cam_array.toml`
-did not run; it ended SIGNOFF PASS in the run of commit 10d4a5d, and its rows below
-are from there. The unmet rows and the listed fault are in `signoff/pending`.
+SIGNOFF PASS. `signoff/bulseg_ternary.toml` ended SIGNOFF FAIL in that run, since its ternary macro
+runs at ss_cold, sf_cold and fs_hot gave no figure (stopped for memory, and given up
+at the start gate), and `signoff/cam_array.toml` did not run, since `make test` then
+stopped at the first failing configuration; cam_array ended SIGNOFF PASS in the run of
+commit 10d4a5d, and its rows below are from there. Since that run, `make test` runs
+every configuration to its verdict, the ternary macro carries the encoder's wire
+estimates, its decks find a hard operating point by a ramped transient, and each
+ternary whole-macro run may take 60 minutes (Design failures). No `.ci/run` has
+finished on those commits: the one of commit 272c29b, with a wider encoder tap since
+withdrawn, was stopped after bulseg's rows. The ternary macro's figures below are
+therefore from `signoff sim` runs by hand on them, as the table says. The unmet rows and the listed fault are in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -78,19 +81,22 @@ stays in as a listed miss in `signoff/pending`. The datasheet (`doc/datasheet.rs
 gives every figure at every corner.
 
 The ternary macro's own rows (`signoff/bulseg_ternary.toml`), on the schematic with
-wire estimates, from the same run except where the row says otherwise:
+wire estimates. The macro bench and power figures are from `signoff sim` runs by hand
+on commit 493971d with the encoder's wires (ss_cold just before that commit's ramped
+operating point, which that corner does not reach), the others from the CI run of 59874ab,
+whose benches those wires do not reach:
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
-| every flag and HIT and ADDR correct at 200 MHz | 100% | 100% | tt, ff_hot; ss_cold 100% by hand at 0290396 | met where run; no figure at ss_cold, sf_cold and fs_hot in CI |
-| search clock to latched flag | at most 2.5 ns | 2.544 ns | ss_cold, by hand at 0290396 (1.792 ns at tt, 1.431 ns at ff_hot in CI) | missed |
-| search clock to valid HIT and ADDR | at most 3.3 ns | 3.193 ns | ss_cold, by hand at 0290396 (2.232 ns at tt, 1.760 ns at ff_hot in CI) | met |
+| every flag and HIT and ADDR correct at 200 MHz | 100% | 100% | all five corners, by hand | met |
+| search clock to latched flag | at most 2.5 ns | 2.555 ns | ss_cold, by hand (1.792 ns at tt) | missed |
+| search clock to valid HIT and ADDR | at most 3.3 ns | 3.384 ns | ss_cold, by hand (2.355 ns at tt) | missed |
 | hazard margin, race and charge sharing | at least 250 mV | 354.1 mV | ss_cold | met |
 | hazard margin, 30 mismatch samples at tt and ss_cold | at least 250 mV | 292.6 mV | ss_cold, sample 19 | met |
 | decision to precharge | at least 0.1 ns | 0.85 ns | fs_hot | met |
 | decision to precharge, 30 samples at tt and ss_cold | at least 0.1 ns | 0.94 ns | ss_cold, sample 24 | met |
-| macro power at 200 MHz, a quarter of the bits don't care | at most 3 mW | 2.969 mW | tt | met |
-| energy per word per search (goal) | 75 fJ | 181.7 fJ | tt | missed, gates nothing |
+| macro power at 200 MHz, a quarter of the bits don't care | at most 3 mW | 2.969 mW | tt, by hand | met |
+| energy per word per search (goal) | 75 fJ | 181.7 fJ | tt, by hand | missed, gates nothing |
 | clock to flag from the ternary model | at most 2.5 ns | 2.481 ns | ss_cold | met |
 | clock to HIT and ADDR from the ternary model | at most 3.3 ns | 3.426 ns | ss_cold | missed |
 
@@ -247,19 +253,22 @@ allowed. The hazard bench (`bench/ternary_hazard.spice`) holds word 15 with don'
 in both segments against the race and charge-sharing patterns, with and without key
 masks, at the shortest high phase and then at the shortest low phase. The power bench
 (`bench/ternary_power.spice`) searches 16 random ternary words, a quarter of whose bits
-are don't care. Figures from the `.ci/run` of commit 59874ab, on the schematic with
-wire estimates:
+are don't care. On the schematic with wire estimates; the macro bench's columns from
+`signoff sim` by hand on commit 493971d, the hazard columns from the `.ci/run` of
+commit 59874ab:
 
 | Corner | Flags correct | HIT and ADDR correct | Clock to flag | Clock to ADDR | Hazard margin | Decision to precharge |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 100% | 100% | 1.792 ns | 2.232 ns | 545.0 mV | 1.32 ns |
-| ss_cold | 100% (by hand at 0290396) | 100% (by hand) | 2.544 ns (by hand), above the 2.5 ns limit | 3.193 ns (by hand) | 354.1 mV | 1.00 ns |
-| ff_hot | 100% | 100% | 1.431 ns | 1.760 ns | 679.6 mV | 1.54 ns |
-| sf_cold | no figure | | | | 389.9 mV | 1.29 ns |
-| fs_hot | no figure | | | | 494.2 mV | 0.85 ns |
+| tt | 100% | 100% | 1.792 ns | 2.355 ns | 545.0 mV | 1.32 ns |
+| ss_cold | 100% | 100% | 2.555 ns, above the 2.5 ns limit | 3.384 ns, above the 3.3 ns limit | 354.1 mV | 1.00 ns |
+| ff_hot | 100% | 100% | 1.431 ns | 1.854 ns | 679.6 mV | 1.54 ns |
+| sf_cold | 100% | 100% | 2.156 ns | 2.881 ns | 389.9 mV | 1.29 ns |
+| fs_hot | 100% | 100% | 2.411 ns | 2.994 ns | 494.2 mV | 0.85 ns |
 
-Clock to flag misses its 2.5 ns at ss_cold by about 45 ps (Ternary clock-to-flag
-attempts). The longer row tracks slow the replica's chain and NOR tail and so the
+Clock to flag misses its 2.5 ns at ss_cold by 55 ps (Ternary clock-to-flag attempts),
+and clock to ADDR its 3.3 ns by 84 ps, since the flag's miss carries into it
+(Ternary clock-to-ADDR attempts: a tap wide enough to meet it slowed the sense
+latch's resolution). The longer row tracks slow the replica's chain and NOR tail and so the
 strobe; the ternary rows and replica therefore have row controllers of their own
 (ternary_ml_ctrl, ternary_replica_ctrl) with the tail sized for them. The same
 estimates put a binary schematic replica about 80 ps behind its extracted layout at
@@ -322,7 +331,9 @@ cam_array. The overrun comes from the ternary whole-macro runs: each holds about
 5.8 GB, so no more than two may run at once on this machine, and six of them of 12 to
 14 minutes each (five corners and the power run) take about 40 minutes at that rate.
 No row, corner or sample was dropped for it. The run of commit 10d4a5d, before the
-encoder and the ternary macro, took 29.7 minutes.
+encoder and the ternary macro, took 29.7 minutes. With every configuration run to its
+verdict and the ternary runs allowed 60 minutes, a whole `.ci/run` is expected to
+take about 100 to 110 minutes on 8 cores; none has finished on those commits yet.
 
 `make crossings` runs the crossings outside CI, `make model-sweep
 MODEL_PARAMS=FILE` runs 10,000 random searches and the whole self-test through the
