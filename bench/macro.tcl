@@ -12,8 +12,16 @@ namespace eval macro {}
 # clock (50%) to flag (50%) for every flag that must change, clock to a matching ML at
 # 50%, and after each search HIT and ADDR against the lowest matching word, with clock
 # to their last crossing. A flag left x by a write in the searching cycle is not judged,
-# nor are HIT and ADDR in that cycle.
-proc macro::measure {wave cycles} {
+# nor are HIT and ADDR in that cycle. A bench that holds only some words names them and
+# its matchline node as a format of the word; HIT and ADDR are then left out, since the
+# encoder needs every word's flag.
+proc macro::measure {wave cycles {words {}} {matchline v(xdut.ml%d)}} {
+    set whole [expr {$words eq ""}]
+    if {$whole} {
+        for {set word 0} {$word < 16} {incr word} {
+            lappend words $word
+        }
+    }
     set vdd [wave::at $wave v(vdd) 0]
     set half [expr {$vdd / 2}]
     set expected [sequence::expected $cycles]
@@ -43,11 +51,10 @@ proc macro::measure {wave cycles} {
         set index [dict get $cycle index]
         set op [dict get $cycle op]
         set search [expr {$op in {search both}}]
-        set word 0
-        foreach flag $flags {
+        foreach word $words {
+            set flag [lindex $flags $word]
             set node v(match$word)
             if {$flag eq "x"} {
-                incr word
                 continue
             }
             set seen [wave::level $wave $node $sample $vdd]
@@ -64,14 +71,13 @@ proc macro::measure {wave cycles} {
                 lappend clk_to_flag [expr {$time eq "" ? $stop - $clock : $time - $clock}]
             }
             if {$search && $flag} {
-                set time [wave::cross $wave v(xdut.ml$word) $half fall $clock $stop]
+                set time [wave::cross $wave [format $matchline $word] $half fall $clock $stop]
                 lappend match_delay [expr {$time eq "" ? $stop - $clock : $time - $clock}]
             }
-            incr word
         }
         set previous $flags
 
-        if {!$search} {
+        if {!$search || !$whole} {
             continue
         }
         set wanted [sequence::priority $flags]
@@ -108,18 +114,22 @@ proc macro::measure {wave cycles} {
     if {$checked == 0 || [llength $clk_to_flag] == 0 || [llength $match_delay] == 0} {
         error "macro: the sequence checks no flag, changes no flag or holds no match"
     }
-    if {$output_checked == 0 || [llength $clk_to_addr] == 0} {
-        error "macro: the sequence checks no HIT and ADDR or never changes them"
-    }
-    return [dict create flags_checked $checked \
+    set figures [dict create flags_checked $checked \
         flags_correct_pct [expr {100.0 * $correct / $checked}] \
         clk_to_flag_ns [expr {[tcl::mathfunc::max {*}$clk_to_flag] * 1e9}] \
         match_delay_ns [expr {[tcl::mathfunc::max {*}$match_delay] * 1e9}] \
-        misses $misses \
+        misses $misses]
+    if {!$whole} {
+        return $figures
+    }
+    if {$output_checked == 0 || [llength $clk_to_addr] == 0} {
+        error "macro: the sequence checks no HIT and ADDR or never changes them"
+    }
+    return [dict merge $figures [dict create \
         hit_addr_checked $output_checked \
         hit_addr_correct_pct [expr {100.0 * $output_correct / $output_checked}] \
         clk_to_addr_ns [expr {[tcl::mathfunc::max {*}$clk_to_addr] * 1e9}] \
-        hit_addr_misses $output_misses]
+        hit_addr_misses $output_misses]]
 }
 
 # REF's start-up: the clock cycles from power-up until REF's shared level (its lowest

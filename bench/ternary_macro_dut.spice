@@ -4,6 +4,7 @@
 .include ../netlist/ternary_row.spice
 .include ../netlist/ternary_replica_row.spice
 .include ../netlist/ternary_array.spice
+.include ../netlist/ternary_write_port.spice
 .include ../netlist/bulseg_ternary.spice
 
 vvdd vdd 0 {vdd}
