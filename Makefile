@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/bulseg.toml
+comma := ,
 
 # leaf schematics; in the binary macro cam10t, the tie cells and the row controllers reach
 # signoff through the drawn rows
@@ -12,7 +13,7 @@ CELLS := cam10t cam_tie1 cam_tie0 ml_ctrl replica_ctrl ref_gen sense_latch sl_dr
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice build/stim/array.spice \
            build/stim/compare.spice build/stim/ternary_macro.spice build/stim/ternary_hazard.spice \
-           build/stim/ternary_power.spice
+           build/stim/ternary_power.spice build/stim/ternary_write.spice
 
 .PHONY: all setup netlists stimuli sim test unit signoff plots layout-plots crossings clean
 
@@ -61,6 +62,11 @@ build/stim/ternary_hazard.spice: tests/cases/ternary_hazard_sequence.txt bench/s
 	@mkdir -p build/stim
 	tclsh bench/stim.tcl -ternary $< $@ xrow. 15
 
+# the ternary write bench writes word 15 alone, through the write port
+build/stim/ternary_write.spice: tests/cases/ternary_write_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
+	@mkdir -p build/stim
+	tclsh bench/stim.tcl -ternary $< $@ xrow. 15
+
 build/stim/ternary_power.spice: tests/cases/ternary_power_sequence.txt bench/stim.tcl bench/lib/sequence.tcl
 	@mkdir -p build/stim
 	tclsh bench/stim.tcl -ternary $< $@
@@ -86,7 +92,7 @@ plots: all
 
 # hazard, offset and macro benches once at each crossing of crossings/bulseg.toml, outside
 # CI; at most four macro runs at once, since each holds about 4 GB
-CROSSINGS := x_ss_cold_rclow x_ff_hot_lowv x_ff_cold_highv x_ss_hot_highv x_sf_hot_highv \
+CROSSINGS := x_ss_cold_rclow x_ff_hot_lowv x_ss_hot_lowv x_ff_cold_highv x_ss_hot_highv x_sf_hot_highv \
              x_fs_cold_highv x_tt_hot_lowv x_tt_cold_highv
 crossings: all
 	@mkdir -p build/crossings
@@ -109,22 +115,43 @@ unit: setup
 
 # Every configuration in signoff/, each run to its verdict even after another has
 # failed, so that one failing configuration hides none of the others; make stops
-# with exit 1 once all have run if any of them ended FAIL or ERROR. The
-# short cam_row run goes beside the others on one core, and its log follows theirs.
-# One core, because each of its hazard runs holds about 1 GB while the five
-# whole-macro runs at the start of the bulseg run hold about 17.5 GB.
-BESIDE := signoff/cam_row.toml
+# with exit 1 once all have run if any of them ended FAIL or ERROR.
+#
+# The configurations run in lanes of job slots: bulseg_ternary, bulseg and cam_array
+# one after the other on eight slots, and the short cam_row run beside them on one.
+# Their logs follow one another in this order once every lane has ended. Every
+# whole-macro run passes one start gate for memory (bench/lib/heavy.tcl). The
+# ternary configuration goes first, while cam_row's hazard runs still hold memory,
+# because its whole-macro runs go two at a time where the binary ones go five at a
+# time. Side by side, the binary whole-macro runs waited at the gate until every
+# ternary one had started. A configuration in signoff/ that is not in a lane stops
+# the target.
+SIGNOFF_LANES := signoff/bulseg_ternary.toml:8,signoff/bulseg.toml:8,signoff/cam_array.toml:8 signoff/cam_row.toml:1
 
+# ngspice's heap on transparent huge pages where the kernel offers them (madvise):
+# the same waveforms, byte for byte, in about a fifth less CPU time
+signoff: export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 signoff: all
-	@rm -f build/beside.log build/beside.status
-	@( signoff run $(BESIDE) -j 1 > build/beside.log 2>&1; echo $$? > build/beside.status ) & \
-	status=0; \
-	for config in $(filter-out %.limits.toml $(BESIDE),$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; \
+	@listed=" $(subst $(comma), ,$(SIGNOFF_LANES)) "; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    case "$$listed" in *" $$config:"*) ;; *) echo "signoff: $$config is in no lane of SIGNOFF_LANES"; exit 1;; esac; \
+	done
+	@rm -f build/signoff-*.log build/signoff-*.status
+	@index=0; \
+	for lane in $(SIGNOFF_LANES); do \
+	    index=$$((index + 1)); \
+	    ( status=0; \
+	      for run in $$(echo "$$lane" | tr , ' '); do \
+	          signoff run $${run%:*} -j $${run##*:} || status=1; \
+	      done; \
+	      echo $$status > build/signoff-$$index.status ) > build/signoff-$$index.log 2>&1 & \
 	done; \
 	wait; \
-	cat build/beside.log; \
-	[ "$$(cat build/beside.status)" = 0 ] || status=1; \
+	status=0; \
+	for index in $$(seq 1 $$index); do \
+	    cat build/signoff-$$index.log; \
+	    [ "$$(cat build/signoff-$$index.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	exit $$status
 
 test: all

@@ -1,54 +1,121 @@
 # A bench deck too large for signoff to start on every core at once, run at the
 # corner signoff gives through the start gate of the whole-macro runs, then its
-# post-processor: tclsh bench/heavy_deck.tcl DECK POST...
+# post-processor: tclsh bench/heavy_deck.tcl ?-free_gb N? ?-grown_gb N? DECK POST...
 #
 # The ternary macro holds about 5.8 GB once its devices are expanded, so five corners
 # and the power run started together would need about 35 GB. Each run here waits for
-# 12 GB free and keeps the start gate until it has grown to nearly its full size, so
-# at most two run at once and the other six cores keep room for hazard runs of about
-# 1.3 GB. At 7 GB three ran at once, the hazard runs that signoff started beside them
-# took the rest, and the kernel stopped one of the three.
+# 10 GB free and keeps the start gate until it has grown to nearly its full size, so
+# two run at once beside the ternary mismatch runs. At 7 GB three ran at once, the
+# hazard runs that signoff started beside them took the rest, and the kernel stopped
+# one of the three. At 12 GB, with the binary configuration beside, they went one at
+# a time for 20 minutes, because each finished run's job slot went to a mismatch run
+# and the free memory did not reach 12 GB again. The binary macro's decks hold about
+# 3.7 GB and wait for 7.5 GB free.
+#
+# The deck is written out whole, every .include inlined from its own folder, except a
+# file whose subcircuits are all in the netlist that signoff gives (the drawn rows,
+# extracted, and the schematic cells): that netlist stands in for it, as it does in
+# signoff's own deck runs.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib heavy.tcl]
 source [file join $here lib post.tcl]
 
 namespace eval heavy_deck {
-    variable free_kb 12000000
+    variable free_kb 10000000
     variable grown_kb 5000000
-
-    # A run may wait behind two others of about 12 minutes each, so it polls for up
-    # to 40 minutes rather than the gate's 10
-    variable polls 4800
+    variable polls 14400
 }
 
-# The deck's body after its title line, under the corner's header and the cells, with
-# every .include made absolute from the deck's own folder
-proc heavy_deck::Deck {deck header netlist} {
-    if {![file readable $deck]} {
-        error "heavy_deck: no deck $deck"
+# Subcircuits that a SPICE file defines, in lower case
+proc heavy_deck::Subckts {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        }
     }
-    set fh [open $deck r]
+    return $names
+}
+
+# The lines of a file with each .include inlined, or dropped where the given netlist
+# defines every subcircuit that the included file does
+proc heavy_deck::Inline {path given depth} {
+    if {$depth > 8} {
+        error "heavy_deck: includes nested deeper than 8 at $path"
+    }
+    if {![file readable $path]} {
+        error "heavy_deck: no file $path"
+    }
+    set fh [open $path r]
     set lines [split [read $fh] \n]
     close $fh
-    set folder [file dirname [file normalize $deck]]
-    set text "[lindex $lines 0]\n.include $header\n.include $netlist\n"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]} {
-            set line ".include [file normalize [file join $folder $path]]"
+    set folder [file dirname [file normalize $path]]
+    set text ""
+    foreach line $lines {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name]} {
+            set included [file normalize [file join $folder [string trim $name {"'}]]]
+            if {![file readable $included]} {
+                error "heavy_deck: $path includes $name, which is not there"
+            }
+            set defined [Subckts $included]
+            set left 0
+            foreach subckt $defined {
+                if {$subckt ni $given} {
+                    incr left
+                }
+            }
+            if {[llength $defined] > 0 && $left == 0} {
+                append text "* $included: given by the netlist ([join $defined {, }])\n"
+            } else {
+                append text [Inline $included $given [expr {$depth + 1}]]
+            }
+            continue
         }
         append text $line\n
     }
     return $text
 }
 
-proc heavy_deck::main {directory deck args} {
+# The deck's body after its title line, under the corner's header and the cells, with
+# every .include inlined or given by the netlist
+proc heavy_deck::Deck {deck header netlist} {
+    if {![file readable $deck]} {
+        error "heavy_deck: no deck $deck"
+    }
+    if {![file readable $netlist]} {
+        error "heavy_deck: no netlist $netlist"
+    }
+    set given [Subckts $netlist]
+    set body [split [Inline $deck $given 0] \n]
+    set control [lsearch -regexp $body {^\.control\s*$}]
+    if {$control < 0} {
+        error "heavy_deck: $deck has no .control block"
+    }
+    set body [linsert $body [expr {$control + 1}] [heavy::threads_line]]
+    return "[lindex $body 0]\n.include $header\n.include $netlist\n[join [lrange $body 1 end] \n]"
+}
+
+proc heavy_deck::main {directory args} {
     variable free_kb
     variable grown_kb
     variable polls
-    if {[llength $args] == 0} {
-        error "usage: tclsh bench/heavy_deck.tcl DECK POST..."
+    while {[string match -* [lindex $args 0]]} {
+        set option [lindex $args 0]
+        set value [lindex $args 1]
+        if {$option ni {-free_gb -grown_gb} || ![string is double -strict $value] || $value <= 0} {
+            error "heavy_deck: $option [list $value] is not -free_gb or -grown_gb with a size in GB"
+        }
+        set [string range $option 1 end-3]_kb [expr {int($value * 1000000)}]
+        set args [lrange $args 2 end]
     }
+    if {[llength $args] < 2} {
+        error "usage: tclsh bench/heavy_deck.tcl ?-free_gb N? ?-grown_gb N? DECK POST..."
+    }
+    set args [lassign $args deck]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "heavy_deck: $name is not set"

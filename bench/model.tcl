@@ -85,8 +85,8 @@ proc model::Includes {header netlist} {
     return ".include $header\n.include $netlist\n"
 }
 
-proc model::Control {data vectors} {
-    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nrun\n$vectors\nwrdata $data\n.endc\n.end\n"
+proc model::Control {data vectors {threads {set num_threads=1}}} {
+    return ".control\n$threads\nset wr_singlescale\nset wr_vecnames\nrun\n$vectors\nwrdata $data\n.endc\n.end\n"
 }
 
 # Core path: critical row, replica, timing and drivers with a VDDML branch each. The
@@ -353,7 +353,7 @@ proc model::PathDeck {directory header netlist} {
     }
     lappend nodes v(hit) v(addr0) v(addr1) v(addr2) v(addr3)
     append text ".save [join $nodes]\n\n"
-    append text [Control "model_path.dat [join $nodes]" ""]
+    append text [Control "model_path.dat [join $nodes]" "" [heavy::threads_line]]
     Write [file join $directory model_path.spice] $text
 }
 
