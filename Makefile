@@ -15,7 +15,7 @@ STIMULI := build/stim/macro.spice build/stim/power.spice build/stim/hazard.spice
            build/stim/compare.spice build/stim/ternary_macro.spice build/stim/ternary_hazard.spice \
            build/stim/ternary_power.spice build/stim/ternary_write.spice
 
-.PHONY: all setup netlists stimuli sim test unit signoff plots layout-plots crossings clean
+.PHONY: all setup netlists stimuli sim test unit signoff plots layout-plots crossings hazard-step clean
 
 all: setup netlists stimuli layout
 
@@ -104,6 +104,13 @@ crossings: all
 	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 4 -I CORNER sh -c \
 	    'signoff sim crossings/bulseg.toml macro --corner CORNER --out build/crossings/macro-CORNER \
 	        > build/crossings/macro-CORNER.log 2>&1; tail -n 4 build/crossings/macro-CORNER.log'
+
+# the hazard deck at its own largest step and at a fifth of it, at every corner,
+# outside CI, since the fine step takes about twice as long
+hazard-step: all
+	@mkdir -p build/sweeps
+	signoff sim sweeps/hazard_step.toml hazard_step --samples 0 --out build/sweeps/hazard_step \
+	    > build/sweeps/hazard_step.log 2>&1; status=$$?; cat build/sweeps/hazard_step.log; exit $$status
 
 # layout pictures for the datasheet, with KLayout's own Python
 layout-plots: layout

@@ -162,6 +162,10 @@ foreach value [sequence::initial $cycles] care [sequence::initial_masks $cycles]
     incr word
 }
 
+# The step and stop time again as vectors, for a deck that reruns the transient at
+# a finer step
+set stop [format %.3fn [sequence::stop_ns $cycles]]
 puts $fh ""
-puts $fh ".tran 0.1n [format %.3fn [sequence::stop_ns $cycles]]"
+puts $fh ".tran $sequence::largest_step $stop"
+puts $fh ".csparam largest_step=$sequence::largest_step stop_time=$stop"
 close $fh

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench hazard.tcl]
+source [file join $root bench hazard_step.tcl]
 
 set cases [file join $root build tests hazard]
 file mkdir $cases
@@ -317,5 +318,33 @@ test hazard-4.2 {script with an empty run folder} -body {
     catch {exec env SIGNOFF_DIR=$folder tclsh [file join $root bench hazard.tcl]} message options
     list [lindex [dict get $options -errorcode] 2] [string match "*no waveform file*hazard.dat" $message]
 } -result {1 1}
+
+# The margin at the deck's own step against a fifth of it
+test hazard-8.1 {change, known answer} -body {
+    format %.4g [hazard_step::change 580.0 520.0]
+} -result 11.54
+
+test hazard-8.2 {change in either order, relative to the fine step} -body {
+    list [format %.4g [hazard_step::change 520.0 580.0]] [format %.4g [hazard_step::change 580.0 520.0]]
+} -result {10.34 11.54}
+
+test hazard-8.3 {no margin at the fine step} -body {
+    hazard_step::change 300.0 0.0
+} -returnCodes error -match glob -result {*margin at the fine step is 0.0 mV*}
+
+test hazard-8.4 {figures from a run folder with both runs} -body {
+    set folder [file join $cases step_run]
+    file mkdir $folder
+    write_wave [file join $folder hazard.dat] [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}]
+    write_wave [file join $folder hazard_fine.dat] [hazard_wave $cycles {1 -0.4 2 0.14 3 0.25 4 -0.35}]
+    hazard_step::main $folder $sequence_file
+} -output "margin_mv = 280\nfine_margin_mv = 140\nstep_change_pct = 100\n"
+
+test hazard-8.5 {run folder without the fine-step run} -body {
+    set folder [file join $cases step_run_half]
+    file mkdir $folder
+    write_wave [file join $folder hazard.dat] [hazard_wave $cycles {1 -0.4 2 0.3 3 0.28 4 -0.35}]
+    hazard_step::main $folder $sequence_file
+} -returnCodes error -match glob -result {*no waveform file*hazard_fine.dat}
 
 cleanupTests

@@ -124,6 +124,10 @@ test stim-2.2 {run length} -body {
     regexp -all -line -inline {^\.tran .*$} [generate $sequence]
 } -result {{.tran 0.1n 22.000n}}
 
+test stim-2.3 {largest step and stop time as vectors too} -body {
+    regexp -all -line -inline {^\.csparam .*$} [generate $sequence]
+} -result {{.csparam largest_step=0.1n stop_time=22.000n}}
+
 # Cell states
 test stim-3.1 {complement of each first write, preloads as given} -body {
     ic_words [generate $sequence]

@@ -4,6 +4,7 @@ namespace eval sequence {
     variable first_rise_ns 2.0
     variable edge_ns 0.1
     variable input_delay_ns 0.1
+    variable largest_step 0.1n
 }
 
 proc sequence::Hex {text line} {
