@@ -4,7 +4,7 @@ Crossings
 The five sign-off corners pair slow process with low supply and cold, and fast
 process with high supply and hot. The specification's ranges also allow the
 crossings below, which we run once each, outside CI, from the configuration
-``crossings/bulseg.toml`` (it includes ``signoff/bulseg.toml`` and adds the eight
+``crossings/bulseg.toml`` (it includes ``signoff/bulseg.toml`` and adds the nine
 corners). ``make crossings`` runs the hazard and offset benches at each crossing,
 then the macro bench with at most four runs at once.
 
@@ -23,6 +23,11 @@ then the macro bench with at most four runs at once.
      - low
    * - x_ff_hot_lowv
      - ff
+     - 1.62
+     - 105
+     - high
+   * - x_ss_hot_lowv
+     - ss
      - 1.62
      - 105
      - high
@@ -62,7 +67,11 @@ Results
 
 Runs: ``make crossings`` at commit 922ab32, which runs ``signoff sim
 crossings/bulseg.toml hazard --corner C --samples 0`` and the same for ``offset``,
-one per crossing (extracted rows, schematic periphery, no mismatch). The offset is
+one per crossing (extracted rows, schematic periphery, no mismatch). Slow process at
+1.62 V and 105 C with the passives high (x_ss_hot_lowv) was added later and run
+alone with the same commands on the tree of commit 8cd3c67. Every hazard figure
+here is read at the stimulus's 0.1 ns largest step and so reads high (see the note
+below the binary macro's table in the datasheet). The offset is
 the nominal input offset of one latch, with no mismatch drawn. REF is the hazard
 bench's REF at the latch decision, as a fraction of the supply, over its searches.
 
@@ -90,6 +99,13 @@ bench's REF at the latch decision, as a fraction of the supply, over its searche
      - 1.58
      - 0.56 to 0.58
      - 2.0
+   * - x_ss_hot_lowv
+     - 495.8
+     - 919.9
+     - 0.88
+     - 2.20
+     - 0.57 to 0.59
+     - 1.4
    * - x_ff_cold_highv
      - 618.9
      - 1108
@@ -133,15 +149,16 @@ bench's REF at the latch decision, as a fraction of the supply, over its searche
      - 0.58 to 0.59
      - 1.9
 
-The hazard margin is at least 382 mV at all eight, the least at slow process, low
-supply and cold with the passives low. That crossing missed with the MIM-ratio REF
+The hazard margin is at least 382 mV at all nine, the least at slow process, low
+supply and cold with the passives low. Slow process, low supply and hot gives the
+least decision to precharge, 0.88 ns against 0.97 ns at fs_hot. That crossing missed with the MIM-ratio REF
 (147 mV and one false match), because the MIM corner moved REF's share of the supply.
 REF is now a ratio of MOS capacitances (Design failures, REF's share moved with the
 MIM corner), so the passive corner hardly moves it, and the crossing is a row of its
 own in ``signoff/cam_row.toml`` (crossing_ss_cold_rclow), run by CI.
 
 Macro bench, ``signoff sim crossings/bulseg.toml macro --corner C`` at every
-crossing, from the same ``make crossings`` run:
+crossing, from the same runs, with 10 fF on every MATCH, HIT and ADDR pin:
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +175,10 @@ crossing, from the same ``make crossings`` run:
      - 100
      - 1.82
      - 1.01
+   * - x_ss_hot_lowv
+     - 100
+     - 2.52
+     - 1.38
    * - x_ff_cold_highv
      - 100
      - 1.16
@@ -183,5 +204,9 @@ crossing, from the same ``make crossings`` run:
      - 1.34
      - 0.73
 
-Every one of the 656 flags is right at every crossing, and clock to flag is met at
-all eight.
+Every flag is right at every crossing (656 in each run of commit 922ab32, 671 at
+x_ss_hot_lowv). Clock to flag is met at eight crossings and missed at x_ss_hot_lowv,
+2.524 ns against 2.5 ns, where clock to ADDR is 3.276 ns against 3.3 ns. That
+crossing is slower than ss_cold, the slowest sign-off corner (2.370 and 3.228 ns in
+the CI run of 59874ab). It is listed in ``signoff/pending`` and has not been
+mended.

@@ -29,13 +29,18 @@ Pins
      - search enable and key; KEY[3:0] is the NAND segment, KEY[0] at its ground end
    * - MATCH[15:0]
      - out
-     - latched flag per word, held until the next search
+     - latched flag per word, held until the next search. The SR latch's output
+       inverter drives the pin directly, and the timing holds with 10 fF on it. A
+       heavier load needs a buffer
    * - HIT
      - out
-     - at least one word matched, held until the next search
+     - at least one word matched, held until the next search. The timing holds
+       with 10 fF on the pin, beyond 8 fF of wire inside the macro. A heavier load
+       needs a buffer
    * - ADDR[3:0]
      - out
-     - lowest matching word, 0 when HIT is 0, held until the next search
+     - lowest matching word, 0 when HIT is 0, held until the next search. Loaded
+       as HIT
    * - VDD, VDDML, VSS
      - supply
      - core supply, matchline supply at the VDD voltage, ground
@@ -266,14 +271,31 @@ deck run by hand, as given below the table, since no row runs it in CI.
      -
      - 3 at tt
 
-Energy and power are simulated at tt only. Clock to ADDR is met at every corner, at
-ss_cold with 72 ps to spare. Clock to flag is met at every corner, at
-ss_cold with 0.13 ns to spare (Clock-to-flag attempts, the part after attempt 4). REF
-sits highest at the slow and cold corners, where its dummy D, whose gate charge
+Hazard margins are read at the sequence decks' 0.1 ns largest step, which passes over
+the lowest point of the sense window, so every figure reads high, by about a tenth at
+tt (526.9 mV at a 20 ps step against 582.8 mV). At a 20 ps step the nominal margin is
+526.9, 354.2, 662.0, 378.2 and 480.2 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot
+(``make hazard-step`` on commit 8137e4f, extracted rows, no mismatch drawn). The
+same step reads the latch's decision late, so clock to flag and clock to ADDR read
+long and decision to precharge reads short, both on the safe side (Design failures,
+the hazard margin read between time points).
+
+Energy and power are simulated at tt only. The timing figures are taken with 10 fF
+on every MATCH, HIT and ADDR pin, as the macro bench loads them, and a heavier load
+needs a buffer. Clock to flag and clock to ADDR are met at the five sign-off corners,
+at ss_cold, the slowest of them, with 0.13 ns and 72 ps to spare (Clock-to-flag
+attempts, the part after attempt 4). Slow process at 1.62 V and 105 C with the
+passives high is slower than ss_cold and lies inside the specification's ranges:
+there the macro bench gives clock to flag 2.524 ns, above the 2.5 ns limit, and
+clock to ADDR 3.276 ns (Crossings, x_ss_hot_lowv, run by hand). That crossing is
+listed as unmet.
+
+REF sits highest at the slow and cold corners, where its dummy D, whose gate charge
 starts at the input device's threshold, takes the least charge. There the full match
 decides sooner, and the race still keeps at least 359 mV in every sample. At the
-eight crossings of the specification's ranges every flag is right and the hazard
-margin is at least 382 mV (Crossings).
+nine crossings of the specification's ranges every flag is right and the hazard
+margin is at least 382 mV (Crossings). These margins are read at the 0.1 ns step
+too, so they read high in the same way.
 
 Set-up and hold come from the model bench: hold is CLK rising to GN rising (the input
 latches close), and set-up is the input latch's delay from pin to output, less that
@@ -396,7 +418,9 @@ signoff/bulseg_ternary.toml ternary_macro --corner C`` (and ``ternary_power --co
 tt``) by hand on commit 493971d, with the encoder's tap and output wires, at each of
 the five corners (ss_cold on the same netlist before the decks took the ramped
 operating point, which that corner does not reach); the hazard and model rows are from the ``.ci/run`` of commit 59874ab
-(``signoff run signoff/bulseg_ternary.toml``), whose benches those wires do not reach.
+(``signoff run signoff/bulseg_ternary.toml``), whose benches those wires do not reach;
+the write bench row is from ``signoff sim signoff/bulseg_ternary.toml ternary_write
+--corner C`` by hand on commit 974e378.
 No ``.ci/run`` has finished on commit 493971d. Source: the schematic with wire
 estimates.
 
@@ -411,6 +435,13 @@ estimates.
      - fs_hot
      - Limit
    * - Every flag correct at 200 MHz (%)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100 (own row)
+   * - Every flag of a word written with don't cares, searched right after (%)
      - 100
      - 100
      - 100
@@ -522,6 +553,9 @@ and its chain and NOR tail take longer. Clock to ADDR misses its 3.3 ns at ss_co
 84 ps, since the flag's miss carries into it; a tap wide enough to meet it slowed the
 sense latch's resolution (Ternary clock-to-ADDR attempts). The ternary model's clock
 to ADDR at ss_cold is above its row too, its t_encode being taken pessimistically.
+
+The ternary hazard margins are read at the same 0.1 ns largest step as the binary
+ones and read high in the same way (see the note below the binary macro's table).
 
 The power bench holds 16 random ternary words with a quarter of their 256 bits don't
 care and 24 measured random searches. Its 181.7 fJ a word split by VDDML branch is

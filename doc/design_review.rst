@@ -332,3 +332,35 @@ the 0.8 ns from flag to ADDR, about six gates at ss_cold. With C1 at ground, M1
 droops by about 23% in the charge-sharing search (about 30% with masked NAND bits)
 and stays above M1B's switching point. REF's kick with many words matching and M2R
 stopping once the detector has fired were also checked.
+
+Found in the benches
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At a 0.1 ns largest step the sense window holds three or four points and
+       its dip falls between them: 582.8 mV at tt against 526.9 mV at 20 ps.
+     - verification gap
+     - Figures marked as reading high; a 10 ps step does not fit CI's time.
+     - make hazard-step, five corners.
+   * - B2
+     - Clock to flag is timed with 10 fF on MATCH, and slow process at 1.62 V and
+       105 C, slower than ss_cold, was never run.
+     - risks clk_to_flag
+     - Pin table gives the load; crossing x_ss_hot_lowv added, 2.524 ns, listed.
+     - make crossings.
+   * - B3
+     - BLPREB follows CLK but WL falls 0.6 to 0.7 ns later, so a just-written
+       cell holds both bitlines precharged high at a cell ratio of 1 (ternary
+       write bench, tt).
+     - risks a write
+     - Not yet mended. Every written word reads right at the five corners.
+     - Nothing over mismatch yet.

@@ -324,8 +324,8 @@ The first CI run with the ternary configuration let three ternary whole-macro ru
 (about 5.8 GB each) start through the start gate, which then asked for 7 GB free.
 signoff started the hazard bench's mismatch runs (about 1.3 GB each) on the other
 cores beside them, and the kernel stopped the ternary macro run at ss_cold (out of
-memory), so that row gave no figure. The gate now asks for 12 GB free, so at most two
-ternary whole-macro runs go at once, with room for six hazard runs beside them.
+memory), so that row gave no figure. The gate then asked for 12 GB free, so at most two
+ternary whole-macro runs went at once, with room for six hazard runs beside them.
 
 In the same run two more ternary macro runs (sf_cold and fs_hot) gave up at the gate:
 it polls for free memory at most 1200 times, 10 minutes, and they waited behind runs
@@ -367,3 +367,101 @@ The same look at the gate's timing showed that a ternary run may wait up to 40
 minutes behind the others and then take up to 17, more than the bench's 40-minute
 limit, so the last of six would have been stopped; the ternary macro and power
 benches now have 60 minutes each.
+
+Hazard margin read between time points
+--------------------------------------
+
+The stimulus writer gives every sequence deck a largest step of 0.1 ns. The hazard
+margin is the least ML - REF between SAE at 50% and the latch's decision, a window
+of 100 to 150 ps in which ngspice then takes three or four points about 50 ps apart.
+The lowest point of the window, about 50 ps long, comes while the latches' kick
+lifts REF and the latch's input pair pulls ML down, and it falls between those
+points. The hazard deck at tt with nothing changed but the largest step gives
+582.8 mV at 0.1 ns, 541.3 mV at 25 ps, 526.9 mV at 20 ps, 522.1 mV at 10 ps and
+519.9 mV at 2.5 ps (by hand, extracted rows, one thread each), so the hazard
+figures read about 12% high. The decision is read late in the same way: decision to
+precharge is 1.405 ns at 0.1 ns and 1.458 ns at 10 ps.
+
+Row hazard_step now runs the hazard deck at its own step and at a quarter of it, and
+it is missed. The fix, a largest step of 10 ps in the decks that read a figure
+inside the window, is not in yet, because of its cost: a hazard run takes 3.15 times
+as long at 10 ps (262 s against 83 s at tt) and a ternary hazard run 2.75 times
+(531 s against 193 s), and these runs with their 210 mismatch samples are already
+about half of CI's work. ngspice has no largest step for part of a run. A tighter
+truncation tolerance (trtol of 1 or 0.25) and breakpoints every 25 ps through the
+part of each high phase where a window can fall both cost 2 to 3 times as much and
+still left steps of 13 to 18 ps in the window. A 20 ps step costs 1.8 times.
+
+The rows still hold at 10 ps where they were run: the hazard bench's nominal margin
+is 339.8 mV at ss_cold, its least corner, and the ternary hazard bench at ss_cold
+gives 339.0 mV nominal and 308.5 mV at its least of 30 samples (292.6 mV at 0.1 ns).
+The step reads timing long as well. The whole macro at tt with a 10 ps step gives
+clock to flag 1.635 ns against 1.694 ns, clock to ADDR 2.178 ns against 2.253 ns and
+match delay 0.901 ns against 0.926 ns, but the run took 62 minutes against 15 (by
+hand, beside other runs), past the macro bench's 25-minute limit, so the whole-macro
+decks keep the 0.1 ns step and their timing figures err on the long side.
+
+
+Stored words lost in the ternary macro's ramped operating point
+---------------------------------------------------------------
+
+To shorten CI, the ternary macro bench was cut from 31 cycles to 18 by writing only
+words 0, 1 and 15 (between them a stored 0, 1 and don't care in both kinds of
+column, four NAND don't cares, and every bit don't care) and starting words 2 to 14
+stored by `.ic`, as the power bench does. By hand at tt (`signoff sim`, one thread)
+the run took 18 minutes and read 87.9% of the flags right: every search of a stored
+word gave 0 where 1 was due. The first iteration of the operating point failed with
+the extra held nodes, ngspice went on to the ramped transient of `optran`, and that
+ramp starts from zero supplies and does not hold the `.ic` values, so each stored
+cell settled where its own offsets took it. The bench keeps its 16 writes. The
+ternary power bench starts all 16 words stored and keeps them, because its operating
+point at tt converges on the first iteration (no ramped transient in its log in the
+`.ci/run` of 00bd062).
+
+CI past its time with the configurations one after another
+-------------------------------------------------------------
+
+The `.ci/run` that added the hazard step row did not finish within the 120 minutes
+that a landing allows. signoff ran the configurations one after another. bulseg took
+61 minutes, because its five macro decks started together outside the start gate
+and its whole-macro commands then waited for them, and bulseg_ternary had not
+finished when the time ran out: its six whole-macro runs of 5.8 GB went two at a
+time, with the other cores idle once its mismatch runs were done, and its planted
+fault reran the whole ternary macro at tt, alone, after everything else.
+
+The configurations now run side by side in two lanes of job slots (bulseg on eight,
+bulseg_ternary on eight followed by cam_row and cam_array on one each). Every
+whole-macro run passes one start gate, the binary macro and power decks included,
+and the largest waiting run starts first. In the first side-by-side run a waiting
+ternary run held the gate's lock until 12 GB was free, and five binary runs waited
+behind it with 8 GB free and half the cores idle, so a waiting run no longer holds
+the lock. In the next, the binary runs took the memory each time a ternary run ended,
+so the ternary runs, the longest chain, waited behind them, and the binary smaller
+runs now wait while a larger one does. The ternary fault is aimed at a short write
+bench (one ternary row written through the write port) instead of the whole macro.
+In the `.ci/run` of 00bd062 that followed, the binary macro runs at tt and ss_cold
+then gave up at the gate after 80 minutes, since signoff started the ternary power
+run, whose rows followed the hazard rows, only after the ternary mismatch runs. The
+power rows now follow the macro rows, and a run waits at the gate for up to two
+hours. In the same run the kernel stopped the ternary macro run at fs_hot for memory
+when five ternary write runs of about 2 GB, which did not pass the gate, started
+beside the ternary mismatch runs; the write runs now pass the gate too. In the next
+run a ternary run let in at 9 GB free made three beside the mismatch runs, with less
+than 1 GB left, so a ternary run again waits for 12 GB free.
+
+The `.ci/run` submitted with those changes (50fca04) did not finish within the
+120 minutes either. A scheduling estimate of those lanes and that gate, by a script
+kept outside the project, gave about 127 minutes here, because a ternary run waits
+for 12 GB free while the ternary mismatch runs of its own lane hold that memory, and
+every binary whole-macro run holds a job slot while it waits behind the ternary
+ones. The same estimate gave about 106 minutes for deda16c, which took 153, so it
+reads short. The machine has also become slower: the hazard deck of commit 10d4a5d,
+which took 32 s inside that commit's CI, took 75 s alone here on the day of the next
+run. The runs of heavy_deck.tcl and the model bench's whole-macro run now take four
+threads (the co-simulation keeps one), and cam_array and cam_row more slots
+(deda16c). Its `.ci/run` passed and took 153 minutes here, since its binary macro
+runs started only after the ternary ones, from 71 to 90 minutes, and the one at
+sf_cold then took 40. Its runs add up to about 725 CPU-minutes at this speed (binary
+hazard runs about 220, ternary hazard runs about 220, whole-macro runs about 200),
+so eight cores need at least about 91 minutes, and no lane or gate can bring CI
+within the 60 minutes that the plan allows.

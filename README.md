@@ -25,23 +25,15 @@ every capacitor in the macro is a MOS device.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 59874ab with `../shared` beside it
-and an empty HOME (305 passed, 2 failed, 102 minutes on 8 cores), which runs `signoff run` on
-every configuration, on transistors with the drawn rows extracted: every bench of the
-binary macro simulates cam_row and replica_row from their extracted layout, and the
-periphery (timing, ref_gen, searchline drivers, sense latches, encoder, write path)
-from its schematic. `signoff/bulseg.toml` ended SIGNOFF OPEN and `signoff/cam_row.toml`
-SIGNOFF PASS. `signoff/bulseg_ternary.toml` ended SIGNOFF FAIL in that run, since its ternary macro
-runs at ss_cold, sf_cold and fs_hot gave no figure (stopped for memory, and given up
-at the start gate), and `signoff/cam_array.toml` did not run, since `make test` then
-stopped at the first failing configuration; cam_array ended SIGNOFF PASS in the run of
-commit 10d4a5d, and its rows below are from there. Since that run, `make test` runs
-every configuration to its verdict, the ternary macro carries the encoder's wire
-estimates, its decks find a hard operating point by a ramped transient, and each
-ternary whole-macro run may take 60 minutes (Design failures). No `.ci/run` has
-finished on those commits: the one of commit 272c29b, with a wider encoder tap since
-withdrawn, was stopped after bulseg's rows. The ternary macro's figures below are
-therefore from `signoff sim` runs by hand on them, as the table says. The unmet rows and the listed fault are in `signoff/pending`.
+Figures from `.ci/run` on a clean clone of commit deda16c with `../shared` beside it
+and an empty HOME (341 passed, 0 failed, 153 minutes on 8 cores), which runs `signoff
+run` on every configuration, on transistors with the drawn rows extracted: every
+bench of the binary macro simulates cam_row and replica_row from their extracted
+layout, and the periphery (timing, ref_gen, searchline drivers, sense latches,
+encoder, write path) from its schematic. `signoff/bulseg.toml` and
+`signoff/bulseg_ternary.toml` ended SIGNOFF OPEN, with every miss on a row of
+`signoff/pending`, and `signoff/cam_row.toml` and `signoff/cam_array.toml` ended
+SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -66,43 +58,56 @@ therefore from `signoff sim` runs by hand on them, as the table says. The unmet 
 | decision to precharge (own row) | at least 0.1 ns | 0.97 ns | fs_hot | extracted rows | met |
 | decision to precharge, 30 samples (own row) | at least 0.1 ns | 0.94 ns | fs_hot, sample 27 | extracted rows | met |
 | REF start-up from the operating point (own row) | at most 16 cycles | 5 cycles | fs_hot | extracted rows | met |
-| cam_array: M2 fall spread of the 16 word rows (own row) | at most 2% | 0.12% | ff_hot | extracted array | met |
-| cam_array: replica M2R after the slowest M2 (own row) | at least 0 ps | 232 ps | ss_cold | extracted array | met |
+| cam_array: M2 fall spread of the 16 word rows (own row) | at most 2% | 0.13% | fs_hot | extracted array | met |
+| cam_array: replica M2R after the slowest M2 (own row) | at least 0 ps | 229 ps | ss_cold | extracted array | met |
 | cam_row: hazard margin of the extracted row (own row) | at least 250 mV | 365.3 mV | ss_cold | extracted rows | met |
 | cam_row: the ss, 1.62 V, -40 C, passives-low crossing (own row) | at least 250 mV | 365.3 mV | x_ss_cold_rclow | extracted rows | met |
+
+Hazard margins are read at the sequence decks' 0.1 ns largest step, which passes over
+the lowest point of the sense window, so every figure reads high, by about a tenth at
+tt (526.9 mV at a 20 ps step against 582.8 mV). At a 20 ps step the nominal margin is
+354.2 mV at ss_cold, the least of the five corners (`make hazard-step`, outside CI;
+the datasheet gives every corner). The same step reads the latch's decision late, so
+the timing figures err on the long side.
 
 Five of the six planted faults of the binary macro were caught in that run: the kickback copies
 grounded, the REF dummy's discharge gated from the wrong phase, a NOR drain left off
 M2 in cam_row's layout, the sense latch's tail at the minimum width and the self-test
 keeping the last failing word. The sixth, the REF-side kickback copy at twice its
-width, no longer takes the hazard margin below 250 mV (302.6 mV at worst, at sf_cold), because
+width, no longer takes the hazard margin below 250 mV (302.6 mV at worst, at sf_cold, in the run of 59874ab), because
 ref_gen keeps its dummy and 200 fF of decoupling on REF through the latches' kick. It
 stays in as a listed miss in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
 gives every figure at every corner.
 
 The ternary macro's own rows (`signoff/bulseg_ternary.toml`), on the schematic with
-wire estimates. The macro bench and power figures are from `signoff sim` runs by hand
-on commit 493971d with the encoder's wires (ss_cold just before that commit's ramped
-operating point, which that corner does not reach), the others from the CI run of 59874ab,
-whose benches those wires do not reach:
+wire estimates, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 | --- | --- | --- | --- | --- |
-| every flag and HIT and ADDR correct at 200 MHz | 100% | 100% | all five corners, by hand | met |
-| search clock to latched flag | at most 2.5 ns | 2.555 ns | ss_cold, by hand (1.792 ns at tt) | missed |
-| search clock to valid HIT and ADDR | at most 3.3 ns | 3.384 ns | ss_cold, by hand (2.355 ns at tt) | missed |
+| every flag and HIT and ADDR correct at 200 MHz | 100% | 100% | all five corners | met |
+| search clock to latched flag | at most 2.5 ns | 2.555 ns | ss_cold (1.792 ns at tt) | missed |
+| search clock to valid HIT and ADDR | at most 3.3 ns | 3.384 ns | ss_cold (2.355 ns at tt) | missed |
 | hazard margin, race and charge sharing | at least 250 mV | 354.1 mV | ss_cold | met |
 | hazard margin, 30 mismatch samples at tt and ss_cold | at least 250 mV | 292.6 mV | ss_cold, sample 19 | met |
 | decision to precharge | at least 0.1 ns | 0.85 ns | fs_hot | met |
 | decision to precharge, 30 samples at tt and ss_cold | at least 0.1 ns | 0.94 ns | ss_cold, sample 24 | met |
-| macro power at 200 MHz, a quarter of the bits don't care | at most 3 mW | 2.969 mW | tt, by hand | met |
-| energy per word per search (goal) | 75 fJ | 181.7 fJ | tt, by hand | missed, gates nothing |
+| macro power at 200 MHz, a quarter of the bits don't care | at most 3 mW | 2.969 mW | tt | met |
+| energy per word per search (goal) | 75 fJ | 181.7 fJ | tt | missed, gates nothing |
 | clock to flag from the ternary model | at most 2.5 ns | 2.481 ns | ss_cold | met |
 | clock to HIT and ADDR from the ternary model | at most 3.3 ns | 3.426 ns | ss_cold | missed |
 
+The ternary hazard margins are read at the same 0.1 ns step as the binary ones and
+read high in the same way.
+
 "Extracted rows" means cam_row and replica_row from their extracted layout with the
-periphery from its schematic. All eight crossings beyond the five corners read every
-flag right with at least 382 mV of hazard margin (doc/crossings.rst).
+periphery from its schematic. Every timing figure is taken with 10 fF on each MATCH,
+HIT and ADDR pin, as the macro bench loads them; a heavier load needs a buffer.
+ss_cold is the slowest of the five sign-off corners, but slow process at 1.62 V and
+105 C with the passives high, a crossing of the specification's ranges, is slower:
+there the macro bench gives clock to flag 2.524 ns, above its 2.5 ns limit, and clock
+to ADDR 3.276 ns (by hand, listed in `signoff/pending`). All nine crossings beyond the
+five corners read every flag right with at least 382 mV of hazard margin, read at
+the 0.1 ns step (doc/crossings.rst).
 
 ## Drawn core
 
@@ -139,9 +144,9 @@ operating point (row ref_startup, at most 16 cycles).
 | CLK | in | 200 MHz clock. High phase and low phase each at least 2.25 ns. The rising edge starts a write or a search |
 | WE, WADDR[3:0], WDATA[15:0] | in | write enable, word address and data |
 | SE, KEY[15:0] | in | search enable and key. KEY[3:0] is the NAND segment, KEY[0] at its ground end |
-| MATCH[15:0] | out | latched flag per word, held until the next search. Undefined until the first search, and for a word written in the same cycle as a search |
-| HIT | out | at least one word matched, held with the flags. Undefined where a flag is |
-| ADDR[3:0] | out | lowest matching word, 0 when HIT is 0, held with the flags. Undefined where a flag is |
+| MATCH[15:0] | out | latched flag per word, held until the next search. Undefined until the first search, and for a word written in the same cycle as a search. Driven straight from the SR latch's output inverter; the timing holds with 10 fF on the pin, and a heavier load needs a buffer |
+| HIT | out | at least one word matched, held with the flags. Undefined where a flag is. The timing holds with 10 fF on the pin, beyond 8 fF of wire inside the macro; a heavier load needs a buffer |
+| ADDR[3:0] | out | lowest matching word, 0 when HIT is 0, held with the flags. Undefined where a flag is. Loaded as HIT |
 | VDD | supply | cells and periphery, 1.62 to 1.98 V |
 | VDDML | supply | row controllers, replica controller, REF generator and the last PREB driver, at the VDD voltage. Kept apart so that matchline energy can be measured |
 | VSS | ground | |
@@ -253,9 +258,15 @@ allowed. The hazard bench (`bench/ternary_hazard.spice`) holds word 15 with don'
 in both segments against the race and charge-sharing patterns, with and without key
 masks, at the shortest high phase and then at the shortest low phase. The power bench
 (`bench/ternary_power.spice`) searches 16 random ternary words, a quarter of whose bits
-are don't care. On the schematic with wire estimates; the macro bench's columns from
-`signoff sim` by hand on commit 493971d, the hazard columns from the `.ci/run` of
-commit 59874ab:
+are don't care. The write bench (`bench/ternary_write.spice`) writes word 15 five times
+through the write port (`netlist/ternary_write_port.spice`), with don't cares in both
+segments, its NAND bits all don't care and every bit don't care, and searches each write
+right after it; it holds the planted fault nand_dont_care_low without the whole macro.
+Its bitlines carry the drain junctions of the other 15 rows' access devices and the
+column wire. It gave every one of its 15 flags correct at all five corners, and the
+faults check caught nand_dont_care_low on it, 46.67% of the flags right at every
+corner with the fault patched in (`.ci/run` of commit deda16c). On the schematic with wire
+estimates, from the `.ci/run` of commit deda16c:
 
 | Corner | Flags correct | HIT and ADDR correct | Clock to flag | Clock to ADDR | Hazard margin | Decision to precharge |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -265,7 +276,9 @@ commit 59874ab:
 | sf_cold | 100% | 100% | 2.156 ns | 2.881 ns | 389.9 mV | 1.29 ns |
 | fs_hot | 100% | 100% | 2.411 ns | 2.994 ns | 494.2 mV | 0.85 ns |
 
-Clock to flag misses its 2.5 ns at ss_cold by 55 ps (Ternary clock-to-flag attempts),
+The ternary macro has not been run at the crossing of slow process, 1.62 V and 105 C,
+where the binary macro is slower than at ss_cold. Clock to flag misses its 2.5 ns at
+ss_cold by 55 ps (Ternary clock-to-flag attempts),
 and clock to ADDR its 3.3 ns by 84 ps, since the flag's miss carries into it
 (Ternary clock-to-ADDR attempts: a tap wide enough to meet it slowed the sense
 latch's resolution). The longer row tracks slow the replica's chain and NOR tail and so the
@@ -301,9 +314,10 @@ run alone is somewhat faster.
 
 | Bench | Deck or command | What one run holds | Figures | Runs in CI | One run at tt | Slowest corner |
 | --- | --- | --- | --- | --- | --- | --- |
-| macro | `bench/macro.spice` | whole macro, 44 cycles | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
+| macro | `bench/heavy_deck.tcl` with `bench/macro.spice` | whole macro, 44 cycles, through the start gate | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
 | hazard | `bench/hazard.spice` | one extracted row, the replica, ref_gen, 16 latches, timing, 21 cycles | hazard and match margin, decision to precharge, REF's window, strobe stages | 5 corners and 150 mismatch samples (bulseg), 6 corners (cam_row) | 32 s | 39 s (ff_hot), samples 29 s on average |
-| power | `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch | matchline energy and its ledger, macro power | tt | 7.3 min | |
+| hazard_step | `bench/hazard_step.spice` | the hazard bench's circuit, run at the stimulus's largest step and again at a quarter of it | least hazard margin at both steps, their difference | tt | 4.3 min with `signoff sim` by hand beside eight other runs | |
+| power | `bench/heavy_deck.tcl` with `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch, through the start gate | matchline energy and its ledger, macro power | tt | 7.3 min | |
 | encoder | `bench/encoder.spice` | the encoder through copies of the latch's tap, 17 flag patterns | outputs against the flags, QS to the last output | no row | 9 s | |
 | offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 4 s | |
 | model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 2.1 min | 4.8 min (sf_cold) |
@@ -311,6 +325,7 @@ run alone is somewhat faster.
 | ternary_model_timing | `bench/model.tcl ternary` | ternary core path as in the ternary hazard bench, latches, encoder and the ternary model, no whole macro | ternary model clock to flag and to ADDR | 5 corners (bulseg_ternary) | 56 s with `signoff sim` alone | 69 s (sf_cold) |
 | ternary_macro | `bench/heavy_deck.tcl` with `bench/ternary_macro.spice` | whole ternary macro, 31 cycles (16 writes, 14 searches), through the start gate | flags, HIT and ADDR, clock to flag and to ADDR under the ternary rule | 5 corners (bulseg_ternary) | 13.9 min | 14.2 min (ff_hot) |
 | ternary_hazard | `bench/ternary_hazard.spice` | one ternary row, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 28 cycles | as the hazard bench | 5 corners and 60 mismatch samples (bulseg_ternary) | 1.7 min | 2.2 min (sf_cold), samples 2.0 min on average |
+| ternary_write | `bench/heavy_deck.tcl` with `bench/ternary_write.spice`, through the start gate | one ternary row written through the write port, the decoder, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 16 cycles | flags of the written word under the ternary rule | 5 corners and the fault nand_dont_care_low (bulseg_ternary) | 2.9 min with `signoff sim` by hand beside a CI run, where the ternary hazard bench took 3.7 min | 4.0 min (sf_cold) |
 | ternary_power | `bench/heavy_deck.tcl` with `bench/ternary_power.spice` | whole ternary macro, 29 cycles | matchline energy and its ledger, macro power | tt | 12.1 min | |
 | cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles | one-word self-test pass | tt | 7.7 min | |
 | array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 56 s | 3.1 min (sf_cold) |
@@ -322,18 +337,43 @@ latches instead of ideal inputs, which adds about 27 s to each run at ss_cold (t
 encoder deck alone, run by hand).
 
 The times above for the binary benches are from the run of commit 10d4a5d, and those
-of the ternary benches from the `.ci/run` of commit 59874ab, where the ternary runs
-shared the cores with the mismatch runs and so ran slower than alone. That
-`.ci/run` took 102 minutes on 8 cores, far over the 30-minute aim: about 48 minutes
-for bulseg's rows and faults (a ternary power run by hand shared the machine during
-it) and the rest for bulseg_ternary, which stopped on its failed rows before
-cam_array. The overrun comes from the ternary whole-macro runs: each holds about
-5.8 GB, so no more than two may run at once on this machine, and six of them of 12 to
-14 minutes each (five corners and the power run) take about 40 minutes at that rate.
-No row, corner or sample was dropped for it. The run of commit 10d4a5d, before the
-encoder and the ternary macro, took 29.7 minutes. With every configuration run to its
-verdict and the ternary runs allowed 60 minutes, a whole `.ci/run` is expected to
-take about 100 to 110 minutes on 8 cores; none has finished on those commits yet.
+of the ternary benches from the `.ci/run` of commit 59874ab. Runs are slower now. In
+the `.ci/run` of commit deda16c, with up to sixteen runs and the whole-macro runs'
+threads on the eight cores, a binary hazard run took 1.5 min at tt (2.0 min for a
+mismatch sample on average), a ternary hazard run 3.4 min (4.4 min a sample), a
+ternary whole-macro run 20 to 33 min (sf_cold), a binary macro run 18 to 40 min
+(sf_cold, with its operating point by gmin stepping), the power runs 19 min (binary)
+and 26 min (ternary), and a ternary write run 3.3 to 5.2 min.
+
+`make signoff` runs the configurations side by side in two lanes of job slots:
+bulseg_ternary on eight slots followed by cam_array on two, and bulseg on eight
+followed by cam_row on four. Every whole-macro run, binary or ternary, passes one
+start gate for memory (`bench/lib/heavy.tcl`), where the largest waiting run starts
+first and a run that waits holds no lock. Once started, the runs of
+`bench/heavy_deck.tcl` (the ternary write runs among them) and the model bench's
+whole-macro run take four threads, with idle threads asleep; the co-simulation keeps
+one. The threads give the same waveforms (the hazard deck's data file
+on four threads equals the one on one thread) and shorten the runs that hold the most
+memory: the binary macro at tt took 672.8 s with 1011 s of CPU, against 893.5 s on
+one thread (`signoff sim` of both side by side, otherwise idle).
+
+CI does not meet the plan's 60 minutes, nor the 120 minutes that a landing allows on
+a machine like this one. The `.ci/run` of commit deda16c on a clean clone passed (341
+passed, 0 failed, bulseg and bulseg_ternary open on their pending rows, cam_array and
+cam_row signed off) and took 153 minutes here, 144 of them in bulseg's spec check,
+whose binary macro run at sf_cold started at 90 minutes, behind the ternary ones, and
+took 40. Its runs add up to about 725 CPU-minutes at this machine's speed on the day
+of that run (counted from runs alone: a binary hazard run 75 s, a ternary one 3.4
+min, the binary macro at tt 893.5 s), of which the binary hazard runs take about
+220, the ternary hazard runs about 220 and the whole-macro runs about 200, so eight
+cores need at least about 91 minutes. The machine has become slower since the earlier figures above: the
+hazard deck of commit 10d4a5d, which took 32 s inside that commit's CI, took 75 s
+alone here on the day of the run of deda16c. No row, corner or sample was dropped for
+CI's time. Leaving searches out of the ternary hazard's mismatch samples, as the plan
+proposes, was not done, because over the 60 samples of the `.ci/run` of 00bd062 the
+least margin came from eight different searches (search 17 in 21 samples, 14 in 15,
+2 in 13, and 4, 7, 8, 11 and 19 in the rest), and those searches with the ones that
+set them up make up nearly the whole sequence.
 
 `make crossings` runs the crossings outside CI, `make model-sweep
 MODEL_PARAMS=FILE` runs 10,000 random searches and the whole self-test through the
@@ -356,7 +396,7 @@ equations, so 256 more held nodes cost more than the iterations they save.
 | layout | Magic Tcl scripts of the cells, rows, controllers and array |
 | crossings | the crossing corners, a configuration outside signoff/ (`make crossings`) |
 | xschem | leaf schematics |
-| netlist | cam_row, replica_row, cam_array and bulseg in SPICE, and their ternary counterparts |
+| netlist | cam_row, replica_row, cam_array and bulseg in SPICE, their ternary counterparts and the ternary write port |
 | bench | ngspice decks, their Tcl post-processors and the stimulus writer |
 | signoff | the configurations (macro, drawn rows, drawn array), the copy of the locked limits and the pending list |
 | doc | datasheet, design review, design failures, attempts, crossings |
