@@ -69,7 +69,7 @@ Runs: ``make crossings`` at commit 922ab32, which runs ``signoff sim
 crossings/bulseg.toml hazard --corner C --samples 0`` and the same for ``offset``,
 one per crossing (extracted rows, schematic periphery, no mismatch). Slow process at
 1.62 V and 105 C with the passives high (x_ss_hot_lowv) was added later and run
-alone with the same commands on the tree of commit 8cd3c67. Every hazard figure
+alone with the same commands on commit 8137e4f. Every hazard figure
 here is read at the stimulus's 0.1 ns largest step and so reads high (see the note
 below the binary macro's table in the datasheet). The offset is
 the nominal input offset of one latch, with no mismatch drawn. REF is the hazard
@@ -208,5 +208,5 @@ Every flag is right at every crossing (656 in each run of commit 922ab32, 671 at
 x_ss_hot_lowv). Clock to flag is met at eight crossings and missed at x_ss_hot_lowv,
 2.524 ns against 2.5 ns, where clock to ADDR is 3.276 ns against 3.3 ns. That
 crossing is slower than ss_cold, the slowest sign-off corner (2.370 and 3.228 ns in
-the CI run of 59874ab). It is listed in ``signoff/pending`` and has not been
+the CI run of 1198649). It is listed in ``signoff/pending`` and has not been
 mended.

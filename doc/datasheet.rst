@@ -72,7 +72,7 @@ Writes may take those cycles.
 Characteristics
 ---------------
 
-Run: ``.ci/run`` on a clean clone of commit 59874ab, which runs ``signoff run
+Run: ``.ci/run`` on a clean clone of commit 1198649, which runs ``signoff run
 signoff/bulseg.toml`` at the five sign-off corners. Source: extracted, except where
 the row says model. The REF rows and the full-match decision come from the hazard
 bench, and the REF start-up from the macro bench. The noise estimate is from the noise
@@ -413,16 +413,9 @@ its far miss take their searchlines from dummy columns that KMASK never reaches.
 Every other pin is the binary macro's, with the same timing. HIT and ADDR give the
 lowest matching word, and with don't cares many words may match one key.
 
-Run: the macro bench rows and the power and energy rows are from ``signoff sim
-signoff/bulseg_ternary.toml ternary_macro --corner C`` (and ``ternary_power --corner
-tt``) by hand on commit 493971d, with the encoder's tap and output wires, at each of
-the five corners (ss_cold on the same netlist before the decks took the ramped
-operating point, which that corner does not reach); the hazard and model rows are from the ``.ci/run`` of commit 59874ab
-(``signoff run signoff/bulseg_ternary.toml``), whose benches those wires do not reach;
-the write bench row is from ``signoff sim signoff/bulseg_ternary.toml ternary_write
---corner C`` by hand on commit 974e378.
-No ``.ci/run`` has finished on commit 493971d. Source: the schematic with wire
-estimates.
+Run: the ``.ci/run`` on a clean clone of commit 1198649 (``signoff run
+signoff/bulseg_ternary.toml``), with the encoder's tap and output wires in the
+whole-macro benches. Source: the schematic with wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +627,7 @@ with word 15 holding don't cares in two NOR bits. The latch and encoder runs are
 binary view's, since both macros use the same sense_latch, in_latch, encoder tap and
 priority_encoder. The view runs no whole ternary macro, so the ternary model is not
 compared with transistors. The figures below are from the ``.ci/run`` of commit
-59874ab.
+1198649.
 
 .. list-table::
    :header-rows: 1

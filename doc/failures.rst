@@ -416,7 +416,7 @@ ramp starts from zero supplies and does not hold the `.ic` values, so each store
 cell settled where its own offsets took it. The bench keeps its 16 writes. The
 ternary power bench starts all 16 words stored and keeps them, because its operating
 point at tt converges on the first iteration (no ramped transient in its log in the
-`.ci/run` of 00bd062).
+CI run of the same deck).
 
 CI past its time with the configurations one after another
 -------------------------------------------------------------
@@ -439,7 +439,7 @@ the lock. In the next, the binary runs took the memory each time a ternary run e
 so the ternary runs, the longest chain, waited behind them, and the binary smaller
 runs now wait while a larger one does. The ternary fault is aimed at a short write
 bench (one ternary row written through the write port) instead of the whole macro.
-In the `.ci/run` of 00bd062 that followed, the binary macro runs at tt and ss_cold
+In the `.ci/run` that followed, the binary macro runs at tt and ss_cold
 then gave up at the gate after 80 minutes, since signoff started the ternary power
 run, whose rows followed the hazard rows, only after the ternary mismatch runs. The
 power rows now follow the macro rows, and a run waits at the gate for up to two
@@ -449,19 +449,35 @@ beside the ternary mismatch runs; the write runs now pass the gate too. In the n
 run a ternary run let in at 9 GB free made three beside the mismatch runs, with less
 than 1 GB left, so a ternary run again waits for 12 GB free.
 
-The `.ci/run` submitted with those changes (50fca04) did not finish within the
+The `.ci/run` submitted with those changes did not finish within the
 120 minutes either. A scheduling estimate of those lanes and that gate, by a script
 kept outside the project, gave about 127 minutes here, because a ternary run waits
 for 12 GB free while the ternary mismatch runs of its own lane hold that memory, and
 every binary whole-macro run holds a job slot while it waits behind the ternary
-ones. The same estimate gave about 106 minutes for deda16c, which took 153, so it
+ones. The same estimate gave about 106 minutes for the next tree, which took 153, so it
 reads short. The machine has also become slower: the hazard deck of commit 10d4a5d,
 which took 32 s inside that commit's CI, took 75 s alone here on the day of the next
 run. The runs of heavy_deck.tcl and the model bench's whole-macro run now take four
-threads (the co-simulation keeps one), and cam_array and cam_row more slots
-(deda16c). Its `.ci/run` passed and took 153 minutes here, since its binary macro
+threads (the co-simulation keeps one), and cam_array and cam_row more slots.
+Its `.ci/run` passed and took 153 minutes here, since its binary macro
 runs started only after the ternary ones, from 71 to 90 minutes, and the one at
 sf_cold then took 40. Its runs add up to about 725 CPU-minutes at this speed (binary
 hazard runs about 220, ternary hazard runs about 220, whole-macro runs about 200),
 so eight cores need at least about 91 minutes, and no lane or gate can bring CI
 within the 60 minutes that the plan allows.
+
+The configurations now run one after another again, bulseg_ternary first, with
+cam_row beside them on one slot. The ternary whole-macro runs wait for 10 GB free instead of 12. Worked
+through from the sizes (5.8 GB a ternary whole-macro run, 1.3 GB a ternary hazard
+run), every finished whole-macro run hands its job slot to a hazard run, so the free
+memory would not reach 12 GB again for the last pair. The binary macro and power
+decks keep the gate until they have grown to 3.2 GB of their 3.7 GB, so that the next
+start sees nearly all they take. ngspice's heap goes on transparent huge pages, which
+takes about a fifth off every run's CPU time and changes no waveform. The machine was
+also faster that day: the binary macro at tt on four threads took 7.3 minutes by hand
+beside the ternary macro, with huge pages, against 11.2 minutes beside a one-thread
+run, without them, the day before. The `.ci/run` of commit 1198649 passed in 91
+minutes here, with every figure as before. The gate reads the free memory between
+one run's end and the next one's growth, so in that run a third ternary whole-macro
+run started in such a moment, and the free memory then fell to 2.6 GB, without a
+stop.

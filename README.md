@@ -25,8 +25,8 @@ every capacitor in the macro is a MOS device.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit deda16c with `../shared` beside it
-and an empty HOME (341 passed, 0 failed, 153 minutes on 8 cores), which runs `signoff
+Figures from `.ci/run` on a clean clone of commit 1198649 with `../shared` beside it
+and an empty HOME (341 passed, 0 failed, 91 minutes on 8 cores), which runs `signoff
 run` on every configuration, on transistors with the drawn rows extracted: every
 bench of the binary macro simulates cam_row and replica_row from their extracted
 layout, and the periphery (timing, ref_gen, searchline drivers, sense latches,
@@ -74,7 +74,7 @@ Five of the six planted faults of the binary macro were caught in that run: the 
 grounded, the REF dummy's discharge gated from the wrong phase, a NOR drain left off
 M2 in cam_row's layout, the sense latch's tail at the minimum width and the self-test
 keeping the last failing word. The sixth, the REF-side kickback copy at twice its
-width, no longer takes the hazard margin below 250 mV (302.6 mV at worst, at sf_cold, in the run of 59874ab), because
+width, no longer takes the hazard margin below 250 mV (302.6 mV at worst, at sf_cold, in that run), because
 ref_gen keeps its dummy and 200 fF of decoupling on REF through the latches' kick. It
 stays in as a listed miss in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
 gives every figure at every corner.
@@ -265,8 +265,8 @@ right after it; it holds the planted fault nand_dont_care_low without the whole 
 Its bitlines carry the drain junctions of the other 15 rows' access devices and the
 column wire. It gave every one of its 15 flags correct at all five corners, and the
 faults check caught nand_dont_care_low on it, 46.67% of the flags right at every
-corner with the fault patched in (`.ci/run` of commit deda16c). On the schematic with wire
-estimates, from the `.ci/run` of commit deda16c:
+corner with the fault patched in (`.ci/run` of commit 1198649). On the schematic with wire
+estimates, from the `.ci/run` of commit 1198649:
 
 | Corner | Flags correct | HIT and ADDR correct | Clock to flag | Clock to ADDR | Hazard margin | Decision to precharge |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -308,72 +308,60 @@ On a fresh machine two commands do all the set-up:
   `signoff run` on each configuration in `signoff/`. This is what `.ci/run` runs.
 
 Each bench is a plain ngspice deck or a command in `bench/`, run by signoff at the
-corners its rows name. The times below are the wall time of one single-threaded run
-inside the `.ci/run` of commit 10d4a5d, where eight runs share the eight cores, so a
-run alone is somewhat faster.
+corners its rows name. The times below are the wall time of one run inside the
+`.ci/run` of commit 1198649, where up to nine runs and the whole-macro runs' threads
+share the eight cores, and the memory is the largest resident size that a sample
+every 30 s saw in that run.
 
-| Bench | Deck or command | What one run holds | Figures | Runs in CI | One run at tt | Slowest corner |
-| --- | --- | --- | --- | --- | --- | --- |
-| macro | `bench/heavy_deck.tcl` with `bench/macro.spice` | whole macro, 44 cycles, through the start gate | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 7.7 min | 11.6 min (sf_cold) |
-| hazard | `bench/hazard.spice` | one extracted row, the replica, ref_gen, 16 latches, timing, 21 cycles | hazard and match margin, decision to precharge, REF's window, strobe stages | 5 corners and 150 mismatch samples (bulseg), 6 corners (cam_row) | 32 s | 39 s (ff_hot), samples 29 s on average |
-| hazard_step | `bench/hazard_step.spice` | the hazard bench's circuit, run at the stimulus's largest step and again at a quarter of it | least hazard margin at both steps, their difference | tt | 4.3 min with `signoff sim` by hand beside eight other runs | |
-| power | `bench/heavy_deck.tcl` with `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch, through the start gate | matchline energy and its ledger, macro power | tt | 7.3 min | |
-| encoder | `bench/encoder.spice` | the encoder through copies of the latch's tap, 17 flag patterns | outputs against the flags, QS to the last output | no row | 9 s | |
-| offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 4 s | |
-| model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 2.1 min | 4.8 min (sf_cold) |
-| model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 16 s | 19 s (sf_cold) |
-| ternary_model_timing | `bench/model.tcl ternary` | ternary core path as in the ternary hazard bench, latches, encoder and the ternary model, no whole macro | ternary model clock to flag and to ADDR | 5 corners (bulseg_ternary) | 56 s with `signoff sim` alone | 69 s (sf_cold) |
-| ternary_macro | `bench/heavy_deck.tcl` with `bench/ternary_macro.spice` | whole ternary macro, 31 cycles (16 writes, 14 searches), through the start gate | flags, HIT and ADDR, clock to flag and to ADDR under the ternary rule | 5 corners (bulseg_ternary) | 13.9 min | 14.2 min (ff_hot) |
-| ternary_hazard | `bench/ternary_hazard.spice` | one ternary row, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 28 cycles | as the hazard bench | 5 corners and 60 mismatch samples (bulseg_ternary) | 1.7 min | 2.2 min (sf_cold), samples 2.0 min on average |
-| ternary_write | `bench/heavy_deck.tcl` with `bench/ternary_write.spice`, through the start gate | one ternary row written through the write port, the decoder, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 16 cycles | flags of the written word under the ternary rule | 5 corners and the fault nand_dont_care_low (bulseg_ternary) | 2.9 min with `signoff sim` by hand beside a CI run, where the ternary hazard bench took 3.7 min | 4.0 min (sf_cold) |
-| ternary_power | `bench/heavy_deck.tcl` with `bench/ternary_power.spice` | whole ternary macro, 29 cycles | matchline energy and its ledger, macro power | tt | 12.1 min | |
-| cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles | one-word self-test pass | tt | 7.7 min | |
-| array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 56 s | 3.1 min (sf_cold) |
-| bist, bist_reset | `bench/bist.tcl`, `bench/bist_reset.tcl` | Icarus, 17 runs of the whole self-test around the model | failures, unknown outputs | once | 4 s | |
-| bist_flow | `flow/bist_flow.tcl` | OpenROAD flow of the self-test controller | slack, route violations | once | 1.7 min (4 threads) | |
+| Bench | Deck or command | What one run holds | Figures | Runs in CI | Memory | One run at tt | Slowest corner |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| macro | `bench/heavy_deck.tcl` with `bench/macro.spice` | whole macro, 44 cycles, through the start gate | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 3.6 GB | 11.5 min | 22.0 min (sf_cold) |
+| hazard | `bench/hazard.spice` | one extracted row, the replica, ref_gen, 16 latches, timing, 21 cycles | hazard and match margin, decision to precharge, REF's window, strobe stages | 5 corners and 150 mismatch samples (bulseg), 6 corners (cam_row) | 0.8 GB | 61 s | 1.2 min (ff_hot), samples 57 s on average |
+| hazard_step | `bench/hazard_step.spice` from `sweeps/hazard_step.toml` | the hazard bench's circuit, run at the stimulus's largest step and again at a fifth of it | least hazard margin at both steps, their difference | none (`make hazard-step`, 5 corners) | 0.8 GB | 2.7 min by hand, five runs at once | 2.9 min (sf_cold) |
+| power | `bench/heavy_deck.tcl` with `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch, through the start gate | matchline energy and its ledger, macro power | tt | 3.6 GB | 8.5 min | |
+| encoder | `bench/encoder.spice` | the encoder through copies of the latch's tap, 17 flag patterns | outputs against the flags, QS to the last output | none | | 10 s by hand | |
+| offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 0.05 GB | 7 s on average | |
+| model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 3.6 GB | 2.2 min | 7.9 min (sf_cold) |
+| model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 0.8 GB | 18 s | 24 s (sf_cold) |
+| ternary_model_timing | `bench/model.tcl ternary` | ternary core path as in the ternary hazard bench, latches, encoder and the ternary model, no whole macro | ternary model clock to flag and to ADDR | 5 corners (bulseg_ternary) | 1.3 GB | 24 s | 24 s (sf_cold) |
+| ternary_macro | `bench/heavy_deck.tcl` with `bench/ternary_macro.spice` | whole ternary macro, 31 cycles (16 writes, 14 searches), through the start gate | flags, HIT and ADDR, clock to flag and to ADDR under the ternary rule | 5 corners (bulseg_ternary) | 5.8 GB | 11.6 min | 18.8 min (sf_cold) |
+| ternary_hazard | `bench/ternary_hazard.spice` | one ternary row, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 28 cycles | as the hazard bench | 5 corners and 60 mismatch samples (bulseg_ternary) | 1.3 GB | 2.3 min | samples 2.6 min on average |
+| ternary_write | `bench/heavy_deck.tcl` with `bench/ternary_write.spice`, through the start gate | one ternary row written through the write port, the decoder, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 16 cycles | flags of the written word under the ternary rule | 5 corners and the fault nand_dont_care_low (bulseg_ternary) | 2.0 GB | 2.0 min | 2.2 min (sf_cold) |
+| ternary_power | `bench/heavy_deck.tcl` with `bench/ternary_power.spice` | whole ternary macro, 29 cycles | matchline energy and its ledger, macro power | tt | 5.8 GB | 12.5 min | |
+| cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles, one thread | one-word self-test pass | tt | 3.6 GB | 11.3 min | |
+| array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 2.8 GB | 48 s | 2.8 min (sf_cold) |
+| bist, bist_reset | `bench/bist.tcl`, `bench/bist_reset.tcl` | Icarus, 17 runs of the whole self-test around the model | failures, unknown outputs | once | | 8 s | |
+| bist_flow | `flow/bist_flow.tcl` | OpenROAD flow of the self-test controller | slack, route violations | once | | 2.1 min (4 threads) | |
 
-Since that run, the encoder block of the model and model_timing runs holds 16 sense
-latches instead of ideal inputs, which adds about 27 s to each run at ss_cold (the
-encoder deck alone, run by hand).
+`make signoff` runs bulseg_ternary, bulseg and cam_array one after another on eight
+job slots, with cam_row beside them on one. Every whole-macro run passes one start
+gate for memory (`bench/lib/heavy.tcl`): a ternary one waits for 10 GB free and a
+binary one for 7.5 GB, and each keeps the gate until it has nearly reached its full
+size, so that the next start sees what it takes. Once started, the runs of
+`bench/heavy_deck.tcl` and the model bench's whole-macro run take four threads, with
+idle threads asleep, and the co-simulation keeps one. The threads give the same
+waveforms (the hazard deck's data file on four threads equals the one on one thread).
+On an earlier tree with the same circuit the binary macro at tt took 672.8 s with
+1011 s of CPU on four threads, against 893.5 s on one (`signoff sim` of both side by
+side). The signoff target also puts ngspice's heap on transparent huge pages
+(`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, for a kernel that offers them on request).
+The hazard bench at tt with its 30 samples then took 1598 s of CPU against 2040 s,
+with every run folder byte for byte the same (`signoff sim` by hand, with and without
+the setting).
 
-The times above for the binary benches are from the run of commit 10d4a5d, and those
-of the ternary benches from the `.ci/run` of commit 59874ab. Runs are slower now. In
-the `.ci/run` of commit deda16c, with up to sixteen runs and the whole-macro runs'
-threads on the eight cores, a binary hazard run took 1.5 min at tt (2.0 min for a
-mismatch sample on average), a ternary hazard run 3.4 min (4.4 min a sample), a
-ternary whole-macro run 20 to 33 min (sf_cold), a binary macro run 18 to 40 min
-(sf_cold, with its operating point by gmin stepping), the power runs 19 min (binary)
-and 26 min (ternary), and a ternary write run 3.3 to 5.2 min.
-
-`make signoff` runs the configurations side by side in two lanes of job slots:
-bulseg_ternary on eight slots followed by cam_array on two, and bulseg on eight
-followed by cam_row on four. Every whole-macro run, binary or ternary, passes one
-start gate for memory (`bench/lib/heavy.tcl`), where the largest waiting run starts
-first and a run that waits holds no lock. Once started, the runs of
-`bench/heavy_deck.tcl` (the ternary write runs among them) and the model bench's
-whole-macro run take four threads, with idle threads asleep; the co-simulation keeps
-one. The threads give the same waveforms (the hazard deck's data file
-on four threads equals the one on one thread) and shorten the runs that hold the most
-memory: the binary macro at tt took 672.8 s with 1011 s of CPU, against 893.5 s on
-one thread (`signoff sim` of both side by side, otherwise idle).
-
-CI does not meet the plan's 60 minutes, nor the 120 minutes that a landing allows on
-a machine like this one. The `.ci/run` of commit deda16c on a clean clone passed (341
-passed, 0 failed, bulseg and bulseg_ternary open on their pending rows, cam_array and
-cam_row signed off) and took 153 minutes here, 144 of them in bulseg's spec check,
-whose binary macro run at sf_cold started at 90 minutes, behind the ternary ones, and
-took 40. Its runs add up to about 725 CPU-minutes at this machine's speed on the day
-of that run (counted from runs alone: a binary hazard run 75 s, a ternary one 3.4
-min, the binary macro at tt 893.5 s), of which the binary hazard runs take about
-220, the ternary hazard runs about 220 and the whole-macro runs about 200, so eight
-cores need at least about 91 minutes. The machine has become slower since the earlier figures above: the
-hazard deck of commit 10d4a5d, which took 32 s inside that commit's CI, took 75 s
-alone here on the day of the run of deda16c. No row, corner or sample was dropped for
-CI's time. Leaving searches out of the ternary hazard's mismatch samples, as the plan
-proposes, was not done, because over the 60 samples of the `.ci/run` of 00bd062 the
-least margin came from eight different searches (search 17 in 21 samples, 14 in 15,
-2 in 13, and 4, 7, 8, 11 and 19 in the rest), and those searches with the ones that
-set them up make up nearly the whole sequence.
+The `.ci/run` of commit 1198649 took 91 minutes here. That meets the 120 minutes that
+a landing allows but not the plan's 60. bulseg_ternary took 43 minutes: its six
+whole-macro runs of 11.6 to 18.8 min went two or three at a time, and its 65
+mismatch and corner runs of the hazard bench ran beside them. bulseg took 46 minutes.
+Its five macro runs took the first 22 (sf_cold the longest), the power, model and
+co-simulation runs, which signoff starts after the hazard and offset runs, took ten
+with few runs beside them, and the planted faults, four runs at a time, took the last
+five. cam_array took 3 minutes. The runs' own wall times add up to about 580
+minutes. No row, corner or sample was dropped for CI's time. Leaving searches out of
+the ternary hazard's mismatch samples, as the plan proposes, was not done, because
+over the 60 samples of that run the least margin came from eight different searches
+(search 17 in 21 samples, 14 in 15, 2 in 13, and 4, 7, 8, 11 and 19 in the rest), and
+those searches with the ones that set them up make up nearly the whole sequence.
 
 `make crossings` runs the crossings outside CI, `make model-sweep
 MODEL_PARAMS=FILE` runs 10,000 random searches and the whole self-test through the
