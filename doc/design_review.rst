@@ -346,11 +346,11 @@ Found in the benches
      - Fix
      - Covered by
    * - B1
-     - At a 0.1 ns largest step the sense window holds three or four points and
-       its dip falls between them: 582.8 mV at tt against 526.9 mV at 20 ps.
+     - At the 0.1 ns largest step the sense window's dip falls between time
+       points: 582.8 mV at tt against 526.9 mV at 20 ps.
      - verification gap
-     - Figures marked as reading high; a 10 ps step does not fit CI's time.
-     - make hazard-step, five corners.
+     - Figures marked as reading high; 10 ps does not fit CI's time.
+     - make hazard-step.
    * - B2
      - Clock to flag is timed with 10 fF on MATCH, and slow process at 1.62 V and
        105 C, slower than ss_cold, was never run.
