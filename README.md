@@ -336,8 +336,8 @@ every 30 s saw in that run.
 `make signoff` runs bulseg_ternary, bulseg and cam_array one after another on eight
 job slots, with cam_row beside them on one. Every whole-macro run passes one start
 gate for memory (`bench/lib/heavy.tcl`): a ternary one waits for 10 GB free and a
-binary one for 7.5 GB, and each keeps the gate until it has nearly reached its full
-size, so that the next start sees what it takes. Once started, the runs of
+binary one for 7.5 GB, and each keeps the gate while it grows (to 5 of its 5.8 GB, or
+2.5 to 3.2 of its 3.6 GB), so that the next start sees most of what it takes. Once started, the runs of
 `bench/heavy_deck.tcl` and the model bench's whole-macro run take four threads, with
 idle threads asleep, and the co-simulation keeps one. The threads give the same
 waveforms (the hazard deck's data file on four threads equals the one on one thread).
