@@ -315,29 +315,29 @@ every 30 s saw in that run.
 
 | Bench | Deck or command | What one run holds | Figures | Runs in CI | Memory | One run at tt | Slowest corner |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| macro | `bench/heavy_deck.tcl` with `bench/macro.spice` | whole macro, 44 cycles, through the start gate | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 3.6 GB | 11.5 min | 22.0 min (sf_cold) |
+| macro | `bench/heavy_deck.tcl` with `bench/macro.spice` | whole macro, 44 cycles, through the start gate | flags, HIT and ADDR, clock to flag and to ADDR, match delay, REF start-up | 5 corners | 3.7 GB | 11.5 min | 22.0 min (sf_cold) |
 | hazard | `bench/hazard.spice` | one extracted row, the replica, ref_gen, 16 latches, timing, 21 cycles | hazard and match margin, decision to precharge, REF's window, strobe stages | 5 corners and 150 mismatch samples (bulseg), 6 corners (cam_row) | 0.8 GB | 61 s | 1.2 min (ff_hot), samples 57 s on average |
 | hazard_step | `bench/hazard_step.spice` from `sweeps/hazard_step.toml` | the hazard bench's circuit, run at the stimulus's largest step and again at a fifth of it | least hazard margin at both steps, their difference | none (`make hazard-step`, 5 corners) | 0.8 GB | 2.7 min by hand, five runs at once | 2.9 min (sf_cold) |
-| power | `bench/heavy_deck.tcl` with `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch, through the start gate | matchline energy and its ledger, macro power | tt | 3.6 GB | 8.5 min | |
+| power | `bench/heavy_deck.tcl` with `bench/power.spice` | whole macro, 37 cycles, one VDDML source a branch, through the start gate | matchline energy and its ledger, macro power | tt | 3.7 GB | 8.5 min | |
 | encoder | `bench/encoder.spice` | the encoder through copies of the latch's tap, 17 flag patterns | outputs against the flags, QS to the last output | none | | 10 s by hand | |
 | offset | `bench/offset.spice` | one sense latch, 161 strobes | input offset | 150 mismatch samples | 0.05 GB | 7 s on average | |
-| model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 3.6 GB | 2.2 min | 7.9 min (sf_cold) |
+| model | `bench/model.tcl` | core path, latches, then the whole macro for 7 cycles, and the model | model parameters, model against transistors | 5 corners | 3.7 GB | 2.2 min | 7.9 min (sf_cold) |
 | model_timing | `bench/model.tcl timing` | the same without the whole macro | model clock to flag | 5 corners | 0.8 GB | 18 s | 24 s (sf_cold) |
 | ternary_model_timing | `bench/model.tcl ternary` | ternary core path as in the ternary hazard bench, latches, encoder and the ternary model, no whole macro | ternary model clock to flag and to ADDR | 5 corners (bulseg_ternary) | 1.3 GB | 24 s | 24 s (sf_cold) |
-| ternary_macro | `bench/heavy_deck.tcl` with `bench/ternary_macro.spice` | whole ternary macro, 31 cycles (16 writes, 14 searches), through the start gate | flags, HIT and ADDR, clock to flag and to ADDR under the ternary rule | 5 corners (bulseg_ternary) | 5.8 GB | 11.6 min | 18.8 min (sf_cold) |
+| ternary_macro | `bench/heavy_deck.tcl` with `bench/ternary_macro.spice` | whole ternary macro, 31 cycles (16 writes, 14 searches), through the start gate | flags, HIT and ADDR, clock to flag and to ADDR under the ternary rule | 5 corners (bulseg_ternary) | 6.0 GB | 11.6 min | 18.8 min (sf_cold) |
 | ternary_hazard | `bench/ternary_hazard.spice` | one ternary row, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 28 cycles | as the hazard bench | 5 corners and 60 mismatch samples (bulseg_ternary) | 1.3 GB | 2.3 min | samples 2.6 min on average |
 | ternary_write | `bench/heavy_deck.tcl` with `bench/ternary_write.spice`, through the start gate | one ternary row written through the write port, the decoder, the ternary replica with its dummy columns, ref_gen, 16 latches, timing, 16 cycles | flags of the written word under the ternary rule | 5 corners and the fault nand_dont_care_low (bulseg_ternary) | 2.0 GB | 2.0 min | 2.2 min (sf_cold) |
-| ternary_power | `bench/heavy_deck.tcl` with `bench/ternary_power.spice` | whole ternary macro, 29 cycles | matchline energy and its ledger, macro power | tt | 5.8 GB | 12.5 min | |
-| cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles, one thread | one-word self-test pass | tt | 3.6 GB | 11.3 min | |
-| array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 2.8 GB | 48 s | 2.8 min (sf_cold) |
+| ternary_power | `bench/heavy_deck.tcl` with `bench/ternary_power.spice` | whole ternary macro, 29 cycles | matchline energy and its ledger, macro power | tt | 6.0 GB | 12.5 min | |
+| cosim | `bench/cosim.tcl` | whole macro with the self-test logic, 25 cycles, one thread | one-word self-test pass | tt | 3.7 GB | 11.3 min | |
+| array | `bench/array.spice` | the extracted array, ref_gen, timing, 16 latches, 3 cycles | M2 spread, replica lag | 5 corners (cam_array) | 2.9 GB | 48 s | 2.8 min (sf_cold) |
 | bist, bist_reset | `bench/bist.tcl`, `bench/bist_reset.tcl` | Icarus, 17 runs of the whole self-test around the model | failures, unknown outputs | once | | 8 s | |
 | bist_flow | `flow/bist_flow.tcl` | OpenROAD flow of the self-test controller | slack, route violations | once | | 2.1 min (4 threads) | |
 
 `make signoff` runs bulseg_ternary, bulseg and cam_array one after another on eight
 job slots, with cam_row beside them on one. Every whole-macro run passes one start
 gate for memory (`bench/lib/heavy.tcl`): a ternary one waits for 10 GB free and a
-binary one for 7.5 GB, and each keeps the gate while it grows (to 5 of its 5.8 GB, or
-2.5 to 3.2 of its 3.6 GB), so that the next start sees most of what it takes. Once started, the runs of
+binary one for 7.5 GB, and each keeps the gate while it grows (to 5 of its 6.0 GB, or
+2.5 to 3.2 of its 3.7 GB), so that the next start sees most of what it takes. Once started, the runs of
 `bench/heavy_deck.tcl` and the model bench's whole-macro run take four threads, with
 idle threads asleep, and the co-simulation keeps one. The threads give the same
 waveforms (the hazard deck's data file on four threads equals the one on one thread).
