@@ -479,7 +479,7 @@ takes about a fifth off every run's CPU time and changes no waveform. The machin
 also faster that day: the binary macro at tt on four threads took 7.3 minutes by hand
 beside the ternary macro, with huge pages, against 11.2 minutes beside a one-thread
 run, without them, the day before. The `.ci/run` of commit 1198649 passed in 91
-minutes here, with every figure as before. The gate reads the free memory between
+minutes here, with every figure as before, and that of commit 1f2cf97 in 80. The gate reads the free memory between
 one run's end and the next one's growth, so in that run a third ternary whole-macro
 run started in such a moment, and the free memory then fell to 2.6 GB, without a
 stop.

@@ -349,8 +349,10 @@ The hazard bench at tt with its 30 samples then took 1598 s of CPU against 2040 
 with every run folder byte for byte the same (`signoff sim` by hand, with and without
 the setting).
 
-The `.ci/run` of commit 1198649 took 91 minutes here. That meets the 120 minutes that
-a landing allows but not the plan's 60. bulseg_ternary took 43 minutes: its six
+The `.ci/run` of commit 1198649 took 91 minutes here, and that of commit 1f2cf97
+(documents only after it) 80 minutes with the same figures. That meets the 120
+minutes that a landing allows but not the plan's 60. The times below are from the
+first. bulseg_ternary took 43 minutes: its six
 whole-macro runs of 11.6 to 18.8 min went two or three at a time, and its 65
 mismatch and corner runs of the hazard bench ran beside them. bulseg took 46 minutes.
 Its five macro runs took the first 22 (sf_cold the longest), the power, model and
