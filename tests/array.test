@@ -5,33 +5,14 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench array.tcl]
+source [file join $root tests lib traces.tcl]
 
 set cases [file join $root build tests array]
 file mkdir $cases
 
-proc write_text {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
-
 set sequence_file [write_text [file join $cases sequence.txt] \
     "period 5.0\nhigh 2.25\nidle settle\nsearch 25A5 race far\nsearch 25A5 again\n"]
 set cycles [sequence::load $sequence_file]
-
-# Piecewise-linear signals on one time grid
-proc value_at {points t} {
-    lassign [lindex $points 0] t0 v0
-    foreach point [lrange $points 1 end] {
-        lassign $point t1 v1
-        if {$t <= $t1} {
-            return [expr {$t <= $t0 ? $v0 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-        }
-        lassign $point t0 v0
-    }
-    return $v0
-}
 
 # Each search: CLK crosses 50% 50 ps after its rise starts, word w's M2 falls
 # through 50% at fall(w) ns after that and M2R at replica ns, all back at the rail

@@ -5,15 +5,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench cosim.tcl]
+source [file join $root tests lib traces.tcl]
 
 set end_case [file join $root tests cases cosim_end.dat]
-
-proc read_text {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
 
 # Same table with one column replaced from a time on
 proc with {wave name from value} {

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib heavy.tcl]
+source [file join $root tests lib traces.tcl]
 
 set cases [file join $root build tests heavy]
 file mkdir $cases
@@ -15,13 +16,6 @@ set heavy::grown_kb 1
 set heavy::polls 20
 set heavy::poll_ms 10
 
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 set script [file join $cases echo.tcl]
 set fh [open $script w]
 puts $fh {puts "ran [lindex $argv 0]"; exit [lindex $argv 1]}
@@ -30,7 +24,7 @@ close $fh
 test heavy-1 {a run writes its log and frees the lock} -body {
     set log [file join $cases ok.log]
     heavy::run [list tclsh $script first 0] $log
-    list [string trim [slurp $log]] [file exists $heavy::lock]
+    list [string trim [read_text $log]] [file exists $heavy::lock]
 } -result {{ran first} 0}
 
 test heavy-2 {a failing run is an error, and the lock is freed} -body {
@@ -43,7 +37,7 @@ test heavy-3 {a lock left by a process that has gone is taken over} -body {
     puts $fh 999999999
     close $fh
     heavy::run [list tclsh $script third 0] [file join $cases stale.log]
-    string trim [slurp [file join $cases stale.log]]
+    string trim [read_text [file join $cases stale.log]]
 } -result {ran third}
 
 test heavy-4 {a lock held by a live process is waited for, then given up} -body {
@@ -90,13 +84,13 @@ test heavy-18 {a larger waiting run holds back a smaller one, even while it cann
 test heavy-19 {a claim left by a process that has gone is removed} -body {
     claim 999999999 0 1
     heavy::run [list tclsh $script orphan 0] [file join $cases orphan.log]
-    list [string trim [slurp [file join $cases orphan.log]]] [file exists [file join $heavy::queue 999999999]]
+    list [string trim [read_text [file join $cases orphan.log]]] [file exists [file join $heavy::queue 999999999]]
 } -result {{ran orphan} 0}
 
 test heavy-20 {a younger waiting run does not hold back an older one} -body {
     claim 1 [expr {[clock milliseconds] + 60000}] 1
     heavy::run [list tclsh $script older 0] [file join $cases older.log]
-    string trim [slurp [file join $cases older.log]]
+    string trim [read_text [file join $cases older.log]]
 } -cleanup {
     file delete [file join $heavy::queue 1]
 } -result {ran older}
@@ -143,9 +137,7 @@ source [file join $root bench heavy_deck.tcl]
 
 proc spit {path text} {
     file mkdir [file dirname $path]
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
+    write_text $path $text
 }
 
 # A deck whose device under test includes one file of cells that the netlist gives and

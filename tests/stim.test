@@ -5,23 +5,10 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set stim [file join $root bench stim.tcl]
+source [file join $root tests lib traces.tcl]
 
 set cases [file join $root build tests stim]
 file mkdir $cases
-
-proc write_text {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
-
-proc read_text {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
 
 # Generated deck with continuation lines joined
 proc generate {sequence args} {
